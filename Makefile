@@ -1,0 +1,44 @@
+# Amalock build, simulation and test
+
+CELLS := amalock_bias amalock_inbuf amalock_ppf amalock_injdrv amalock_ring amalock_bandcap amalock_outbuf
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS := $(wildcard signoff/*.toml)
+export TMPDIR := /tmp
+
+.PHONY: all netlist sim test unit signoff band clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@echo "netlist $*"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is incomplete"; exit 1; }
+
+# Phase bench at the typical corner
+sim: netlist
+	signoff sim signoff/amalock.toml phase --corner tt --samples 0
+
+# Ring-alone band sweep at the three corners (not part of CI)
+band: netlist
+	tclsh scripts/band_sweep.tcl
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: netlist
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+test: netlist unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+Injection driver self-bias loop stability
+.include build/netlist/amalock_injdrv.spice
+
+* Power the drivers and release them
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+ven_b en_b 0 0
+ven_late en_late 0 {vdd}
+ven_late_b en_late_b 0 0
+
+* Feed each input from the PPF common mode through 2 kohm
+vppf ppf 0 {vdd-0.35}
+rppf_forward ppf in_forward 2k
+rppf_return ppf in_return 2k
+
+* Load two identical drivers with their injection pairs
+xforward vdd 0 in_forward inj_forward en en_b en_late en_late_b amalock_injdrv
+xreturn vdd 0 in_return inj_return en en_b en_late en_late_b amalock_injdrv
+cload_forward inj_forward 0 10f
+cload_return inj_return 0 10f
+
+* The loop is internal to the cell, so it cannot be cut with a series element.
+* Instead the inverter input (a) of one copy and its output (b) of the other are
+* driven through 1 F, which is open at DC and leaves the bias untouched.
+vtest_a test_a 0 dc 0 ac 1
+ctest_a test_a xforward.a 1
+vtest_b test_b 0 dc 0 ac 1
+ctest_b test_b xreturn.b 1
+
+.control
+echo "stability: operating point and ac sweep"
+op
+print v(xforward.a) v(xforward.b) v(xreturn.a) v(xreturn.b)
+ac dec 40 1e3 1e11
+
+* Build the two-node admittance matrix of a and b from the two driven copies.
+* The return ratio of the inverter follows from it, with R_f and the gate-drain
+* capacitance as the feedback network.
+let gain_forward = v(xforward.b)/v(xforward.a)
+let admittance_a = -i(vtest_a)/v(xforward.a)
+let gain_return = v(xreturn.a)/v(xreturn.b)
+let admittance_b = -i(vtest_b)/v(xreturn.b)
+let loop = -gain_return*(gain_forward*admittance_b - gain_return*admittance_a)/(admittance_b - gain_return*gain_return*admittance_a)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+settype decibel loop_db
+
+* Find the unity crossing, and refuse a gain that comes back above unity
+let unity_hz = -1
+meas ac low_db find loop_db at=1e3
+meas ac unity_hz when loop_db=0 fall=1
+if unity_hz lt 0
+  echo "stability: FAIL, the loop gain never falls through unity"
+  quit 1
+end
+meas ac peak_after_db max loop_db from=unity_hz to=1e11
+if peak_after_db gt 0
+  echo "stability: FAIL, the loop gain comes back above unity"
+  quit 1
+end
+meas ac phase_at_unity find loop_deg at=unity_hz
+let loop_gain_db = low_db
+let phase_margin_deg = 180 + phase_at_unity
+let unity_ghz = unity_hz/1e9
+print loop_gain_db
+print unity_ghz
+print phase_margin_deg
+.endc
+.end
