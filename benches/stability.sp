@@ -1,5 +1,5 @@
 Injection driver self-bias loop stability
-.include build/netlist/amalock_injdrv.spice
+* The driver cell comes from the configuration's cell list
 
 * Power the drivers and release them
 vdd vdd 0 {vdd}

@@ -4,7 +4,7 @@ namespace eval amalock {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable outputs {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}
     variable drivers {drv0 drv1 drv2 drv3}
-    variable modes {phase lock wakeup powerdown startup}
+    variable modes {phase lock wakeup powerdown startup settle}
 }
 
 proc amalock::fail {message} {
@@ -279,26 +279,41 @@ proc amalock::drift {waves vdd crossings} {
     variable outputs
     set window [last_cycles $crossings 32]
     set starts [lrange $window 0 end-1]
-    set period [expr {([lindex $window end] - [lindex $window 0]) / 32.0}]
-    set stop [expr {[lindex $starts end] + $period}]
+    set cycles [llength $starts]
+    set period [expr {([lindex $window end] - [lindex $window 0]) / double($cycles)}]
 
     set worst 0.0
     foreach name $outputs {
         set edges [rising_edges $waves $name $vdd]
+        set first [first_at_or_after $edges [lindex $starts 0]]
+        if {$first eq ""} {
+            fail "$name has no rising edge after the input crossing at [lindex $starts 0] s"
+        }
 
-        # Count edges in the window
+        # Count from half a period before the first edge, so that both ends of the count fall midway
+        # between a locked output's edges. Ends on input crossings, or on the edge itself, miscount an
+        # output near 0/360 degrees by one.
+        set low [expr {$first - 0.5 * $period}]
+        set high [expr {$low + $cycles * $period}]
         set count 0
         foreach edge $edges {
-            if {$edge >= [lindex $starts 0] && $edge < $stop} {
+            if {$edge >= $low && $edge < $high} {
                 incr count
             }
         }
-        if {$count < [llength $starts]} {
+
+        # Take the span of the unwrapped per-cycle phase
+        if {$count < $cycles} {
             set span 360.0
         } else {
             set phases [lmap {phase edge} [cycle_phases $name $starts $period $edges] {set phase}]
             set unwrapped [unwrap $phases]
             set span [expr {[tcl::mathfunc::max {*}$unwrapped] - [tcl::mathfunc::min {*}$unwrapped]}]
+        }
+
+        # Read an extra edge as a slip too, because the per-cycle phases skip it
+        if {$count > $cycles} {
+            set span [expr {max($span, 360.0)}]
         }
         set worst [expr {max($worst, $span)}]
     }
@@ -470,6 +485,22 @@ proc amalock::startup_figures {waves path vdd options} {
 
     return [list ring_start_ns $ring_start settle_ns [expr {1e9 * ($settle - $enable)}] \
         free_ghz [expr {1e-9 * $frequency}]]
+}
+
+proc amalock::settle_figures {waves path vdd options} {
+    variable drivers
+    set needed $drivers
+    if {![dict exists $options release]} {
+        lappend needed en
+    }
+    require $waves $path $needed
+    if {[dict exists $options release]} {
+        set enable [dict get $options release]
+    } else {
+        set enable [enable_time $waves $vdd]
+    }
+    set settle [settle_time $waves $drivers $enable]
+    return [list settle_ns [expr {1e9 * ($settle - $enable)}]]
 }
 
 # Start-up helpers

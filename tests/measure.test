@@ -113,6 +113,10 @@ proc jitter_phase {value step n} {
     return [expr {$n % 2 ? $value - $step : $value + $step}]
 }
 
+proc pattern_phase {value offsets n} {
+    return [expr {$value + [lindex $offsets [expr {$n % [llength $offsets]}]]}]
+}
+
 proc grid_phases {offset errors} {
     set result {}
     foreach k {0 1 2 3 4 5 6 7} error $errors {
@@ -393,13 +397,13 @@ test phase-6.3 {output 0 falling through 0 degrees reads near 0 and drifts 2 deg
     list [near_angle [figure $result phase0_deg] 0.0 0.05] [near [figure $result drift_deg] 2.0 0.01]
 } -result {0.0 2.0}
 
-# A phase rising through 0 leaves its first edge before the window and its last after it
-test phase-6.4 {output 0 rising through 0 degrees has one edge too few and reads as a slip} -body {
+# The edge just past 0 serves both its own cycle and the one before, so the span misses one step
+test phase-6.4 {output 0 rising through 0 degrees reads near 0 and drifts 1.875 degrees, not a slip} -body {
     set rising_phases [lreplace [grid_phases 0.0 {0 0 0 0 0 0 0 0}] 0 0 {ramp_phase -1.90625 0.0625}]
     set path [clock_bench wrap_rising phases $rising_phases]
     set result [run_measure [list phase --file $path --vdd 1.8]]
-    list [near_angle [figure $result phase0_deg] 0.0 0.05] [figure $result drift_deg]
-} -result {0.0 360}
+    list [near_angle [figure $result phase0_deg] 0.0 0.05] [near [figure $result drift_deg] 1.875 0.01]
+} -result {0.0 1.875}
 
 set near_full [clock_bench near_full phases [grid_phases 359.9 {0 0 0 0 0 0 0 0}] \
     names {time CKP ckn PH0 v(ph1) V(PH2) ph3 ph4 ph5 ph6 ph7 IDD plate}]
@@ -409,6 +413,23 @@ test phase-6.5 {a grid sitting just under 360 degrees, with mixed column names} 
     list [near [figure $result phase0_deg] 359.9 0.01] [near [figure $result phase1_deg] 44.9 0.01] \
         [near [figure $result error_deg] 0.0 0.01]
 } -result {359.9 44.9 0.0}
+
+# Three record lengths move the window start across the jitter pattern, one of them from a negative
+# phase in the first cycle to a positive one just past the last
+test phase-6.6 {output 0 jittering 0.01 degrees either side of 0 drifts 0.02 wherever the window starts} -body {
+    set phases [lreplace [grid_phases 0.0 {0 0 0 0 0 0 0 0}] 0 0 {pattern_phase 0.0 {0.01 -0.01 -0.01}}]
+    lmap stop {40e-9 41e-9 42e-9} {
+        set path [clock_bench wrap_jitter_[expr {round($stop * 1e9)}] stop $stop phases $phases]
+        set result [run_measure [list phase --file $path --vdd 1.8]]
+        list [near_angle [figure $result phase0_deg] 0.0 0.01] [near [figure $result drift_deg] 0.02 0.005]
+    }
+} -result {{0.0 0.02} {0.0 0.02} {0.0 0.02}}
+
+test phase-6.7 {output 0 locked at 359.99 degrees shows no drift} -body {
+    set path [clock_bench wrap_under phases [grid_phases 359.99 {0 0 0 0 0 0 0 0}]]
+    set result [run_measure [list phase --file $path --vdd 1.8]]
+    list [near [figure $result phase0_deg] 359.99 0.001] [near [figure $result drift_deg] 0.0 0.005]
+} -result {359.99 0.0}
 
 test phase-7.1 {phases at 0.92 GHz use the measured input period} -body {
     set path [clock_bench phase_slow period [expr {1.0 / 0.92e9}] phases [grid_phases 30.0 {0 0 0 0 0 0 0 0}]]
@@ -450,6 +471,52 @@ test lock-2.2 {an output running one cycle in 24 fast drifts by unwrapping} -bod
     set drift [figure [run_measure [list lock --file $path --vdd 1.8]] drift_deg]
     expr {$drift > 400.0 ? "over 400" : $drift}
 } -result {over 400}
+
+# Output 0 slips against a locked grid on the others, its edge placed theta degrees after the first
+# crossing of the drift window (the last 33 crossings of the record)
+proc slipping_output {name ratio theta} {
+    set period [expr {1.0 / 1.08e9}]
+    set first 0.3e-9
+    set stop 40e-9
+    set last [expr {int(floor(($stop - $first) / $period))}]
+    set anchor [expr {$first + ($last - 32 + $theta / 360.0) * $period}]
+    set output_period [expr {$period * $ratio}]
+    set start [expr {$anchor - floor(($anchor - 0.1e-9) / $output_period) * $output_period}]
+    set rises [list [free_rises $start $output_period $stop 30e-12]]
+    foreach phase_of [lrange [grid_phases 20.0 {0 0 0 0 0 0 0 0}] 1 end] {
+        lappend rises [locked_rises $first $period $stop 30e-12 $phase_of]
+    }
+    return [lock_bench $name 1.08e9 rises $rises]
+}
+
+test lock-2.3 {output 0 one cycle in 24 slow reads 360 at any phase at the window start} -body {
+    lmap theta {-0.01 0.0 0.01 90.0 180.0 270.0} {
+        set path [slipping_output slip_slow_[expr {round($theta * 100)}] [expr {24.0 / 23.0}] $theta]
+        figure [run_measure [list lock --file $path --vdd 1.8]] drift_deg
+    }
+} -result {360 360 360 360 360 360}
+
+test lock-2.4 {output 0 one cycle in 24 fast reads over 400 at any phase at the window start} -body {
+    lmap theta {-0.01 0.0 0.01 90.0 180.0 270.0} {
+        set path [slipping_output slip_fast_[expr {round($theta * 100)}] [expr {24.0 / 25.0}] $theta]
+        set drift [figure [run_measure [list lock --file $path --vdd 1.8]] drift_deg]
+        expr {$drift > 400.0 ? "over 400" : $drift}
+    }
+} -result {{over 400} {over 400} {over 400} {over 400} {over 400} {over 400}}
+
+# The per-cycle phases skip the extra edge, so only the edge count sees it
+test lock-2.5 {an extra rising edge on a locked output reads as a slip} -body {
+    set period [expr {1.0 / 1.08e9}]
+    set rises {}
+    foreach phase_of [grid_phases 20.0 {0 0 0 0 0 0 0 0}] {
+        lappend rises [locked_rises 0.3e-9 $period 40e-9 30e-12 $phase_of]
+    }
+    set output_rises [lindex $rises 0]
+    set extra [expr {[lindex $output_rises 30] + 0.25 * $period}]
+    lset rises 0 [lsort -real [list {*}$output_rises $extra]]
+    set path [lock_bench extra_edge 1.08e9 rises $rises]
+    figure [run_measure [list lock --file $path --vdd 1.8]] drift_deg
+} -result 360
 
 test lock-3.1 {drift on the first output larger than on the last} -body {
     set phases [grid_phases 20.0 {0 0 0 0 0 0 0 0}]
@@ -648,6 +715,23 @@ test startup-4.1 {a ring that never reaches full swing fails} -body {
     lappend columns [pwl_values $times {1.95e-9 0.0 2.05e-9 1.8}]
     write_waves $path {time ph0 drv0 drv1 drv2 drv3 en} $columns
     failure [run_measure [list startup --file $path --vdd 1.8]] "*full-swing*"
+} -result {failed cleanly}
+
+test settle-1.1 {driver settling is measured where the ring never starts} -body {
+    set settle [figure [run_measure [list settle --file [file join $scratch start_weak.txt] --vdd 1.8]] settle_ns]
+    expr {$settle > 0.0 && $settle < 1.0}
+} -result 1
+
+test settle-1.2 {settle mode agrees with the startup mode} -body {
+    set alone [figure [run_measure [list settle --file $start_first --vdd 1.8]] settle_ns]
+    expr {abs($alone - [figure $start_result settle_ns]) < 1e-9}
+} -result 1
+
+test settle-1.3 {settle needs the driver columns} -body {
+    set path [file join $scratch settle_no_drivers.txt]
+    set times [time_grid 5e-9]
+    write_waves $path {time en} [list $times [pwl_values $times {1.95e-9 0.0 2.05e-9 1.8}]]
+    failure [run_measure [list settle --file $path --vdd 1.8]] "*drv0*"
 } -result {failed cleanly}
 
 # Bad inputs

@@ -134,7 +134,7 @@ def draw_bandcap(path):
 
 def draw_outbuf(path):
     sheet = Sheet([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "IN"), ("opin", "OUT")])
-    sheet.mos("p", "M1P", 0, 0, "MID", "IN", "VDD", "VDD", 2.1, 0.3, "4x min area for matching, 2.5x nfet")
+    sheet.mos("p", "M1P", 0, 0, "MID", "IN", "VDD", "VDD", 4.5, 0.3, "trip point near VDD/2 for 50% duty")
     sheet.mos("n", "M1N", 0, 150, "MID", "IN", "VSS", "VSS", 0.84, 0.3, "4x min area for matching")
     sheet.mos("p", "M2P", 500, 0, "OUT", "MID", "VDD", "VDD", 4, 0.15, "drives 20 fF with sharp edges")
     sheet.mos("n", "M2N", 500, 150, "OUT", "MID", "VSS", "VSS", 1.6, 0.15, "drives 20 fF with sharp edges")
@@ -145,7 +145,7 @@ def draw_outbuf(path):
 REF_R = {"w": 0.69, "l": 18}
 RING_DIODE_N = 0.5
 RING_DIODE_P = 2
-RING_MIRROR_W = 12
+RING_MIRROR_W = 8
 DELAY_R = {"w": 0.69, "l": 45}
 DELAY_C = 7
 
@@ -161,12 +161,14 @@ def draw_bias(path):
     s.mos("n", "MN1", 0, 400, "NBIAS", "NBIAS", "VSS", "VSS", 2, 1, "NBIAS diode, 1/11 of the buffer tail")
     s.mos("n", "MC1", 400, 400, "NBIAS", "EN_B", "VSS", "VSS", 0.42, 0.15, "tail off while EN is low")
     # ring starving bias
-    s.mos("n", "MN2", 900, 400, "PBIAS_RING", "NBIAS", "VSS", "VSS", RING_MIRROR_W, 1, "ring reference current")
+    s.mos("n", "MN2", 900, 400, "PBIAS_RING", "NBIAS", "VSS", "VSS", RING_MIRROR_W, 0.5,
+          "ring reference, short to keep NBIAS fast")
     s.mos("p", "MP2", 900, 0, "PBIAS_RING", "PBIAS_RING", "VDD", "VDD", RING_DIODE_P, 0.25,
           "1/8 of a ring source")
-    s.mos("p", "MP3", 1300, 0, "NBIAS_RING", "PBIAS_RING", "VDD", "VDD", RING_DIODE_P, 0.25, "equal to MP2")
-    s.mos("n", "MN3", 1300, 400, "NBIAS_RING", "NBIAS_RING", "VSS", "VSS", RING_DIODE_N, 0.25,
-          "1/8 of a ring sink")
+    s.mos("p", "MP3", 1300, 0, "NBIAS_RING", "PBIAS_RING", "VDD", "VDD", 3 * RING_DIODE_P, 0.25,
+          "3x MP2: NBIAS_RING settles with PBIAS_RING")
+    s.mos("n", "MN3", 1300, 400, "NBIAS_RING", "NBIAS_RING", "VSS", "VSS", 3 * RING_DIODE_N, 0.25,
+          "1/4 of a ring sink")
     s.mos("n", "MC2", 1700, 400, "NBIAS_RING", "EN_B", "VSS", "VSS", 0.42, 0.15, "ring off while EN is low")
     s.mos("p", "MC3", 1700, 0, "PBIAS_RING", "EN", "VDD", "VDD", 0.42, 0.15, "ring off while EN is low")
     # injection bias follows the ring bias once EN_LATE is high

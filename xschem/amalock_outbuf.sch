@@ -9,12 +9,12 @@ C {iopin.sym} -700 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 -480 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 -460 0 0 {name=p3 lab=IN}
 C {opin.sym} -700 -440 0 0 {name=p4 lab=OUT}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1P L=0.3 W=2.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1P L=0.3 W=4.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=MID}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=IN}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {4x min area for matching, 2.5x nfet} 60 -45 0 0 0.2 0.2 {}
+T {trip point near VDD/2 for 50% duty} 60 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M1N L=0.3 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l5 lab=MID}
 C {lab_pin.sym} -20 150 0 1 {name=l6 lab=IN}
