@@ -20,6 +20,9 @@ ren en_source en 1k
 
 xdut vdd 0 ckp ckn en band0 band1 band2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 amalock
 
+* Plate of an off band unit on R0: bit 0 where it is off, else bit 1
+bplate plate 0 v = band_b0 > 0.5 ? v(xdut.xcore.xband0.p1a) : v(xdut.xcore.xband0.p0)
+
 * Sampler inputs, 20 fF each
 xload0 ph0 0 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
 xload1 ph1 0 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
@@ -37,7 +40,6 @@ set wr_vecnames
 option numdgt=7
 run
 let idd = -i(vdd)
-let plate = v(xdut.xcore.xband0.p0)
-wrdata phase.txt v(ckp) v(ckn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) idd plate
+wrdata phase.txt v(ckp) v(ckn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) idd v(plate)
 .endc
 .end

@@ -1,10 +1,7 @@
 # Amalock ring-alone band sweep
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts amalock_measure.tcl]
-
 namespace eval band {
-    variable root $::root
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable template [file join $root benches band_sweep.sp]
     variable build [file join $root build band]
     variable cells {amalock_bias amalock_ring amalock_bandcap amalock_outbuf}
@@ -24,6 +21,8 @@ namespace eval band {
     variable results [dict create]
     variable done 0
 }
+
+source [file join $band::root scripts amalock_measure.tcl]
 
 proc band::say {message} {
     puts "band: $message"
@@ -376,6 +375,7 @@ proc band::main {arguments} {
     variable queue
     variable results
     variable done
+    variable jobs
     parse_arguments $arguments
 
     # Check the inputs before starting any run
@@ -396,7 +396,6 @@ proc band::main {arguments} {
             lappend queue [list $corner $code]
         }
     }
-    variable jobs
     say "[llength $queue] runs, at most $jobs at once, in $build"
     start_next
     if {!$done} {

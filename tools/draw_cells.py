@@ -54,9 +54,9 @@ class Sheet:
 
 
 # ring: main inverter, cross-coupled inverter and injection stack, each current-starved
-MAIN = {"wn": 3, "wp": 8, "wsn": 6, "wsp": 24}
+MAIN = {"wn": 3, "wp": 8, "wsn": 18, "wsp": 72}
 CROSS = {"wn": 0.5, "wp": 1.35, "wsn": 1, "wsp": 4}
-INJECT = {"wn": 1.5, "wp": 4, "wsn": 3, "wsp": 12}
+INJECT = {"wn": 1.5, "wp": 4, "wsn": 9, "wsp": 36}
 L_SWITCH = 0.15
 L_STARVE = 0.25
 P_FLAVOUR = "_lvt"
@@ -81,18 +81,14 @@ def draw_ring(path):
     for s in range(8):
         x = s * 700
         sheet.text(x, -150, f"node R{s}")
-        notes = ["starving source, 4x ring diode area" if s == 0 else "starving source",
-                 "pull-up, 5x nfet for weak ss_cold pfets" if s == 0 else "pull-up",
-                 "pull-down, drives R(s) from R(s+3)" if s == 0 else "pull-down",
-                 "starving sink, L=0.25 for headroom" if s == 0 else "starving sink"]
+        notes = ["starving source, wide: little drop at ss_cold", "low-Vt pull-up, strong at ss_cold",
+                 "pull-down, R(s) from R(s+3)", "starving sink, wide: little drop at ss_cold"]
         starved(sheet, x, 0, f"M{s}", f"R{(s + 3) % 8}", f"R{s}", "PBIAS_RING", "NBIAS_RING", MAIN, notes)
-        notes = ["cross-pair source, quarter of main" if s == 0 else "cross-pair source",
-                 "quarter strength: forces differential" if s == 0 else "cross-pair pull-up",
-                 "cross-pair pull-down, 0.5 um" if s == 0 else "cross-pair pull-down",
-                 "cross-pair sink" if s == 0 else "cross-pair sink"]
+        notes = ["cross-pair source", "cross-pair pull-up, a sixth of main",
+                 "cross-pair pull-down, a sixth of main", "cross-pair sink"]
         starved(sheet, x, 560, f"X{s}", f"R{(s + 4) % 8}", f"R{s}", "PBIAS_RING", "NBIAS_RING", CROSS, notes)
         if s % 2 == 0:
-            notes = ["injection source, off until EN_LATE", "push-pull injection, half of main",
+            notes = ["injection source, off until EN_LATE", "injection pull-up, half of main",
                      "injection pull-down, half of main", "injection sink, off until EN_LATE"]
             starved(sheet, x, 1120, f"I{s}", f"INJ{s}", f"R{s}", "PBIAS_INJ", "NBIAS_INJ", INJECT, notes)
         else:
@@ -115,7 +111,7 @@ def draw_ring(path):
 
 
 # band capacitor units
-UNIT_SIDE = 1.4
+UNIT_SIDE = 1.7
 SWITCH_W = 1
 
 
@@ -126,7 +122,7 @@ def draw_bandcap(path):
         x = index * 500
         first = index == 0
         sheet.cap(f"C{index}", x, 0, "NODE", plate, UNIT_SIDE, UNIT_SIDE,
-                  "unit, about 5 fF: step under 10% of C(0)" if first else "unit")
+                  "unit, about 7 fF: band spans the corner spread" if first else "unit")
         sheet.mos("n", f"M{index}", x - 20, 150, plate, bit, "VSS", "VSS", SWITCH_W, 0.15,
                   "switch, Ron*C well under a cycle; small off junction" if first else "switch")
     sheet.write(path)
@@ -148,6 +144,7 @@ RING_DIODE_P = 2
 RING_MIRROR_W = 8
 DELAY_R = {"w": 0.69, "l": 45}
 DELAY_C = 7
+INJECT_DELAY_R = {"w": 0.69, "l": 45}
 
 
 def draw_bias(path):
@@ -172,12 +169,12 @@ def draw_bias(path):
     s.mos("n", "MC2", 1700, 400, "NBIAS_RING", "EN_B", "VSS", "VSS", 0.42, 0.15, "ring off while EN is low")
     s.mos("p", "MC3", 1700, 0, "PBIAS_RING", "EN", "VDD", "VDD", 0.42, 0.15, "ring off while EN is low")
     # injection bias follows the ring bias once EN_LATE is high
-    s.mos("n", "MG1", 2200, 400, "NBIAS_INJ", "EN_LATE", "NBIAS_RING", "VSS", 1, 0.15, "pass gate")
-    s.mos("p", "MG2", 2500, 400, "NBIAS_INJ", "EN_LATE_B", "NBIAS_RING", "VDD", 1, 0.15, "pass gate")
-    s.mos("n", "MG3", 2800, 400, "NBIAS_INJ", "EN_LATE_B", "VSS", "VSS", 0.42, 0.15, "injection off before EN_LATE")
-    s.mos("n", "MG4", 2200, 0, "PBIAS_INJ", "EN_LATE", "PBIAS_RING", "VSS", 1, 0.15, "pass gate")
-    s.mos("p", "MG5", 2500, 0, "PBIAS_INJ", "EN_LATE_B", "PBIAS_RING", "VDD", 1, 0.15, "pass gate")
-    s.mos("p", "MG6", 2800, 0, "PBIAS_INJ", "EN_LATE", "VDD", "VDD", 0.42, 0.15, "injection off before EN_LATE")
+    s.mos("n", "MG1", 2200, 400, "NBIAS_INJ", "EN_INJ", "NBIAS_RING", "VSS", 1, 0.15, "pass gate")
+    s.mos("p", "MG2", 2500, 400, "NBIAS_INJ", "EN_INJ_B", "NBIAS_RING", "VDD", 1, 0.15, "pass gate")
+    s.mos("n", "MG3", 2800, 400, "NBIAS_INJ", "EN_INJ_B", "VSS", "VSS", 0.42, 0.15, "injection off until drivers settle")
+    s.mos("n", "MG4", 2200, 0, "PBIAS_INJ", "EN_INJ", "PBIAS_RING", "VSS", 1, 0.15, "pass gate")
+    s.mos("p", "MG5", 2500, 0, "PBIAS_INJ", "EN_INJ_B", "PBIAS_RING", "VDD", 1, 0.15, "pass gate")
+    s.mos("p", "MG6", 2800, 0, "PBIAS_INJ", "EN_INJ", "VDD", "VDD", 0.42, 0.15, "injection off until drivers settle")
     # enable buffer and late enable: RC delay of about 2 ns
     s.mos("p", "ME1", 0, 700, "EN_B", "EN", "VDD", "VDD", 2, 0.15, "EN_B drives the reset gates")
     s.mos("n", "ME2", 0, 850, "EN_B", "EN", "VSS", "VSS", 1, 0.15, "EN_B drives the reset gates")
@@ -187,6 +184,12 @@ def draw_bias(path):
     s.mos("n", "ME4", 1100, 850, "EN_LATE", "ED", "VSS", "VSS", 0.5, 0.15, "late enable")
     s.mos("p", "ME5", 1500, 700, "EN_LATE_B", "EN_LATE", "VDD", "VDD", 1, 0.15, "late enable, inverted")
     s.mos("n", "ME6", 1500, 850, "EN_LATE_B", "EN_LATE", "VSS", "VSS", 0.5, 0.15, "late enable, inverted")
+    s.res("R3", 1900, 750, "EN_LATE_B", "EJ", "VSS", INJECT_DELAY_R["w"], INJECT_DELAY_R["l"], "about 20 kohm, second delay")
+    s.cap("C2", 2200, 750, "EJ", "VSS", DELAY_C, DELAY_C, "about 100 fF: drivers settle first")
+    s.mos("p", "ME7", 2600, 700, "EN_INJ", "EJ", "VDD", "VDD", 1, 0.15, "injection enable")
+    s.mos("n", "ME8", 2600, 850, "EN_INJ", "EJ", "VSS", "VSS", 0.5, 0.15, "injection enable")
+    s.mos("p", "ME9", 3000, 700, "EN_INJ_B", "EN_INJ", "VDD", "VDD", 1, 0.15, "injection enable, inverted")
+    s.mos("n", "ME10", 3000, 850, "EN_INJ_B", "EN_INJ", "VSS", "VSS", 0.5, 0.15, "injection enable, inverted")
     s.write(path)
 
 

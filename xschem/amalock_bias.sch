@@ -78,40 +78,40 @@ C {lab_pin.sym} 1720 0 0 1 {name=l39 lab=VDD}
 T {ring off while EN is low} 1760 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=MG1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 370 0 1 {name=l40 lab=NBIAS_INJ}
-C {lab_pin.sym} 2180 400 0 1 {name=l41 lab=EN_LATE}
+C {lab_pin.sym} 2180 400 0 1 {name=l41 lab=EN_INJ}
 C {lab_pin.sym} 2220 430 0 1 {name=l42 lab=NBIAS_RING}
 C {lab_pin.sym} 2220 400 0 1 {name=l43 lab=VSS}
 T {pass gate} 2260 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 400 0 0 {name=MG2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 430 0 1 {name=l44 lab=NBIAS_INJ}
-C {lab_pin.sym} 2480 400 0 1 {name=l45 lab=EN_LATE_B}
+C {lab_pin.sym} 2480 400 0 1 {name=l45 lab=EN_INJ_B}
 C {lab_pin.sym} 2520 370 0 1 {name=l46 lab=NBIAS_RING}
 C {lab_pin.sym} 2520 400 0 1 {name=l47 lab=VDD}
 T {pass gate} 2560 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MG3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 370 0 1 {name=l48 lab=NBIAS_INJ}
-C {lab_pin.sym} 2780 400 0 1 {name=l49 lab=EN_LATE_B}
+C {lab_pin.sym} 2780 400 0 1 {name=l49 lab=EN_INJ_B}
 C {lab_pin.sym} 2820 430 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 2820 400 0 1 {name=l51 lab=VSS}
-T {injection off before EN_LATE} 2860 355 0 0 0.2 0.2 {}
+T {injection off until drivers settle} 2860 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MG4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l52 lab=PBIAS_INJ}
-C {lab_pin.sym} 2180 0 0 1 {name=l53 lab=EN_LATE}
+C {lab_pin.sym} 2180 0 0 1 {name=l53 lab=EN_INJ}
 C {lab_pin.sym} 2220 30 0 1 {name=l54 lab=PBIAS_RING}
 C {lab_pin.sym} 2220 0 0 1 {name=l55 lab=VSS}
 T {pass gate} 2260 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MG5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 30 0 1 {name=l56 lab=PBIAS_INJ}
-C {lab_pin.sym} 2480 0 0 1 {name=l57 lab=EN_LATE_B}
+C {lab_pin.sym} 2480 0 0 1 {name=l57 lab=EN_INJ_B}
 C {lab_pin.sym} 2520 -30 0 1 {name=l58 lab=PBIAS_RING}
 C {lab_pin.sym} 2520 0 0 1 {name=l59 lab=VDD}
 T {pass gate} 2560 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MG6 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 30 0 1 {name=l60 lab=PBIAS_INJ}
-C {lab_pin.sym} 2780 0 0 1 {name=l61 lab=EN_LATE}
+C {lab_pin.sym} 2780 0 0 1 {name=l61 lab=EN_INJ}
 C {lab_pin.sym} 2820 -30 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 2820 0 0 1 {name=l63 lab=VDD}
-T {injection off before EN_LATE} 2860 -45 0 0 0.2 0.2 {}
+T {injection off until drivers settle} 2860 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=ME1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 730 0 1 {name=l64 lab=EN_B}
 C {lab_pin.sym} -20 700 0 1 {name=l65 lab=EN}
@@ -157,3 +157,36 @@ C {lab_pin.sym} 1480 850 0 1 {name=l90 lab=EN_LATE}
 C {lab_pin.sym} 1520 880 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1520 850 0 1 {name=l92 lab=VSS}
 T {late enable, inverted} 1560 805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1900 750 0 0 {name=R3 W=0.69 L=45 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1900 720 0 1 {name=l93 lab=EN_LATE_B}
+C {lab_pin.sym} 1900 780 0 1 {name=l94 lab=EJ}
+C {lab_pin.sym} 1880 750 0 1 {name=l95 lab=VSS}
+T {about 20 kohm, second delay} 1940 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 750 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 720 0 1 {name=l96 lab=EJ}
+C {lab_pin.sym} 2200 780 0 1 {name=l97 lab=VSS}
+T {about 100 fF: drivers settle first} 2240 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 700 0 0 {name=ME7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 730 0 1 {name=l98 lab=EN_INJ}
+C {lab_pin.sym} 2580 700 0 1 {name=l99 lab=EJ}
+C {lab_pin.sym} 2620 670 0 1 {name=l100 lab=VDD}
+C {lab_pin.sym} 2620 700 0 1 {name=l101 lab=VDD}
+T {injection enable} 2660 655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 850 0 0 {name=ME8 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 820 0 1 {name=l102 lab=EN_INJ}
+C {lab_pin.sym} 2580 850 0 1 {name=l103 lab=EJ}
+C {lab_pin.sym} 2620 880 0 1 {name=l104 lab=VSS}
+C {lab_pin.sym} 2620 850 0 1 {name=l105 lab=VSS}
+T {injection enable} 2660 805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 700 0 0 {name=ME9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 730 0 1 {name=l106 lab=EN_INJ_B}
+C {lab_pin.sym} 2980 700 0 1 {name=l107 lab=EN_INJ}
+C {lab_pin.sym} 3020 670 0 1 {name=l108 lab=VDD}
+C {lab_pin.sym} 3020 700 0 1 {name=l109 lab=VDD}
+T {injection enable, inverted} 3060 655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 850 0 0 {name=ME10 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 820 0 1 {name=l110 lab=EN_INJ_B}
+C {lab_pin.sym} 2980 850 0 1 {name=l111 lab=EN_INJ}
+C {lab_pin.sym} 3020 880 0 1 {name=l112 lab=VSS}
+C {lab_pin.sym} 3020 850 0 1 {name=l113 lab=VSS}
+T {injection enable, inverted} 3060 805 0 0 0.2 0.2 {}

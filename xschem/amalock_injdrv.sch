@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by tools/draw_injdrv.py: change the script and redraw, not this file.} -700 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 -320 0 0 {name=p3 lab=IN}
@@ -50,19 +51,19 @@ C {lab_pin.sym} 320 230 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 320 200 0 1 {name=l20 lab=VSS}
 C {lab_pin.sym} 280 200 0 0 {name=l21 lab=EN}
 T {Footer, twice M1.} 430 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -60 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -60 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -90 0 1 {name=l22 lab=A}
 C {lab_pin.sym} 1120 -30 0 1 {name=l23 lab=B}
 C {lab_pin.sym} 1120 -60 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 1080 -60 0 0 {name=l25 lab=EN_LATE_B}
-T {Minimum. The shorted first stage, not this gate,
-sets how fast A reaches its bias.} 1230 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 60 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Low Vt and 2 um: a minimum gate left A and B
+0.4 V apart at ss_cold while shorted.} 1230 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 60 0 0 {name=M6 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 30 0 1 {name=l26 lab=A}
 C {lab_pin.sym} 1120 90 0 1 {name=l27 lab=B}
 C {lab_pin.sym} 1120 60 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 1080 60 0 0 {name=l29 lab=EN_LATE}
-T {Minimum, as M5.} 1230 40 0 0 0.2 0.2 {}
+T {Low Vt, as M5.} 1230 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=M9 L=0.15 W=13.5 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -230 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 1920 -170 0 1 {name=l31 lab=PH2}

@@ -1,0 +1,53 @@
+# Amalock
+
+Amalock is an eight-phase clock generator for the receive path of a burst-mode optical-link chip, an analog hard macro in SKY130. It takes a 1.0 GHz differential clock and gives eight phases 45 degrees apart, with no phase trim. A resistor-loaded differential pair squares up the input, a three-stage RC polyphase filter splits it into rough quadrature, and four AC-coupled, self-biased inverter drivers inject those phases into two opposite stages of a four-stage differential ring. The ring's symmetry places its four uninjected nodes halfway between the injected ones, so all eight nodes land on the 45-degree grid even where the filter's phases are a few degrees off. Inverter buffers carry the ring nodes to the outputs, a 3-bit band code centres the ring near 1.0 GHz at each corner, and EN powers the macro down between bursts.
+
+```
+            NBIAS                 Q0,Q90,Q180,Q270        INJ0,2,4,6             R0..R7
+CKP,CKN -> inbuf -> BP,BN -> ppf ------------------> injdrv x4 ----------> ring -----------> outbuf x8 -> PH0..PH7
+             ^                                          ^                 ^  ^
+EN -------> bias ----(EN_B, EN_LATE, ring and injection bias)------------+  bandcap x8 <- BAND[2:0]
+                    core = injdrv x4 + ring + bandcap x8
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, ground |
+| CKP, CKN | input | 1.0 GHz clock, common mode VDD - 0.3 V, 0.4 V peak-to-peak per side, from a 100-ohm differential source |
+| EN | input | high runs the macro; low powers it down and holds the ring in reset |
+| BAND[2:0] | input | static band code; spice/band_table.spice gives the code for each corner |
+| PH0..PH7 | output | PHk lags PH0 by 45k degrees, each loaded by 20 fF |
+
+## Design
+
+| Cell | File | Content |
+|---|---|---|
+| amalock_bias | xschem/amalock_bias.sch | EN_B, EN_LATE (EN delayed by an RC of about 2 ns), the buffer's tail bias from a resistor-fed diode, the ring bias, and the injection bias that follows the ring bias only after EN_LATE |
+| amalock_inbuf | xschem/amalock_inbuf.sch | nfet pair with res_high_po loads and a 1 mA tail |
+| amalock_ppf | xschem/amalock_ppf.sch | three RC stages of res_high_po and cap_mim_m3_1, poles at 0.70, 1.00 and 1.45 GHz |
+| amalock_injdrv | xschem/amalock_injdrv.sch | coupling cap, self-biased low-Vt inverter with a res_high_po feedback resistor, a shorting gate until EN_LATE, and a NOR that restores a rail-to-rail INJ |
+| amalock_ring | xschem/amalock_ring.sch | eight starved main inverters (node Rs from R(s+3)), eight cross-coupled inverters, push-pull injection on R0, R2, R4, R6 with matching dummies on the odd nodes, and the reset devices |
+| amalock_bandcap | xschem/amalock_bandcap.sch | seven cap_mim_m3_1 units on a ring node, in groups of 1, 2 and 4, each switched to VSS by an nfet |
+| amalock_outbuf | xschem/amalock_outbuf.sch | a first inverter of four times minimum area and a second one for the 20 fF load |
+| amalock_core | spice/amalock_core.spice | drivers, ring and band banks, with estimated core wiring (spice/wires_core.spice) |
+| amalock | spice/amalock.spice | the top, with estimated wiring between blocks (spice/wires_top.spice) |
+
+The schematics are drawn by the scripts in tools/ (`python3 tools/draw_cells.py`, `tools/draw_front.py`, `tools/draw_injdrv.py`), each device with the reason for its size beside it. Change a script and redraw rather than editing a schematic. The ring-alone band sweep and the choice of codes are recorded in doc/band_sweep.rst, the design failures met so far in doc/failures.rst, and the review findings with the runs that cover them in doc/design_review.rst.
+
+## Use
+
+You need the machine's ngspice, xschem, Tcl and the SKY130 kit under PDK_ROOT, and the `signoff` command, which judges every figure against the specification. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make sim` | netlists the schematics and runs the phase bench at tt, printing the eight phases, the phase error, drift, duty cycle and supply current |
+| `make test` | netlists, runs the measurement-script tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make band` | the ring-alone band sweep at three corners (about ten minutes, not part of CI) |
+
+The benches in benches/ are plain ngspice decks. Figures of phase, drift, duty cycle, wake-up, start-up and current come from scripts/amalock_measure.tcl, which reads the waveforms each deck writes; its tests are in tests/ (`tclsh tests/all.tcl`).
