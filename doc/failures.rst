@@ -11,11 +11,12 @@ starving devices mirrored from a fixed current, code 0 ran at 0.45 GHz at ss_col
 0.88 GHz at ff_hot, a spread of 1.94:1, and at ss_cold the ring could not reach 1.0 GHz
 at any code. The regular-Vt pfet is barely on at ss_cold with 1.62 V and a starving device
 in series, so the pull-up and not the starving current sets the delay there.
-Fix: the ring pull-ups are pfet_01v8_lvt (L = 0.35 um) and the starving devices use
-L = 0.25 um. Code 0 then spans 0.99 GHz (ss_cold) to 1.30 GHz (ff_hot), 1.31:1, and the
-band moves each corner by 1.3 to 1.7 times. With the reference current the ring needs,
-the starving devices end up close to fully on, so the spread is set by the low-Vt pull-ups
-rather than by the starving current. The starving devices still gate the ring in power-down.
+Fix: the ring pull-ups are pfet_01v8_lvt (L = 0.35 um), and the starving devices are wide
+(18 um nfet, 72 um pfet, L = 0.25 um). A first version with a third of that width ran 19.5%
+slow at ss_cold once the estimated wiring was included. The sweep in doc/band_sweep.rst now
+gives 1.05 GHz (ss_cold) to 1.40 GHz (ff_hot) at code 0, a spread of 1.33:1. The starving
+devices are close to fully on at this bias, so the spread is set by the low-Vt pull-ups and
+the band rather than by the starving current. They still gate the ring in power-down.
 
 Threshold-referenced bias core does not fit the supply
 ------------------------------------------------------
@@ -48,26 +49,52 @@ bias diode. Release now takes 3.4 ns at tt.
 
 Ring trapped in its latch state
 -------------------------------
-Seen in the start-up bench at tt (input quiet) and in the phase bench at ss_cold (clock
-running): after EN_LATE, all four INJ nets sit at the same level while the drivers' bias is
-still settling, the enabled injection stacks pull the four even nodes the same way, and the
-ring settles in a latch state (even nodes all high or all low) and stays there. With the
-cross-coupled pairs at a fifth of the main inverters, both latch states are stable.
-Attempts, each a ring-alone run from the preset even-low state at the three corners:
+Seen in the start-up bench at tt (input quiet), in the phase bench at ss_cold (clock
+running), and at ff_hot with EN at 0.2 ns: the ring settles in a latch state (even nodes
+all high or all low, odd nodes the opposite) and stays there. With the cross-coupled pairs
+at a sixth of the main inverters, both latch states are stable, so any push that moves the
+four even nodes the same way can trap the ring. Two such pushes were found:
+
+- At ss_cold the drivers' outputs sat low for about 10 ns after EN_LATE while their bias
+  settled, because the minimum-size shorting gate (regular Vt) barely conducts at mid-rail
+  and left A and B 0.4 V apart. With the injection already enabled, the four injection
+  pull-ups lifted every even node together. Fix: a low-Vt shorting gate of 2 um, and a
+  second RC delay that enables the injection bias about 2 ns after EN_LATE. The chain then
+  locks at ss_cold with code 1.
+- With the input quiet, the drivers self-bias INJ near mid-rail, all four alike, and the
+  injection stacks pull the even nodes to the same level. Not fixed.
+
+The full chain also stayed latched at ss_cold code 0 and ff_hot code 6, the codes at which
+the free-running ring is a little faster than the input, and locked one code lower.
+
+Attempts to make the latch states unstable, each a ring-alone run from the preset even-low
+state at the three corners:
 
 1. Cross pairs at half of the main inverters: stays latched at every corner.
 2. Cross pairs equal to the main inverters: starts at every corner, but code 0 runs at
-   0.65 GHz at tt and 0.57 GHz at ss_cold, below the band.
-3. Cross pairs with a strong nfet (3 um, equal to the main nfet) and a weak pfet: starts at tt
-   and ss_cold, stays latched at ff_hot, and code 0 runs at 0.75 GHz at ss_cold.
+   0.75 GHz at tt and 0.67 GHz at ss_cold, far below the band.
+3. Cross pairs with a strong nfet (3 um, equal to the main nfet) and a weak pfet: starts at
+   tt and ss_cold, stays latched at ff_hot, and code 0 runs at 0.75 GHz at ss_cold.
+4. Cross pairs equal to the main inverters on the even pairs only, or on one pair only:
+   stays latched at every corner.
 
-Status: open. The cross pairs need about the main inverters' strength, and the ring then
-needs about 1.6 times its present speed, which means less load per node or more current.
-The rows ring_startup, and at ss_cold the phase, lock and wake-up rows, are listed as unmet.
+Status: open. Only cross pairs of the main inverters' strength make the latch unstable, and
+the ring then needs about 1.5 times its present speed at ss_cold, which means much less load
+per node. The row ring_startup is listed as unmet.
+
+Even/odd split at ss_cold
+-------------------------
+Seen in the phase bench: the injected (even) outputs sit 3.3 degrees (tt), -7.3 degrees
+(ss_cold) and 3.0 degrees (ff_hot) from the odd ones, so the phase error after the grid fit
+is 2.1, 4.0 and 1.7 degrees. At ss_cold the duty cycle of the outputs spreads from 46.3 to
+51.0%. The injection stacks add drive to the even nodes only, and at ss_cold the chosen code
+leaves the ring 5.6% slow, which moves the odd nodes a further 2.5 degrees.
+Status: open, listed under phase_error and duty_cycle at ss_cold.
 
 Band code at tt
 ---------------
 Seen in the phase bench at tt after the buffer change: code 2 gave an error of 1.96 degrees
 with an even/odd split of -3.2 degrees, because the extra buffer load slowed the ring below
 1.0 GHz. Code 1 gives 0.91 degrees with a split of -0.95 degrees.
-Fix: tt takes code 1 in spice/band_table.spice.
+Fix: tt took code 1. After the ring was made faster, the sweep and the full chain give tt
+code 3, ss_cold code 1 and ff_hot code 7 (doc/band_sweep.rst).

@@ -64,18 +64,18 @@ C {lab_pin.sym} 1280 400 0 1 {name=l29 lab=NBIAS_RING}
 C {lab_pin.sym} 1320 430 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 1320 400 0 1 {name=l31 lab=VSS}
 T {1/4 of a ring sink} 1360 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 400 0 0 {name=MC2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 400 0 0 {name=MC2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 370 0 1 {name=l32 lab=NBIAS_RING}
 C {lab_pin.sym} 1680 400 0 1 {name=l33 lab=EN_B}
 C {lab_pin.sym} 1720 430 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 1720 400 0 1 {name=l35 lab=VSS}
-T {ring off while EN is low} 1760 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MC3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ring off fast: 1.3 pF of gates} 1760 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MC3 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 30 0 1 {name=l36 lab=PBIAS_RING}
 C {lab_pin.sym} 1680 0 0 1 {name=l37 lab=EN}
 C {lab_pin.sym} 1720 -30 0 1 {name=l38 lab=VDD}
 C {lab_pin.sym} 1720 0 0 1 {name=l39 lab=VDD}
-T {ring off while EN is low} 1760 -45 0 0 0.2 0.2 {}
+T {ring off fast: 1.3 pF of gates} 1760 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=MG1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 370 0 1 {name=l40 lab=NBIAS_INJ}
 C {lab_pin.sym} 2180 400 0 1 {name=l41 lab=EN_INJ}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 2480 400 0 1 {name=l45 lab=EN_INJ_B}
 C {lab_pin.sym} 2520 370 0 1 {name=l46 lab=NBIAS_RING}
 C {lab_pin.sym} 2520 400 0 1 {name=l47 lab=VDD}
 T {pass gate} 2560 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MG3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MG3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 370 0 1 {name=l48 lab=NBIAS_INJ}
 C {lab_pin.sym} 2780 400 0 1 {name=l49 lab=EN_INJ_B}
 C {lab_pin.sym} 2820 430 0 1 {name=l50 lab=VSS}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 2480 0 0 1 {name=l57 lab=EN_INJ_B}
 C {lab_pin.sym} 2520 -30 0 1 {name=l58 lab=PBIAS_RING}
 C {lab_pin.sym} 2520 0 0 1 {name=l59 lab=VDD}
 T {pass gate} 2560 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MG6 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MG6 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 30 0 1 {name=l60 lab=PBIAS_INJ}
 C {lab_pin.sym} 2780 0 0 1 {name=l61 lab=EN_INJ}
 C {lab_pin.sym} 2820 -30 0 1 {name=l62 lab=VDD}
@@ -133,60 +133,84 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 750 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=
 C {lab_pin.sym} 700 720 0 1 {name=l75 lab=ED}
 C {lab_pin.sym} 700 780 0 1 {name=l76 lab=VSS}
 T {about 100 fF: RC near 2 ns} 740 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 700 0 0 {name=ME3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 730 0 1 {name=l77 lab=EN_LATE}
-C {lab_pin.sym} 1080 700 0 1 {name=l78 lab=ED}
-C {lab_pin.sym} 1120 670 0 1 {name=l79 lab=VDD}
-C {lab_pin.sym} 1120 700 0 1 {name=l80 lab=VDD}
-T {late enable} 1160 655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 550 0 0 {name=ME3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 580 0 1 {name=l77 lab=EL}
+C {lab_pin.sym} 1080 550 0 1 {name=l78 lab=EN_B}
+C {lab_pin.sym} 1120 520 0 1 {name=l79 lab=VDD}
+C {lab_pin.sym} 1120 550 0 1 {name=l80 lab=VDD}
+T {late enable NOR, falls with EN} 1160 505 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 700 0 0 {name=ME3B L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 730 0 1 {name=l81 lab=EN_LATE}
+C {lab_pin.sym} 1080 700 0 1 {name=l82 lab=ED}
+C {lab_pin.sym} 1120 670 0 1 {name=l83 lab=EL}
+C {lab_pin.sym} 1120 700 0 1 {name=l84 lab=VDD}
+T {late enable NOR} 1160 655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 850 0 0 {name=ME4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 820 0 1 {name=l81 lab=EN_LATE}
-C {lab_pin.sym} 1080 850 0 1 {name=l82 lab=ED}
-C {lab_pin.sym} 1120 880 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 1120 850 0 1 {name=l84 lab=VSS}
-T {late enable} 1160 805 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 820 0 1 {name=l85 lab=EN_LATE}
+C {lab_pin.sym} 1080 850 0 1 {name=l86 lab=ED}
+C {lab_pin.sym} 1120 880 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 1120 850 0 1 {name=l88 lab=VSS}
+T {late enable NOR} 1160 805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1000 0 0 {name=ME4B L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 970 0 1 {name=l89 lab=EN_LATE}
+C {lab_pin.sym} 1080 1000 0 1 {name=l90 lab=EN_B}
+C {lab_pin.sym} 1120 1030 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 1120 1000 0 1 {name=l92 lab=VSS}
+T {late enable NOR} 1160 955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 700 0 0 {name=ME5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 730 0 1 {name=l85 lab=EN_LATE_B}
-C {lab_pin.sym} 1480 700 0 1 {name=l86 lab=EN_LATE}
-C {lab_pin.sym} 1520 670 0 1 {name=l87 lab=VDD}
-C {lab_pin.sym} 1520 700 0 1 {name=l88 lab=VDD}
+C {lab_pin.sym} 1520 730 0 1 {name=l93 lab=EN_LATE_B}
+C {lab_pin.sym} 1480 700 0 1 {name=l94 lab=EN_LATE}
+C {lab_pin.sym} 1520 670 0 1 {name=l95 lab=VDD}
+C {lab_pin.sym} 1520 700 0 1 {name=l96 lab=VDD}
 T {late enable, inverted} 1560 655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 850 0 0 {name=ME6 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 820 0 1 {name=l89 lab=EN_LATE_B}
-C {lab_pin.sym} 1480 850 0 1 {name=l90 lab=EN_LATE}
-C {lab_pin.sym} 1520 880 0 1 {name=l91 lab=VSS}
-C {lab_pin.sym} 1520 850 0 1 {name=l92 lab=VSS}
+C {lab_pin.sym} 1520 820 0 1 {name=l97 lab=EN_LATE_B}
+C {lab_pin.sym} 1480 850 0 1 {name=l98 lab=EN_LATE}
+C {lab_pin.sym} 1520 880 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 1520 850 0 1 {name=l100 lab=VSS}
 T {late enable, inverted} 1560 805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1900 750 0 0 {name=R3 W=0.69 L=45 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1900 720 0 1 {name=l93 lab=EN_LATE_B}
-C {lab_pin.sym} 1900 780 0 1 {name=l94 lab=EJ}
-C {lab_pin.sym} 1880 750 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 1900 720 0 1 {name=l101 lab=EN_LATE_B}
+C {lab_pin.sym} 1900 780 0 1 {name=l102 lab=EJ}
+C {lab_pin.sym} 1880 750 0 1 {name=l103 lab=VSS}
 T {about 20 kohm, second delay} 1940 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 750 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2200 720 0 1 {name=l96 lab=EJ}
-C {lab_pin.sym} 2200 780 0 1 {name=l97 lab=VSS}
-T {about 100 fF: drivers settle first} 2240 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 700 0 0 {name=ME7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 730 0 1 {name=l98 lab=EN_INJ}
-C {lab_pin.sym} 2580 700 0 1 {name=l99 lab=EJ}
-C {lab_pin.sym} 2620 670 0 1 {name=l100 lab=VDD}
-C {lab_pin.sym} 2620 700 0 1 {name=l101 lab=VDD}
-T {injection enable} 2660 655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 750 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 720 0 1 {name=l104 lab=EJ}
+C {lab_pin.sym} 2200 780 0 1 {name=l105 lab=VSS}
+T {about 400 fF: driver bias settles first} 2240 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 550 0 0 {name=ME7 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 580 0 1 {name=l106 lab=EI}
+C {lab_pin.sym} 2580 550 0 1 {name=l107 lab=EN_B}
+C {lab_pin.sym} 2620 520 0 1 {name=l108 lab=VDD}
+C {lab_pin.sym} 2620 550 0 1 {name=l109 lab=VDD}
+T {injection enable NOR, falls with EN} 2660 505 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 700 0 0 {name=ME7B L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 730 0 1 {name=l110 lab=EN_INJ}
+C {lab_pin.sym} 2580 700 0 1 {name=l111 lab=EJ}
+C {lab_pin.sym} 2620 670 0 1 {name=l112 lab=EI}
+C {lab_pin.sym} 2620 700 0 1 {name=l113 lab=VDD}
+T {injection enable NOR} 2660 655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 850 0 0 {name=ME8 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 820 0 1 {name=l102 lab=EN_INJ}
-C {lab_pin.sym} 2580 850 0 1 {name=l103 lab=EJ}
-C {lab_pin.sym} 2620 880 0 1 {name=l104 lab=VSS}
-C {lab_pin.sym} 2620 850 0 1 {name=l105 lab=VSS}
-T {injection enable} 2660 805 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2620 820 0 1 {name=l114 lab=EN_INJ}
+C {lab_pin.sym} 2580 850 0 1 {name=l115 lab=EJ}
+C {lab_pin.sym} 2620 880 0 1 {name=l116 lab=VSS}
+C {lab_pin.sym} 2620 850 0 1 {name=l117 lab=VSS}
+T {injection enable NOR} 2660 805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1000 0 0 {name=ME8B L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 970 0 1 {name=l118 lab=EN_INJ}
+C {lab_pin.sym} 2580 1000 0 1 {name=l119 lab=EN_B}
+C {lab_pin.sym} 2620 1030 0 1 {name=l120 lab=VSS}
+C {lab_pin.sym} 2620 1000 0 1 {name=l121 lab=VSS}
+T {injection enable NOR} 2660 955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 700 0 0 {name=ME9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 730 0 1 {name=l106 lab=EN_INJ_B}
-C {lab_pin.sym} 2980 700 0 1 {name=l107 lab=EN_INJ}
-C {lab_pin.sym} 3020 670 0 1 {name=l108 lab=VDD}
-C {lab_pin.sym} 3020 700 0 1 {name=l109 lab=VDD}
+C {lab_pin.sym} 3020 730 0 1 {name=l122 lab=EN_INJ_B}
+C {lab_pin.sym} 2980 700 0 1 {name=l123 lab=EN_INJ}
+C {lab_pin.sym} 3020 670 0 1 {name=l124 lab=VDD}
+C {lab_pin.sym} 3020 700 0 1 {name=l125 lab=VDD}
 T {injection enable, inverted} 3060 655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 850 0 0 {name=ME10 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 820 0 1 {name=l110 lab=EN_INJ_B}
-C {lab_pin.sym} 2980 850 0 1 {name=l111 lab=EN_INJ}
-C {lab_pin.sym} 3020 880 0 1 {name=l112 lab=VSS}
-C {lab_pin.sym} 3020 850 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 3020 820 0 1 {name=l126 lab=EN_INJ_B}
+C {lab_pin.sym} 2980 850 0 1 {name=l127 lab=EN_INJ}
+C {lab_pin.sym} 3020 880 0 1 {name=l128 lab=VSS}
+C {lab_pin.sym} 3020 850 0 1 {name=l129 lab=VSS}
 T {injection enable, inverted} 3060 805 0 0 0.2 0.2 {}

@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given
+only the specification and the plan. Each finding below was worked as a concrete failing
+case. The table carries every finding forward with the fix taken and the test or run that
+covers it. Present results are from schematic simulations (ngspice, the leaf-cell netlists
+with estimated wire loads); no layout exists yet.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Present result
+   * - 1
+     - A plain inverter ring spreads about 2.4:1 between ss_cold and ff_hot, which three
+       binary bits in 10% steps cannot cover.
+     - high
+     - Three corners, a starved ring with low-Vt pull-ups, units sized at the cap-low corner,
+       codes from ring-alone runs.
+     - doc/band_sweep.rst; startup free_ghz; rows lock_range and phase_error.
+     - Spread 1.33:1 at code 0. C(7)/C(0) is 1.08 times the spread at ff_hot, short of 1.1.
+       ss_cold lands 5.6% slow at its code.
+   * - 2
+     - A pull-up resistor on an off band plate leaks through every on unit (280 to 475 uA at
+       ff_hot) and lifts the plate to 2.8 V.
+     - high
+     - No resistor. An off plate self-biases through its switch junction.
+     - Row powerdown_current at ff_hot with BAND = 7; plate peak and trough from the phase
+       bench.
+     - POWERDOWN_RESULT
+   * - 3
+     - With INJ held low in power-down the driver input charges through R_f C_in for 9 to
+       16 ns, with INJ railed.
+     - high
+     - Shorting gate until EN_LATE, INJ low until EN_LATE, high-pass corner at most 150 MHz.
+     - Rows driver_startup, ring_startup, wakeup.
+     - DRIVER_RESULT
+   * - 4
+     - Single-sided nfet injection skews the even nodes by 4 to 6 degrees.
+     - high
+     - Push-pull injection ratioed like the ring inverters, matched dummies on the odd nodes.
+     - Rows phase_error, duty_cycle; split_deg from the phase bench.
+     - SPLIT_RESULT
+   * - 5
+     - Injection strength falls to 0.42 of typical at ss_cold.
+     - high
+     - A second driver inverter restores rail-to-rail INJ; the injection stacks are starved
+       from the ring bias, so their strength tracks the ring's.
+     - Row lock_range at ss_cold.
+     - LOCK_RESULT
+   * - 6
+     - The latch state (even nodes low, odd high) satisfies all eight main inverters and can
+       be stable.
+     - high
+     - Cross pairs strong enough to make it unstable; INJ held low until the drivers are
+       biased.
+     - Row ring_startup, which presets the latch state.
+     - Not met. The cross pairs are a sixth of the main inverters and both latch states are
+       stable (doc/failures.rst).
+   * - 7
+     - Lock time depends on EN's phase against the input; one EN time can read 26 ns where
+       the worst takes 32 ns.
+     - medium
+     - The wake-up rows run EN at eight offsets across one input period.
+     - Rows wakeup and wakeup_stretch.
+     - WAKE_RESULT
+   * - 8
+     - Two READY cycles can raise READY just after a 30 ns wake-up.
+     - medium
+     - LOCK_CYCLES = 3, ready rows at sysclk phases 0.5 and 9.5 ns, bridge delays at cell
+       values.
+     - Rows ready_latency, ready_after_lock, sequencer_bench.
+     - Not built yet (the sequencer is listed in signoff/pending).
+   * - 9
+     - A ring slipping once in 24 cycles passes a two-window drift test.
+     - medium
+     - drift_deg is the span of each output's unwrapped per-cycle phase over 32 cycles, and
+       a wrong edge count is a slip of 360 degrees.
+     - tests/measure.test (lock-2.1 to lock-2.5, phase-6.x); row lock_range.
+     - The slipping case reads 360 degrees in both directions; the tests pass.
+   * - 10
+     - A minimum first buffer inverter alone gives 0.79 degrees of sigma per output.
+     - medium
+     - First buffer inverter of at least four times minimum area; sigma budget 0.8 degrees.
+     - Row phase_error_mismatch.
+     - MISMATCH_RESULT
+   * - 11
+     - Five corners at 3 min a run take 42 to 52 min of CI.
+     - medium
+     - Three corners, at most 1.5 min per run, an 80 ns phase bench.
+     - CI time and longest run, recorded in each closing note.
+     - CI_RESULT
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Present result
+   * - 12
+     - INJ held low with EN low makes the injection pfets fight the ring reset (a DC path),
+       and after EN the still-low INJ pulls all four even nodes high before EN_LATE.
+     - high
+     - Series starving devices in every injection stack and dummy, on PBIAS_INJ and
+       NBIAS_INJ, which are off until the injection enable (about 2 ns after EN_LATE).
+       EN still releases the ring directly.
+     - Rows powerdown_current, wakeup, ring_startup.
+     - Fixed in the circuit. The ring can still latch for other reasons (finding 6).
+   * - 13
+     - The phase deck started with EN high, so it never saw the plate levels that sleep
+       leaves on the band units.
+     - medium
+     - The phase deck, its mismatch runs included, starts from power-down and raises EN at
+       5 ns.
+     - Rows phase_error, phase_error_mismatch.
+     - Fixed in the bench.
+   * - 14
+     - The start-up bench could pass with a ring that latches, because the reset erased the
+       preset, and it never tried the even-high state.
+     - high
+     - The bench presets both latch states with EN already high, times each start from the
+       release plus the EN-to-release delay of the wake case, and prints the slowest.
+     - Row ring_startup.
+     - Fixed in the bench, which now shows the ring staying latched (finding 6).
