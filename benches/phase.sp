@@ -20,8 +20,8 @@ ren en_source en 1k
 
 xdut vdd 0 ckp ckn en band0 band1 band2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 amalock
 
-* Plate of an off band unit on R0: bit 0 where it is off, else bit 1
-bplate plate 0 v = band_b0 > 0.5 ? v(xdut.xcore.xband0.p1a) : v(xdut.xcore.xband0.p0)
+* Plate of the lowest off band unit on R0 (at code 7 every unit is on, and bit 2's plate is shown)
+bplate plate 0 v = band_b0 < 0.5 ? v(xdut.xcore.xband0.p0) : band_b1 < 0.5 ? v(xdut.xcore.xband0.p1a) : v(xdut.xcore.xband0.p2a)
 
 * Sampler inputs, 20 fF each
 xload0 ph0 0 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1

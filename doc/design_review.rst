@@ -138,3 +138,62 @@ Second review of the plan
        release plus the EN-to-release delay of the wake case, and prints the slowest.
      - Row ring_startup.
      - Fixed in the bench, which now shows the ring staying latched (finding 6).
+
+Review of the changed design
+----------------------------
+
+The ring, the bias cell and the driver's shorting gate changed from the plan (low-Vt
+pull-ups with wide starving devices, a resistor-fed reference, a second delay before the
+injection is enabled, a low-Vt shorting gate). A reviewer who had no part in the changes
+read them against the specification and ran the project's benches and short decks of
+their own on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Present result
+   * - 15
+     - The drivers' INJ duty cycle is 39% at ss_cold into the real injection load, and the
+       injection copies it onto the even nodes (split -14.5 degrees in the review's run).
+     - high
+     - Drivers that hold 50% into the real load, then a new band centring. A buffered driver
+       and quarter-size injection were tried (doc/failures.rst).
+     - Rows phase_error, duty_cycle at ss_cold.
+     - Open, listed in signoff/pending.
+   * - 16
+     - The wake-up at ss_cold latched at three of eight EN offsets.
+     - high
+     - Injection enabled about 8 ns after EN_LATE at ss_cold (a 400 fF delay capacitor).
+     - Row wakeup.
+     - WAKE_OFFSETS
+   * - 17
+     - An EN-low pulse of 3 to 8 ns leaves the ring latched: INJ falls at once while the
+       injection bias and the weak clamps hold the ring bias for 6 to 10 ns.
+     - high
+     - EN_LATE and the injection enable fall with EN; 4 um clamps; a minimum EN-low time of
+       20 ns in the README.
+     - No bench yet; the review's pulse runs.
+     - Fix in the cell; the pulse case is not rerun on it.
+   * - 18
+     - At tt process, 27 C, code 3, the phase error is 6.0 degrees at 1.62 V and at 1.98 V,
+       because the reference current and the railed starving devices let VDD set the ring's
+       speed.
+     - medium
+     - A supply-independent reference with starving devices in saturation. The locked
+       corners do not include these points.
+     - Not covered by a locked row; the review's runs.
+     - Open. Stated in the README.
+   * - 19
+     - The bias cell draws 0.5 mA at tt and releases the ring 6 to 7 ns after EN against a
+       2 ns budget, with the ring bias railed.
+     - medium
+     - Mirror ratios that put the starving devices in saturation, or EN-switched rails with
+       a strong driver.
+     - Row wakeup; startup prints the release time.
+     - Open. The total supply current still meets 5 mA.

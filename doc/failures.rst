@@ -87,9 +87,35 @@ Even/odd split at ss_cold
 Seen in the phase bench: the injected (even) outputs sit 3.3 degrees (tt), -7.3 degrees
 (ss_cold) and 3.0 degrees (ff_hot) from the odd ones, so the phase error after the grid fit
 is 2.1, 4.0 and 1.7 degrees. At ss_cold the duty cycle of the outputs spreads from 46.3 to
-51.0%. The injection stacks add drive to the even nodes only, and at ss_cold the chosen code
-leaves the ring 5.6% slow, which moves the odd nodes a further 2.5 degrees.
-Status: open, listed under phase_error and duty_cycle at ss_cold.
+51.0%. The injection stacks act on the even nodes only, the drivers' INJ duty cycle is
+39% at ss_cold (the NOR drives about 20 fF of injection gates, not the 10 fF it was sized
+for), and the chosen code leaves the ring 5.6% slow there.
+Attempts, each the phase bench at the three corners:
+
+1. A two-inverter buffer after the driver's NOR, so that INJ is rail-to-rail with sharp
+   edges: 2.4 degrees at ss_cold, but 5.1 (tt) and 4.5 degrees (ff_hot), with splits of
+   9.3 and 8.2 degrees, because the stronger injection pulls the even nodes harder.
+2. The buffer with injection stacks and dummies at a quarter of the main inverters: the
+   split depends on the band code by about 4.5 degrees a step. The best codes gave
+   1.1 degrees (tt, code 5), 1.5 degrees (ss_cold, code 2) and 4.0 degrees (ff_hot,
+   code 7, the last code), and ff_hot lost lock at code 5, so the lock-range rows could not
+   hold at the codes that null the split.
+3. The present drivers with other codes: ss_cold code 0 stays latched (see above).
+
+Status: open. The split is zero only with the ring about 12% slower than the input, which
+the lock range does not allow. Injection that treats the odd nodes alike, or drivers whose
+INJ duty cycle holds 50% into the real load, are the candidates. phase_error and
+duty_cycle at ss_cold are listed as unmet.
+
+Ring left dead by a short EN-low pulse
+--------------------------------------
+Found in the review of the changed design: with EN low for 3 to 8 ns at tt, the drivers'
+INJ fell at once while the injection bias stayed on for 6 ns, and the 0.42 um clamps took
+over 10 ns to pull 1.3 pF of starving gates off; the ring latched and stayed latched.
+Fix: EN_LATE and the injection enable are NOR gates of EN_B and their delayed signals, so
+they fall with EN, and the bias clamps are 4 um wide. The review's own trial of this fix
+recovered a 4 ns pulse but not a 6 ns one. The pulse case has not been rerun on the
+committed cell; a minimum EN-low time of 20 ns is stated in the README.
 
 Band code at tt
 ---------------

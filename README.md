@@ -14,6 +14,15 @@ EN -------> bias ----(EN_B, EN_LATE, ring and injection bias)------------+  band
 
 RESULTS_TABLE
 
+## Known limitations
+
+These are open in signoff/pending and in doc/failures.rst, with the runs behind them.
+
+- Both latch states of the ring (even nodes all high or all low) are stable with the present cross-coupled pairs. The ring does not start from them (row ring_startup), and a common push on the four INJ nets can trap it there. This is why the wake-up misses at one EN offset at ss_cold.
+- At ss_cold the injected outputs sit about 7 degrees from the others, so the phase error is 4.0 degrees and the duty cycle reaches 46.3%.
+- Hold EN low for at least 20 ns before raising it again. Shorter pulses were seen to leave the ring latched before the enables were made to fall with EN, and the pulse case has not been rerun since.
+- At typical process and 27 C the phase error reaches 6 degrees at 1.62 V and at 1.98 V (review runs, not a locked corner), because the ring bias follows VDD.
+
 ## Ports
 
 | Pin | Direction | Function |
