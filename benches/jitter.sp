@@ -86,25 +86,39 @@ op
 let supply = v(vdd)
 set supply_value = "$&supply"
 
-* Find the ring trip points, where a node equals its held inputs
-dc vhold_even 0 $supply_value 5m
+* Find the ring trip points, where a node equals its held inputs, coarse then fine
+dc vhold_even 0 $supply_value 50m
+let trip_even = -1
+meas dc trip_even when v(even)=v(hold_even)
+let low = trip_even - 50m
+let high = trip_even + 50m
+set low_value = "$&low"
+set high_value = "$&high"
+dc vhold_even $low_value $high_value 2m
 let trip_even = -1
 meas dc trip_even when v(even)=v(hold_even)
 set trip_even_value = "$&trip_even"
-dc vhold_odd 0 $supply_value 5m
+dc vhold_odd 0 $supply_value 50m
+let trip_odd = -1
+meas dc trip_odd when v(odd)=v(hold_odd)
+let low = trip_odd - 50m
+let high = trip_odd + 50m
+set low_value = "$&low"
+set high_value = "$&high"
+dc vhold_odd $low_value $high_value 2m
 let trip_odd = -1
 meas dc trip_odd when v(odd)=v(hold_odd)
 set trip_odd_value = "$&trip_odd"
 
 * Find the buffer input that puts its output at half supply, coarse then fine
-dc vbuffer 0 $supply_value 5m
+dc vbuffer 0 $supply_value 50m
 let trip_buffer = -1
 meas dc trip_buffer when v(buffer_out)=$supply_value/2
-let low = trip_buffer - 5m
-let high = trip_buffer + 5m
+let low = trip_buffer - 50m
+let high = trip_buffer + 50m
 set low_value = "$&low"
 set high_value = "$&high"
-dc vbuffer $low_value $high_value 50u
+dc vbuffer $low_value $high_value 1m
 let trip_buffer = -1
 meas dc trip_buffer when v(buffer_out)=$supply_value/2
 set trip_buffer_value = "$&trip_buffer"

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given
 only the specification and the plan. Each finding below was worked as a concrete failing
 case. The table carries every finding forward with the fix taken and the test or run that
-covers it. Present results are from schematic simulations (ngspice, the leaf-cell netlists
-with estimated wire loads); no layout exists yet.
+covers it. Present results are from the CI run on commit 251282f (schematic: ngspice on the leaf-cell
+netlists with estimated wire loads) unless a row names another run; no layout exists yet.
 
 Review of the plan
 ------------------
@@ -36,27 +36,27 @@ Review of the plan
      - No resistor. An off plate self-biases through its switch junction.
      - Row powerdown_current at ff_hot with BAND = 7; plate peak and trough from the phase
        bench.
-     - POWERDOWN_RESULT
+     - 0.75 uA at ff_hot with BAND = 7 (limit 5 uA). The lowest off plate on R0 swings from -0.005 to 1.67 V at tt and to 1.54 V at ss_cold.
    * - 3
      - With INJ held low in power-down the driver input charges through R_f C_in for 9 to
        16 ns, with INJ railed.
      - high
      - Shorting gate until EN_LATE, INJ low until EN_LATE, high-pass corner at most 150 MHz.
      - Rows driver_startup, ring_startup, wakeup.
-     - DRIVER_RESULT
+     - driver_startup 3.4 to 7.0 ns (limit 10). ring_startup not met (finding 6).
    * - 4
      - Single-sided nfet injection skews the even nodes by 4 to 6 degrees.
      - high
      - Push-pull injection ratioed like the ring inverters, matched dummies on the odd nodes.
      - Rows phase_error, duty_cycle; split_deg from the phase bench.
-     - SPLIT_RESULT
+     - Split 3.3 (tt), -7.3 (ss_cold), 3.0 degrees (ff_hot); phase error 2.1, 4.0 and 1.7 degrees. ss_cold is not met (finding 15).
    * - 5
      - Injection strength falls to 0.42 of typical at ss_cold.
      - high
      - A second driver inverter restores rail-to-rail INJ; the injection stacks are starved
        from the ring bias, so their strength tracks the ring's.
      - Row lock_range at ss_cold.
-     - LOCK_RESULT
+     - Locked within 0.05 degrees at 1.08 GHz at ss_cold; at 0.92 GHz the ring latched (finding 6).
    * - 6
      - The latch state (even nodes low, odd high) satisfies all eight main inverters and can
        be stable.
@@ -72,7 +72,7 @@ Review of the plan
      - medium
      - The wake-up rows run EN at eight offsets across one input period.
      - Rows wakeup and wakeup_stretch.
-     - WAKE_RESULT
+     - 8.8 to 23.0 ns in 23 of 24 runs; one run at ss_cold latched.
    * - 8
      - Two READY cycles can raise READY just after a 30 ns wake-up.
      - medium
@@ -92,13 +92,13 @@ Review of the plan
      - medium
      - First buffer inverter of at least four times minimum area; sigma budget 0.8 degrees.
      - Row phase_error_mismatch.
-     - MISMATCH_RESULT
+     - 4.22 degrees, the worst of 10 samples at tt (limit 6).
    * - 11
      - Five corners at 3 min a run take 42 to 52 min of CI.
      - medium
      - Three corners, at most 1.5 min per run, an 80 ns phase bench.
      - CI time and longest run, recorded in each closing note.
-     - CI_RESULT
+     - CI 14.6 min on 8 cores. Alone with signoff sim: lock 91 s; phase 82 s, wake-up 83 s and start-up 74 s, three at once; jitter 82 s after its DC sweeps were made coarser (281 s under CI load before).
 
 Second review of the plan
 -------------------------
@@ -171,7 +171,7 @@ their own on the schematic.
      - high
      - Injection enabled about 8 ns after EN_LATE at ss_cold (a 400 fF delay capacitor).
      - Row wakeup.
-     - WAKE_OFFSETS
+     - Seven of eight offsets wake at ss_cold (22.3 to 23.0 ns); offset 0.625 ns still latches.
    * - 17
      - An EN-low pulse of 3 to 8 ns leaves the ring latched: INJ falls at once while the
        injection bias and the weak clamps hold the ring bias for 6 to 10 ns.

@@ -12,7 +12,34 @@ EN -------> bias ----(EN_B, EN_LATE, ring and injection bias)------------+  band
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's spec/table.md from the CI run (`make test`) on a clean clone of commit 251282f, on 8 cores in 14.6 min. Every figure comes from the schematic: the leaf-cell netlists with junction areas and the estimated wire loads of spice/wires_core.spice and spice/wires_top.spice. The core is not drawn yet, so no figure is from an extracted layout, although some rows name the extracted core as their final form. A row marked not measured gave no figure, and the reason is in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Locked: drift of every output against the input, last 32 cycles, typical corner | at most 1 | 0.035857 | deg | tt | 0.035857 | 0.035857 | met on the schematic |
+| Locked: drift of every output against the input, last 32 cycles | at most 1 | 0.093653 | deg | ss_cold | 0.0032373 | 0.093653 | met on the schematic |
+| Phase error of every output against a fitted 45-degree grid at 1.0 GHz, corner's band code, extracted core | at most 3 | 4.0173 | deg | ss_cold | 1.7116 | 4.0173 | missed on the schematic |
+| Phase error of every output with mismatch, 10 fixed-seed samples, extracted core | at most 6 | 4.2222 | deg | tt sample 8 | 1.702 | 4.2222 | met on the schematic |
+| Duty cycle of each output | at least 47, at most 53 | 46.263 | % | ss_cold | 46.263 | 51.044 | missed on the schematic |
+| Locked at 0.92 and 1.08 GHz with the corner's band code: drift against the input, last 32 cycles | at most 1 |  | deg |  |  |  | not measured |
+| Wake-up from EN to all phases within 5 degrees of final, EN at eight offsets within one input period, extracted core | at most 30 |  | ns |  |  |  | not measured |
+| Wake-up from EN to all phases within 5 degrees of final, EN at eight offsets within one input period, stretch | at most 15 |  | ns |  |  |  | not measured (stretch) |
+| Supply current at 1.0 GHz, locked, typical, 1.8 V, 27 C | at most 5 | 4.0983 | mA | tt | 4.0983 | 4.0983 | met on the schematic |
+| Analog supply current with EN low, fast, 1.98 V, 85 C | at most 5 | 0.74898 | uA | ff_hot | 0.74898 | 0.74898 | met on the schematic |
+| Period jitter, an estimate from .noise of buffer and ring-node noise divided by the slew | at most 1 | 0.7182 | ps | ss_cold | 0.56739 | 0.7182 | met on the schematic (stretch) |
+| Phase margin of the self-bias feedback loop of an injection driver | at least 45 | 73.792 | deg | ss_cold | 73.792 | 91.766 | met on the schematic |
+| Start-up of the ring from its even-low latch state (R0, R2, R4, R6 low), input quiet: EN to the third full-swing rising edge of PH0 | at most 10 |  | ns |  |  |  | not measured |
+| Start-up of the self-biased injection drivers: EN to every driver input within 10 mV of its final bias, input clock quiet | at most 10 | 7.0189 | ns | ss_cold | 3.4025 | 7.0189 | met on the schematic |
+| Model against transistors: largest difference of any output's fitted phase error | at most 1 |  | deg |  |  |  | not measured |
+| EN to READY, whole chain with the sequencer, sysclk edge 0.5 ns and 9.5 ns after EN | at most 60 |  | ns |  |  |  | not measured |
+| READY time less wake-up time, whole chain with the sequencer, sysclk edge 0.5 ns and 9.5 ns after EN | at least 0 |  | ns |  |  |  | not measured |
+| Self-checking bench of the READY sequencer around the model, failures | at most 0 |  |  |  |  |  | not measured |
+| Reset test of the READY sequencer in Icarus Verilog, unknown output values after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations of the sequencer after detailed routing | at most 0 |  |  |  |  |  | not measured |
+
+Further figures from the same run: phase error 2.08 degrees (tt), 4.02 degrees (ss_cold) and 1.71 degrees (ff_hot), with even/odd splits of 3.3, -7.3 and 3.0 degrees; drift at 0.92 and 1.08 GHz 0.005 to 0.05 degrees in five of six runs, the sixth (ss_cold, 0.92 GHz) latched; wake-up 8.8 to 11.2 ns (ff_hot), 11.2 to 14.3 ns (tt) and 22.3 to 23.0 ns (ss_cold) in 23 of 24 runs, the 24th (ss_cold, offset 0.625 ns) latched; free-running frequency with the input quiet 1.09 GHz (tt), 1.01 GHz (ss_cold) and 1.11 GHz (ff_hot).
 
 ## Known limitations
 
@@ -37,7 +64,7 @@ These are open in signoff/pending and in doc/failures.rst, with the runs behind 
 
 | Cell | File | Content |
 |---|---|---|
-| amalock_bias | xschem/amalock_bias.sch | EN_B, EN_LATE (EN delayed by an RC of about 2 ns), the buffer's tail bias from a resistor-fed diode, the ring bias, and the injection bias that follows the ring bias only after EN_LATE |
+| amalock_bias | xschem/amalock_bias.sch | EN_B, EN_LATE (EN delayed by an RC of about 2 ns), the buffer's tail bias from a resistor-fed diode, the ring bias, and the injection bias, which follows the ring bias only after a second delay of about 2 to 8 ns; both enables fall with EN |
 | amalock_inbuf | xschem/amalock_inbuf.sch | nfet pair with res_high_po loads and a 1 mA tail |
 | amalock_ppf | xschem/amalock_ppf.sch | three RC stages of res_high_po and cap_mim_m3_1, poles at 0.70, 1.00 and 1.45 GHz |
 | amalock_injdrv | xschem/amalock_injdrv.sch | coupling cap, self-biased low-Vt inverter with a res_high_po feedback resistor, a shorting gate until EN_LATE, and a NOR that restores a rail-to-rail INJ |
@@ -57,6 +84,6 @@ You need the machine's ngspice, xschem, Tcl and the SKY130 kit under PDK_ROOT, a
 |---|---|
 | `make sim` | netlists the schematics and runs the phase bench at tt, printing the eight phases, the phase error, drift, duty cycle and supply current |
 | `make test` | netlists, runs the measurement-script tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
-| `make band` | the ring-alone band sweep at three corners (about ten minutes, not part of CI) |
+| `make band` | the ring-alone band sweep at three corners (about 3 min on 8 cores, not part of CI), recorded in doc/band_sweep.rst |
 
 The benches in benches/ are plain ngspice decks. Figures of phase, drift, duty cycle, wake-up, start-up and current come from scripts/amalock_measure.tcl, which reads the waveforms each deck writes; its tests are in tests/ (`tclsh tests/all.tcl`).
