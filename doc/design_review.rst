@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given
 only the specification and the plan. Each finding below was worked as a concrete failing
 case. The table carries every finding forward with the fix taken and the test or run that
-covers it. Present results are from the CI run on commit 251282f (schematic: ngspice on the leaf-cell
+covers it. Present results are from the CI run on commit 97ee4f0 (schematic: ngspice on the leaf-cell
 netlists with estimated wire loads) unless a row names another run; no layout exists yet.
 
 Review of the plan
@@ -98,7 +98,7 @@ Review of the plan
      - medium
      - Three corners, at most 1.5 min per run, an 80 ns phase bench.
      - CI time and longest run, recorded in each closing note.
-     - CI 14.6 min on 8 cores. Alone with signoff sim: lock 91 s; phase 82 s, wake-up 83 s and start-up 74 s, three at once; jitter 82 s after its DC sweeps were made coarser (281 s under CI load before).
+     - CI 12.3 min on 8 cores (commit 97ee4f0). Alone with signoff sim: lock 91 s; phase 82 s, wake-up 83 s and start-up 74 s, three at once; jitter 82 s after its DC sweeps were made coarser (281 s under CI load before).
 
 Second review of the plan
 -------------------------

@@ -12,7 +12,7 @@ EN -------> bias ----(EN_B, EN_LATE, ring and injection bias)------------+  band
 
 ## Results
 
-The table is signoff's spec/table.md from the CI run (`make test`) on a clean clone of commit 251282f, on 8 cores in 14.6 min. Every figure comes from the schematic: the leaf-cell netlists with junction areas and the estimated wire loads of spice/wires_core.spice and spice/wires_top.spice. The core is not drawn yet, so no figure is from an extracted layout, although some rows name the extracted core as their final form. A row marked not measured gave no figure, and the reason is in signoff/pending.
+The table is signoff's spec/table.md from the CI run (`make test`) on a clean clone of commit 97ee4f0, on 8 cores in 12.3 min. Every figure comes from the schematic: the leaf-cell netlists with junction areas and the estimated wire loads of spice/wires_core.spice and spice/wires_top.spice. The core is not drawn yet, so no figure is from an extracted layout, although some rows name the extracted core as their final form. A row marked not measured gave no figure, and the reason is in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -26,7 +26,7 @@ The table is signoff's spec/table.md from the CI run (`make test`) on a clean cl
 | Wake-up from EN to all phases within 5 degrees of final, EN at eight offsets within one input period, stretch | at most 15 |  | ns |  |  |  | not measured (stretch) |
 | Supply current at 1.0 GHz, locked, typical, 1.8 V, 27 C | at most 5 | 4.0983 | mA | tt | 4.0983 | 4.0983 | met on the schematic |
 | Analog supply current with EN low, fast, 1.98 V, 85 C | at most 5 | 0.74898 | uA | ff_hot | 0.74898 | 0.74898 | met on the schematic |
-| Period jitter, an estimate from .noise of buffer and ring-node noise divided by the slew | at most 1 | 0.7182 | ps | ss_cold | 0.56739 | 0.7182 | met on the schematic (stretch) |
+| Period jitter, an estimate from .noise of buffer and ring-node noise divided by the slew | at most 1 | 0.71763 | ps | ss_cold | 0.5674 | 0.71763 | met on the schematic (stretch) |
 | Phase margin of the self-bias feedback loop of an injection driver | at least 45 | 73.792 | deg | ss_cold | 73.792 | 91.766 | met on the schematic |
 | Start-up of the ring from its even-low latch state (R0, R2, R4, R6 low), input quiet: EN to the third full-swing rising edge of PH0 | at most 10 |  | ns |  |  |  | not measured |
 | Start-up of the self-biased injection drivers: EN to every driver input within 10 mV of its final bias, input clock quiet | at most 10 | 7.0189 | ns | ss_cold | 3.4025 | 7.0189 | met on the schematic |
