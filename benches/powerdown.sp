@@ -2,7 +2,7 @@ Amalock power-down bench
 .include $ROOT/spice/amalock.spice
 .include $ROOT/spice/band_table.spice
 
-* Supply and band code
+* Supply, and band code 7 so that every band switch is on and leaks
 vdd vdd 0 {vdd}
 vband0 band0 0 {1*vdd}
 vband1 band1 0 {1*vdd}

@@ -83,7 +83,7 @@ You need the machine's ngspice, xschem, Tcl and the SKY130 kit under PDK_ROOT, a
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the schematics and runs the phase bench at tt, printing the eight phases, the phase error, drift, duty cycle and supply current |
-| `make test` | netlists, runs the measurement-script tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make test` | netlists, checks that every schematic equals what its drawing script gives, runs the measurement-script tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make band` | the ring-alone band sweep at three corners (about 3 min on 8 cores, not part of CI), recorded in doc/band_sweep.rst |
 
 The benches in benches/ are plain ngspice decks. Figures of phase, drift, duty cycle, wake-up, start-up and current come from scripts/amalock_measure.tcl, which reads the waveforms each deck writes; its tests are in tests/ (`tclsh tests/all.tcl`).
