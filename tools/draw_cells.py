@@ -161,14 +161,14 @@ def draw_bias(path):
     s.mos("n", "MN2", 900, 400, "PBIAS_RING", "NBIAS", "VSS", "VSS", RING_MIRROR_W, 0.5,
           "ring reference, short to keep NBIAS fast")
     s.mos("p", "MP2", 900, 0, "PBIAS_RING", "PBIAS_RING", "VDD", "VDD", RING_DIODE_P, 0.25,
-          "1/8 of a ring source")
+          "ring pfet diode, a 36th of a ring source")
     s.mos("p", "MP3", 1300, 0, "NBIAS_RING", "PBIAS_RING", "VDD", "VDD", 3 * RING_DIODE_P, 0.25,
           "3x MP2: NBIAS_RING settles with PBIAS_RING")
     s.mos("n", "MN3", 1300, 400, "NBIAS_RING", "NBIAS_RING", "VSS", "VSS", 3 * RING_DIODE_N, 0.25,
-          "1/4 of a ring sink")
+          "ring nfet diode, a 12th of a ring sink")
     s.mos("n", "MC2", 1700, 400, "NBIAS_RING", "EN_B", "VSS", "VSS", 4, 0.15, "ring off fast: 1.3 pF of gates")
     s.mos("p", "MC3", 1700, 0, "PBIAS_RING", "EN", "VDD", "VDD", 4, 0.15, "ring off fast: 1.3 pF of gates")
-    # injection bias follows the ring bias once EN_LATE is high
+    # injection bias follows the ring bias once EN_INJ is high
     s.mos("n", "MG1", 2200, 400, "NBIAS_INJ", "EN_INJ", "NBIAS_RING", "VSS", 1, 0.15, "pass gate")
     s.mos("p", "MG2", 2500, 400, "NBIAS_INJ", "EN_INJ_B", "NBIAS_RING", "VDD", 1, 0.15, "pass gate")
     s.mos("n", "MG3", 2800, 400, "NBIAS_INJ", "EN_INJ_B", "VSS", "VSS", 4, 0.15, "injection off until drivers settle")

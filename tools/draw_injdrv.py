@@ -64,7 +64,7 @@ mos("pfet_01v8_lvt", 1100, 60, "M6", 2, 0.35, 1, "pfet_01v8_lvt", "B", "EN_LATE"
 mos("pfet_01v8", 1900, -200, "M9", 13.5, 0.15, 6, "pfet_01v8", "PH2", "EN_LATE_B", "VDD", "VDD",
     "Header of the second stage, 1.5 times M3.")
 mos("pfet_01v8_lvt", 1900, -60, "M8", 6.75, 0.35, 3, "pfet_01v8_lvt", "INJ", "B", "PH2", "VDD",
-    "M7 to M10 copy the first stage at 1.5 times its width, so their threshold\nfollows the bias at B at every corner. The factor is set by the 10 fF of INJ.")
+    "M7 to M10 copy the first stage at 1.5 times its width, so their threshold\nfollows the bias at B at every corner. Sized for 10 fF; the injection\nstack and wire load INJ with about 20 fF, which skews INJ at ss_cold.")
 mos("nfet_01v8_lvt", 1900, 60, "M7", 2.25, 0.15, 3, "nfet_01v8_lvt", "INJ", "B", "NF2", "VSS",
     "1.5 times M1.")
 mos("nfet_01v8", 1900, 200, "M10", 4.5, 0.15, 3, "nfet_01v8", "NF2", "EN_LATE", "VSS", "VSS",

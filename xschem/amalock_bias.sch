@@ -51,7 +51,7 @@ C {lab_pin.sym} 920 30 0 1 {name=l20 lab=PBIAS_RING}
 C {lab_pin.sym} 880 0 0 1 {name=l21 lab=PBIAS_RING}
 C {lab_pin.sym} 920 -30 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 920 0 0 1 {name=l23 lab=VDD}
-T {1/8 of a ring source} 960 -45 0 0 0.2 0.2 {}
+T {ring pfet diode, a 36th of a ring source} 960 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MP3 L=0.25 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 1 {name=l24 lab=NBIAS_RING}
 C {lab_pin.sym} 1280 0 0 1 {name=l25 lab=PBIAS_RING}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 1320 370 0 1 {name=l28 lab=NBIAS_RING}
 C {lab_pin.sym} 1280 400 0 1 {name=l29 lab=NBIAS_RING}
 C {lab_pin.sym} 1320 430 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 1320 400 0 1 {name=l31 lab=VSS}
-T {1/4 of a ring sink} 1360 355 0 0 0.2 0.2 {}
+T {ring nfet diode, a 12th of a ring sink} 1360 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 400 0 0 {name=MC2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 370 0 1 {name=l32 lab=NBIAS_RING}
 C {lab_pin.sym} 1680 400 0 1 {name=l33 lab=EN_B}

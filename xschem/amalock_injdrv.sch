@@ -76,7 +76,8 @@ C {lab_pin.sym} 1920 -30 0 1 {name=l35 lab=INJ}
 C {lab_pin.sym} 1920 -60 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 1880 -60 0 0 {name=l37 lab=B}
 T {M7 to M10 copy the first stage at 1.5 times its width, so their threshold
-follows the bias at B at every corner. The factor is set by the 10 fF of INJ.} 2030 -80 0 0 0.2 0.2 {}
+follows the bias at B at every corner. Sized for 10 fF; the injection
+stack and wire load INJ with about 20 fF, which skews INJ at ss_cold.} 2030 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 60 0 0 {name=M7 L=0.15 W=2.25 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 30 0 1 {name=l38 lab=INJ}
 C {lab_pin.sym} 1920 90 0 1 {name=l39 lab=NF2}
