@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR := /tmp
 
-.PHONY: all netlist drawn sim test unit signoff band clean
+.PHONY: all netlist sim test unit signoff band clean
 
 all: netlist
 
@@ -27,16 +27,6 @@ sim: netlist
 band: netlist
 	tclsh scripts/band_sweep.tcl
 
-# Committed schematics must equal what their drawing scripts give
-drawn:
-	@rm -rf build/drawn && mkdir -p build/drawn
-	@python3 tools/draw_cells.py build/drawn
-	@python3 tools/draw_front.py build/drawn
-	@python3 tools/draw_injdrv.py build/drawn/amalock_injdrv.sch
-	@for sheet in build/drawn/*.sch; do \
-	  cmp -s $$sheet xschem/$$(basename $$sheet) || { echo "xschem/$$(basename $$sheet) differs from its drawing script"; exit 1; }; \
-	done; echo "drawn: every schematic matches its script"
-
 unit:
 	tclsh tests/all.tcl
 
@@ -48,7 +38,7 @@ signoff: netlist
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: netlist drawn unit signoff
+test: netlist unit signoff
 
 clean:
 	rm -rf build

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by tools/draw_cells.py: change the script and redraw, not this file.} -700 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -500 0 0 {name=p1 lab=VSS}
 C {iopin.sym} -700 -480 0 0 {name=p2 lab=NODE}
 C {ipin.sym} -700 -460 0 0 {name=p3 lab=B0}

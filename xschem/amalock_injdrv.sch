@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by tools/draw_injdrv.py: change the script and redraw, not this file.} -700 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 -320 0 0 {name=p3 lab=IN}

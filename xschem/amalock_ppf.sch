@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by tools/draw_front.py: change the script and redraw, not this file.} -700 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -300 -280 0 0 {name=p2 lab=BP}
 C {ipin.sym} -300 -260 0 0 {name=p3 lab=BN}

@@ -74,7 +74,7 @@ These are open in signoff/pending and in doc/failures.rst, with the runs behind 
 | amalock_core | spice/amalock_core.spice | drivers, ring and band banks, with estimated core wiring (spice/wires_core.spice) |
 | amalock | spice/amalock.spice | the top, with estimated wiring between blocks (spice/wires_top.spice) |
 
-The schematics are drawn by the scripts in tools/ (`python3 tools/draw_cells.py`, `tools/draw_front.py`, `tools/draw_injdrv.py`), each device with the reason for its size beside it. Change a script and redraw rather than editing a schematic. The ring-alone band sweep and the choice of codes are recorded in doc/band_sweep.rst, the design failures met so far in doc/failures.rst, and the review findings with the runs that cover them in doc/design_review.rst.
+The schematics in xschem/ are the sources and are edited in xschem, each device with the reason for its size beside it. The ring-alone band sweep and the choice of codes are recorded in doc/band_sweep.rst, the design failures met so far in doc/failures.rst, and the review findings with the runs that cover them in doc/design_review.rst.
 
 ## Use
 
@@ -83,7 +83,7 @@ You need the machine's ngspice, xschem, Tcl and the SKY130 kit under PDK_ROOT, a
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the schematics and runs the phase bench at tt, printing the eight phases, the phase error, drift, duty cycle and supply current |
-| `make test` | netlists, checks that every schematic equals what its drawing script gives, runs the measurement-script tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make test` | netlists, runs the measurement-script tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make band` | the ring-alone band sweep at three corners (about 3 min on 8 cores, not part of CI), recorded in doc/band_sweep.rst |
 
 The benches in benches/ are plain ngspice decks. Figures of phase, drift, duty cycle, wake-up, start-up and current come from scripts/amalock_measure.tcl, which reads the waveforms each deck writes; its tests are in tests/ (`tclsh tests/all.tcl`).
