@@ -4,7 +4,8 @@ namespace eval amalock {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable outputs {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}
     variable drivers {drv0 drv1 drv2 drv3}
-    variable modes {phase lock wakeup powerdown startup settle}
+    variable injections {inj0 inj2 inj4 inj6}
+    variable modes {phase lock wakeup pulse powerdown startup settle}
 }
 
 proc amalock::fail {message} {
@@ -339,10 +340,13 @@ proc amalock::duty {waves name vdd} {
     return [expr {100.0 * [mean $fractions]}]
 }
 
-proc amalock::enable_time {waves vdd} {
+proc amalock::enable_time {waves vdd {which first}} {
     set rises [crossings [dict get $waves time] [dict get $waves en] [expr {$vdd / 2.0}] rise]
     if {[llength $rises] == 0} {
         fail "en never rises through VDD/2"
+    }
+    if {$which eq "last"} {
+        return [lindex $rises end]
     }
     return [lindex $rises 0]
 }
@@ -351,7 +355,8 @@ proc amalock::enable_time {waves vdd} {
 
 proc amalock::phase_figures {waves path vdd options} {
     variable outputs
-    require $waves $path [list ckp ckn {*}$outputs idd plate]
+    variable injections
+    require $waves $path [list ckp ckn {*}$outputs {*}$injections idd plate]
     set times [dict get $waves time]
     set crossings [input_crossings $waves]
 
@@ -382,6 +387,9 @@ proc amalock::phase_figures {waves path vdd options} {
     foreach name $outputs {
         lappend figures duty_pct [duty $waves $name $vdd]
     }
+    foreach name $injections {
+        lappend figures inj_duty_pct [duty $waves $name $vdd]
+    }
 
     # Average supply and find plate extremes over the same 16 cycles
     set start [lindex $window 0]
@@ -401,7 +409,10 @@ proc amalock::lock_figures {waves path vdd options} {
 proc amalock::wakeup_figures {waves path vdd options} {
     variable outputs
     require $waves $path [list ckp ckn {*}$outputs en]
-    set enable [enable_time $waves $vdd]
+
+    # Time a pulse bench from its last EN rise
+    set which [expr {[dict get $options mode] eq "pulse" ? "last" : "first"}]
+    set enable [enable_time $waves $vdd $which]
 
     # Take every whole input cycle after EN
     set window [lmap crossing [input_crossings $waves] {
@@ -445,6 +456,10 @@ proc amalock::wakeup_figures {waves path vdd options} {
         set latest [expr {max($latest, $settled)}]
     }
     return [list wake_ns [expr {1e9 * ($latest - $enable)}]]
+}
+
+proc amalock::pulse_figures {waves path vdd options} {
+    return [wakeup_figures $waves $path $vdd $options]
 }
 
 proc amalock::powerdown_figures {waves path vdd options} {

@@ -142,8 +142,9 @@ proc clock_bench {name args} {
     set options [dict merge {
         period 1e-9 first 0.3e-9 stop 40e-9 vdd 1.8 edge 30e-12
         phases {} rises {} duty {0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5}
-        idd_base 3.2e-3 spike 10e-3 enable {} flat {}
-        names {time v(ckp) v(ckn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) idd v(plate)}
+        idd_base 3.2e-3 spike 10e-3 enable {} flat {} inj_duty {0.5 0.5 0.5 0.5}
+        names {time v(ckp) v(ckn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) idd v(plate)
+            v(inj0) v(inj2) v(inj4) v(inj6)}
     } $args]
     dict with options {}
     progress "writing $name"
@@ -194,9 +195,22 @@ proc clock_bench {name args} {
         lappend columns [square_values $times $output_rises [lindex $duty $k] $vdd $edge $stop]
     }
     lappend columns $idd $plate
+
+    # Drive each injection net in antiphase with its even output
+    foreach k {0 2 4 6} fraction $inj_duty {
+        set inj_rises [locked_rises $first $period $stop $edge [list constant_phase [expr {45.0 * $k + 180.0}]]]
+        lappend columns [square_values $times $inj_rises $fraction $vdd $edge $stop]
+    }
+
+    # Hold EN low between each pair of edges after the first
     if {$enable ne ""} {
         lappend names v(en)
-        lappend columns [pwl_values $times [list [expr {$enable - 25e-12}] 0.0 [expr {$enable + 25e-12}] $vdd]]
+        set corners [list [expr {[lindex $enable 0] - 25e-12}] 0.0 [expr {[lindex $enable 0] + 25e-12}] $vdd]
+        foreach {low high} [lrange $enable 1 end] {
+            lappend corners [expr {$low - 25e-12}] $vdd [expr {$low + 25e-12}] 0.0 \
+                [expr {$high - 25e-12}] 0.0 [expr {$high + 25e-12}] $vdd
+        }
+        lappend columns [pwl_values $times $corners]
     }
 
     set path [file join $scratch $name.txt]
@@ -313,11 +327,11 @@ test phase-1.3 {split is even minus odd} -body {
     near [figure $early split_deg] 0.5 0.01
 } -result 0.5
 
-test phase-1.4 {every figure is printed, duty once per output} -body {
-    lmap name {phase0_deg phase7_deg error_deg split_deg drift_deg duty_pct idd_ma plate_max_v plate_min_v} {
+test phase-1.4 {every figure is printed, duty once per output and per driver} -body {
+    lmap name {phase0_deg phase7_deg error_deg split_deg drift_deg duty_pct inj_duty_pct idd_ma plate_max_v plate_min_v} {
         llength [figures $early $name]
     }
-} -result {1 1 1 1 1 8 1 1 1}
+} -result {1 1 1 1 1 8 4 1 1 1}
 
 set worst_first [clock_bench worst_first phases [grid_phases 30.0 {0 2.5 0 0 0 0 -1 0}]]
 set worst_last [clock_bench worst_last phases [grid_phases 30.0 {0 1 0 0 0 0 -2.5 0}]]
@@ -360,6 +374,28 @@ test phase-4.3 {duty of 60 percent first and 40 percent last} -body {
     set values [figures [run_measure [list phase --file $duty_ends --vdd 1.8]] duty_pct]
     list [near [lindex $values 0] 60 0.02] [near [lindex $values 7] 40 0.02]
 } -result {60 40}
+
+set inj_first [clock_bench inj_first phases [grid_phases 30.0 {0 0 0 0 0 0 0 0}] inj_duty {0.46 0.5 0.5 0.53}]
+set inj_last [clock_bench inj_last phases [grid_phases 30.0 {0 0 0 0 0 0 0 0}] inj_duty {0.53 0.5 0.5 0.46}]
+
+test phase-4.4 {injection duty of 46 and 53 percent, in driver order} -body {
+    lmap value [figures [run_measure [list phase --file $inj_first --vdd 1.8]] inj_duty_pct] expected {46 50 50 53} {
+        near $value $expected 0.02
+    }
+} -result {46 50 50 53}
+
+test phase-4.5 {injection duty of 53 percent first and 46 percent last} -body {
+    lmap value [figures [run_measure [list phase --file $inj_last --vdd 1.8]] inj_duty_pct] expected {53 50 50 46} {
+        near $value $expected 0.02
+    }
+} -result {53 50 50 46}
+
+test phase-4.6 {a phase bench without the injection nets fails} -body {
+    set path [clock_bench inj_missing phases [grid_phases 30.0 {0 0 0 0 0 0 0 0}] \
+        names {time v(ckp) v(ckn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) idd v(plate)
+            v(inj0) v(inj2) v(inj4) v(drv3)}]
+    failure [run_measure [list phase --file $path --vdd 1.8]] "*inj6*"
+} -result {failed cleanly}
 
 test phase-5.1 {supply current is a time average: 3.2 mA plus 10 mA spikes of 20 ps half width} -body {
     near [figure $early idd_ma] 3.4 0.005
@@ -406,7 +442,7 @@ test phase-6.4 {output 0 rising through 0 degrees reads near 0 and drifts 1.875 
 } -result {0.0 1.875}
 
 set near_full [clock_bench near_full phases [grid_phases 359.9 {0 0 0 0 0 0 0 0}] \
-    names {time CKP ckn PH0 v(ph1) V(PH2) ph3 ph4 ph5 ph6 ph7 IDD plate}]
+    names {time CKP ckn PH0 v(ph1) V(PH2) ph3 ph4 ph5 ph6 ph7 IDD plate INJ0 v(inj2) V(INJ4) inj6}]
 
 test phase-6.5 {a grid sitting just under 360 degrees, with mixed column names} -body {
     set result [run_measure [list phase --file $near_full --vdd 1.8]]
@@ -611,6 +647,68 @@ test wakeup-2.3 {EN that never rises fails} -body {
     failure [run_measure [list wakeup --file $locked_phase --vdd 1.8]] "*no column en*"
 } -result {failed cleanly}
 
+# Pulse bench
+
+# A first wake from power-down, then EN low from 30 to 33 ns; the outputs settle again after 33 ns.
+proc pulse_phase {final amplitude tau enable first period n} {
+    if {$first + $n * $period < $enable} {
+        return $final
+    }
+    return [settling_phase $final $amplitude $tau $enable $first $period $n]
+}
+
+proc pulse_case {name amplitudes} {
+    set enable 33.0e-9
+    set first 0.3e-9
+    set period 1e-9
+    set tau 2e-9
+    set rises {}
+    set expected $enable
+    foreach k {0 1 2 3 4 5 6 7} amplitude $amplitudes {
+        set final [expr {20.0 + 45.0 * $k}]
+        set phase_of [list pulse_phase $final $amplitude $tau $enable $first $period]
+        set output_rises [lmap rise [locked_rises $first $period 75e-9 30e-12 $phase_of] {
+            if {$rise > 30e-9 && $rise < $enable} continue
+            set rise
+        }]
+        lappend rises $output_rises
+
+        # Find the last edge after the pulse more than 5 degrees off
+        foreach rise $output_rises {
+            set n [expr {int(floor(($rise - $first) / $period))}]
+            if {$rise > $enable && abs([{*}$phase_of $n] - $final) > 5.0} {
+                set expected [expr {max($expected, $rise)}]
+            }
+        }
+    }
+    set path [clock_bench $name stop 75e-9 enable [list 5e-9 30e-9 $enable] rises $rises]
+    return [list $path [expr {1e9 * ($expected - $enable)}]]
+}
+
+lassign [pulse_case pulse_third {10 10 90 10 10 40 10 10}] pulse_third pulse_third_expected
+lassign [pulse_case pulse_sixth {10 10 40 10 10 10 90 10}] pulse_sixth pulse_sixth_expected
+
+test pulse-1.1 {wake after the pulse is timed from the last EN rise, slowest output ph2} -body {
+    if {$pulse_third_expected < 5.0} {
+        return "expected wake of $pulse_third_expected ns is too short to tell"
+    }
+    near [figure [run_measure [list pulse --file $pulse_third --vdd 1.8]] wake_ns] $pulse_third_expected 0.001
+} -result $pulse_third_expected
+
+test pulse-1.2 {slowest output ph6} -body {
+    near [figure [run_measure [list pulse --file $pulse_sixth --vdd 1.8]] wake_ns] $pulse_sixth_expected 0.001
+} -result $pulse_sixth_expected
+
+test pulse-1.3 {the wakeup mode on the same file times from the first EN rise} -body {
+    set wake [figure [run_measure [list wakeup --file $pulse_third --vdd 1.8]] wake_ns]
+    expr {$wake > $pulse_third_expected + 20.0 ? "from the first rise" : "$wake"}
+} -result {from the first rise}
+
+test pulse-2.1 {too few cycles after the last EN rise fails} -body {
+    set path [clock_bench pulse_late stop 60e-9 enable {5e-9 40e-9 50e-9} phases [grid_phases 20.0 {0 0 0 0 0 0 0 0}]]
+    failure [run_measure [list pulse --file $path --vdd 1.8]] "*cycles after EN*"
+} -result {failed cleanly}
+
 # Power-down bench
 
 set powerdown_path [file join $scratch powerdown.txt]
@@ -741,7 +839,7 @@ test input-1.1 {missing file} -body {
 } -result {failed cleanly}
 
 test input-1.2 {missing column} -body {
-    failure [run_measure [list phase --file [file join $cases missing_column.txt] --vdd 1.8]] "*no column plate*"
+    failure [run_measure [list phase --file [file join $cases missing_column.txt] --vdd 1.8]] "*no column*plate*"
 } -result {failed cleanly}
 
 test input-1.3 {garbled number} -body {
