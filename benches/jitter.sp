@@ -5,9 +5,7 @@ Amalock period jitter estimate
 * Supply, band code and the enable of the held stages
 vdd vdd 0 {vdd}
 ven_hold en_hold 0 {vdd}
-vband0 band0 0 {band_b0*vdd}
-vband1 band1 0 {band_b1*vdd}
-vband2 band2 0 {band_b2*vdd}
+xcode vdd band0 band1 band2 amalock_band_code
 
 * Full chain for the edge rates, clock from a 100-ohm differential source
 vckp ckp_source 0 sin({vdd-0.3} 0.2 1e9 0 0 0)

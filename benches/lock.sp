@@ -4,9 +4,7 @@ Amalock lock-range bench
 
 * Supply and band code
 vdd vdd 0 {vdd}
-vband0 band0 0 {band_b0*vdd}
-vband1 band1 0 {band_b1*vdd}
-vband2 band2 0 {band_b2*vdd}
+xcode vdd band0 band1 band2 amalock_band_code
 
 * Clock from a 100-ohm differential source, common mode VDD - 0.3 V
 vckp ckp_source 0 sin({vdd-0.3} 0.2 {fin} 0 0 0)

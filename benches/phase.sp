@@ -4,9 +4,7 @@ Amalock phase bench
 
 * Supply and band code
 vdd vdd 0 {vdd}
-vband0 band0 0 {band_b0*vdd}
-vband1 band1 0 {band_b1*vdd}
-vband2 band2 0 {band_b2*vdd}
+xcode vdd band0 band1 band2 amalock_band_code
 
 * Clock from a 100-ohm differential source, common mode VDD - 0.3 V
 vckp ckp_source 0 sin({vdd-0.3} 0.2 1e9 0 0 0)
@@ -21,7 +19,7 @@ ren en_source en 1k
 xdut vdd 0 ckp ckn en band0 band1 band2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 amalock
 
 * Plate of the lowest off band unit on R0 (at code 7 every unit is on, and bit 2's plate is shown)
-bplate plate 0 v = band_b0 < 0.5 ? v(xdut.xcore.xband0.p0) : band_b1 < 0.5 ? v(xdut.xcore.xband0.p1a) : v(xdut.xcore.xband0.p2a)
+bplate plate 0 v = v(band0) < {vdd/2} ? v(xdut.xcore.xband0.p0) : v(band1) < {vdd/2} ? v(xdut.xcore.xband0.p1a) : v(xdut.xcore.xband0.p2a)
 
 * Sampler inputs, 20 fF each
 xload0 ph0 0 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1

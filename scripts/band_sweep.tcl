@@ -7,9 +7,17 @@ namespace eval band {
     variable cells {amalock_bias amalock_ring amalock_bandcap amalock_outbuf}
     variable codes {0 1 2 3 4 5 6 7}
     variable corners {
-        tt      {section tt res nom  cap nom  temp 27  vdd 1.8}
-        ss_cold {section ss res high cap high temp -40 vdd 1.62}
-        ff_hot  {section ff res low  cap low  temp 85  vdd 1.98}
+        tt           {section tt res nom  cap nom  temp 27  vdd 1.8}
+        ss_cold      {section ss res high cap high temp -40 vdd 1.62}
+        ff_hot       {section ff res low  cap low  temp 85  vdd 1.98}
+        tt_1v62      {section tt res nom  cap nom  temp 27  vdd 1.62}
+        tt_1v98      {section tt res nom  cap nom  temp 27  vdd 1.98}
+        tt_m40c      {section tt res nom  cap nom  temp -40 vdd 1.8}
+        tt_85c       {section tt res nom  cap nom  temp 85  vdd 1.8}
+        tt_1v62_m40c {section tt res nom  cap nom  temp -40 vdd 1.62}
+        tt_1v62_85c  {section tt res nom  cap nom  temp 85  vdd 1.62}
+        tt_1v98_m40c {section tt res nom  cap nom  temp -40 vdd 1.98}
+        tt_1v98_85c  {section tt res nom  cap nom  temp 85  vdd 1.98}
     }
     variable target_ghz 1.0
     variable window {15e-9 30e-9}
@@ -309,14 +317,14 @@ proc band::report {} {
     puts "Free-running frequency of PH0 (GHz) and ring supply current (mA), schematic"
     set header [format "%-5s" code]
     foreach corner $names {
-        append header [format "  %13s %9s" "$corner GHz" mA]
+        append header [format "  %17s %6s" "$corner GHz" mA]
     }
     puts $header
     foreach code $codes {
         set row [format "%-5d" $code]
         foreach corner $names {
             set current [dict get $results $corner $code current]
-            append row [format "  %13s %9s" [show [frequency_ghz $corner $code] %.4f] \
+            append row [format "  %17s %6s" [show [frequency_ghz $corner $code] %.4f] \
                 [show [expr {$current eq "" ? "" : 1e3 * $current}] %.3f]]
         }
         puts $row
@@ -336,13 +344,13 @@ proc band::report {} {
             }
         }
         if {$best eq ""} {
-            puts [format "%-8s chosen code none, no run oscillates" $corner]
+            puts [format "%-13s chosen code none, no run oscillates" $corner]
             lappend chosen {}
             continue
         }
         lassign $best code distance frequency
         lappend chosen $frequency
-        puts [format "%-8s chosen code %d, %.4f GHz, detuning %+.1f%%" $corner $code $frequency \
+        puts [format "%-13s chosen code %d, %.4f GHz, detuning %+.1f%%" $corner $code $frequency \
             [expr {100.0 * ($frequency / $target_ghz - 1.0)}]]
     }
 
@@ -354,7 +362,7 @@ proc band::report {} {
     foreach corner $names {
         set range [ratio [list [frequency_ghz $corner 0] [frequency_ghz $corner 7]]]
         set margin [expr {$range eq "" || $spread eq "" ? "" : $range / $spread}]
-        puts [format "C(7)/C(0) %-8s %s, %s times the spread, at least 1.1: %s" $corner \
+        puts [format "C(7)/C(0) %-13s %s, %s times the spread, at least 1.1: %s" $corner \
             [show $range %.3f] [show $margin %.3f] [verdict $margin >= 1.1]]
     }
 }

@@ -1,6 +1,13 @@
-* Amalock band code for each corner
-* Codes from the ring-alone sweep and the full-chain runs: tt 3, ss_cold 1, ff_hot 7, picked by skew.
-.param band_code = {skew < -0.5 ? 1 : skew > 0.5 ? 7 : 3}
-.param band_b0 = {band_code - 2*floor(band_code/2)}
-.param band_b1 = {floor(band_code/2) - 2*floor(band_code/4)}
-.param band_b2 = {floor(band_code/4)}
+* Amalock band code for each condition
+* The code comes from the process corner (skew), the supply and the temperature, by the rule in
+* doc/band_sweep.rst. temper is read in B sources, because .param cannot see it.
+.param band_base = {skew < -0.5 ? 1 : skew > 0.5 ? 7 : 3}
+.param band_per_volt = 0
+.param band_per_kelvin = 0
+
+.subckt amalock_band_code VDD B0 B1 B2
+bcode code 0 v = max(0, min(7, floor({band_base} + {band_per_volt}*({vdd} - 1.8) + {band_per_kelvin}*(temper - 27) + 0.5)))
+bbit0 B0 0 v = v(VDD) * (v(code) - 2*floor(v(code)/2 + 0.01))
+bbit1 B1 0 v = v(VDD) * (floor(v(code)/2 + 0.01) - 2*floor(v(code)/4 + 0.01))
+bbit2 B2 0 v = v(VDD) * floor(v(code)/4 + 0.01)
+.ends
