@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR := /tmp
 
-.PHONY: all netlist sim test unit signoff band clean
+.PHONY: all netlist sim test unit signoff band split clean
 
 all: netlist
 
@@ -23,9 +23,13 @@ build/netlist/%.spice: xschem/%.sch
 sim: netlist
 	signoff sim signoff/amalock.toml phase --corner tt --samples 0
 
-# Ring-alone band sweep at the three corners (not part of CI)
+# Ring-alone band sweep at eleven conditions (not part of CI)
 band: netlist
 	tclsh scripts/band_sweep.tcl
+
+# Even/odd split of the full chain against the band code at the three corners (not part of CI)
+split: netlist
+	tclsh scripts/split_sweep.tcl
 
 unit:
 	tclsh tests/all.tcl
