@@ -53,9 +53,10 @@ each folder with a ``.spiceinit`` that sets one thread, and at most six run at o
 ``build/band/table.csv``, and prints the table and the figures below. It exits with status 1
 if any run gives no frequency.
 
-The results below come from ``make band`` (``tclsh scripts/band_sweep.tcl``, six runs at
-once) on the ring with low-Vt pull-ups, starving devices three times the first cut's width
-and 1.7 um band units. The 24 runs took 2.9 min in all.
+The results below come from ``make band`` (``tclsh scripts/band_sweep.tcl -jobs 3``) on the
+ring with its latch breaker, 4.5 um reset pull-downs and 1.7 um band units. The 24 runs took
+3.8 min in all. The breaker's sense gates and the wider reset devices load every node
+equally and made code 0 3.3% (tt) to 3.7% (ss_cold) slower than in the ring without them.
 
 Results
 -------
@@ -66,14 +67,14 @@ Free-running frequency of PH0 and ring supply current, schematic:
 Code tt (GHz) tt (mA) ss_cold  ss_cold ff_hot   ff_hot
                       (GHz)    (mA)    (GHz)    (mA)
 ==== ======== ======= ======== ======= ======== =======
-0    1.2419   1.508   1.0521   1.022   1.3954   2.082
-1    1.1455   1.504   0.9437   1.016   1.3130   2.078
-2    1.0632   1.499   0.8557   1.012   1.2401   2.074
-3    0.9921   1.496   0.7828   1.008   1.1749   2.071
-4    0.9301   1.492   0.7215   1.004   1.1165   2.068
-5    0.8754   1.489   0.6691   1.001   1.0636   2.065
-6    0.8269   1.487   0.6239   0.999   1.0157   2.062
-7    0.7836   1.484   0.5845   0.997   0.9719   2.059
+0    1.2014   1.511   1.0123   1.022   1.3554   2.087
+1    1.1112   1.506   0.9117   1.017   1.2777   2.084
+2    1.0337   1.503   0.8294   1.013   1.2087   2.080
+3    0.9665   1.499   0.7609   1.009   1.1468   2.077
+4    0.9076   1.496   0.7028   1.006   1.0911   2.074
+5    0.8556   1.493   0.6531   1.003   1.0407   2.071
+6    0.8092   1.491   0.6100   1.001   0.9948   2.069
+7    0.7677   1.489   0.5723   0.998   0.9529   2.066
 ==== ======== ======= ======== ======= ======== =======
 
 Every run oscillated.
@@ -81,42 +82,38 @@ Every run oscillated.
 Band codes
 ----------
 
-The sweep alone would pick the code closest to 1.0 GHz. The full chain, run from power-down
-with the clock present, stayed in a latch state at ss_cold code 0 and ff_hot code 6, where
-the free-running ring is faster than the input, and locked at the next code down
-(doc/failures.rst, "Ring trapped in its latch state"). spice/band_table.spice therefore
-takes the codes below.
+spice/band_table.spice takes the code closest to 1.0 GHz at each corner. The codes that
+latched in the full chain before the breaker (ss_cold code 0, ff_hot code 6) now lock.
 
-======== ==== ========== ========= ===========================
-Corner   Code Frequency  Detuning  Closest code in the sweep
-======== ==== ========== ========= ===========================
-tt       3    0.9921 GHz -0.8%     3
-ss_cold  1    0.9437 GHz -5.6%     0 (1.0521 GHz, +5.2%)
-ff_hot   7    0.9719 GHz -2.8%     6 (1.0157 GHz, +1.6%)
-======== ==== ========== ========= ===========================
+======== ==== ========== =========
+Corner   Code Frequency  Detuning
+======== ==== ========== =========
+tt       3    0.9665 GHz -3.4%
+ss_cold  0    1.0123 GHz +1.2%
+ff_hot   6    0.9948 GHz -0.5%
+======== ==== ========== =========
 
-ss_cold sits just outside 5% at either neighbouring code, because the steps are widest
-at code 0 and the cap-high corner widens them further.
+At tt, code 2 (1.0337 GHz, +3.4%) is as close as code 3.
 
 Spread and range
 ----------------
 
-The spread of the free-running frequency at code 0 is 1.326:1 (ff_hot over ss_cold), which
-is within 1.6:1. At the chosen codes it is 1.030:1.
+The spread of the free-running frequency at code 0 is 1.339:1 (ff_hot over ss_cold), which
+is within 1.6:1. At the chosen codes it is 1.047:1.
 
 The band range C(7)/C(0) is inferred as f(0)/f(7). It must be at least 1.1 times the
-code-0 spread, which is 1.459.
+code-0 spread, which is 1.473.
 
 ======== ========= ==================== ==========
 Corner   C(7)/C(0) Ratio to the spread  At least 1.1
 ======== ========= ==================== ==========
-tt       1.585     1.195                yes
-ss_cold  1.800     1.357                yes
-ff_hot   1.436     1.083                no
+tt       1.565     1.169                yes
+ss_cold  1.769     1.321                yes
+ff_hot   1.422     1.062                no
 ======== ========= ==================== ==========
 
 The range falls just short at ff_hot, the cap-low corner, where each unit is smallest
-against the fixed node capacitance. Code 7 still brings ff_hot to 0.97 GHz.
+against the fixed node capacitance. Code 7 still brings ff_hot to 0.95 GHz.
 
 What the ring needs
 -------------------

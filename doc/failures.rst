@@ -78,9 +78,80 @@ state at the three corners:
 4. Cross pairs equal to the main inverters on the even pairs only, or on one pair only:
    stays latched at every corner.
 
-Status: open. Only cross pairs of the main inverters' strength make the latch unstable, and
-the ring then needs about 1.5 times its present speed at ss_cold, which means much less load
-per node. The row ring_startup is listed as unmet.
+A ring-alone sweep of the cross-pair strength then settled the choice. It ran the band-sweep
+testbench with two more copies of the whole system, each with EN high from the start and the
+ring preset to one latch state (``.ic`` at 0 V and VDD), on a copy of the ring netlist in which
+all four devices of every cross inverter (pull-up, pull-down, source and sink) were scaled to
+the stated fraction of the main inverter's. The first row keeps the cross pairs as they were
+drawn (pull-up and pull-down a sixth, source and sink an eighteenth). Every run is 30 ns at
+code 0. The frequency and the ring current come from PH0 between 15 and 30 ns of the copy
+that wakes from power-down, and the two preset copies ran at the same frequency wherever they
+started. Schematic:
+
+============ ============ ======== ======= ============ ======== ======= ============ ======== =======
+Cross pair   tt latch     tt       tt      ss_cold      ss_cold  ss_cold ff_hot       ff_hot   ff_hot
+             states       (GHz)    (mA)    latch states (GHz)    (mA)    latch states (GHz)    (mA)
+============ ============ ======== ======= ============ ======== ======= ============ ======== =======
+1/6 (drawn)  both hold    1.2419   1.508   both hold    1.0518   1.022   both hold    1.3954   2.082
+1/3          both hold    1.1169   1.588   both hold    0.9593   1.071   both hold    1.2435   2.199
+1/2          both hold    1.0100   1.657   both hold    0.8768   1.114   both hold    1.1173   2.299
+3/4          none         0.8707   1.754   none         0.7676   1.176   none         0.9557   2.439
+1            none         0.7483   1.845   none         0.6701   1.235   none         0.8167   2.570
+1.25         none         0.6367   1.932   none         0.5811   1.291   none         0.6920   2.701
+============ ============ ======== ======= ============ ======== ======= ============ ======== =======
+
+The latch states vanish somewhere between half and three quarters of the main inverters.
+Cross pairs that must still start when 20% weaker than drawn would be drawn at about 0.94 of
+the main inverters (0.75 / 0.8), and even at half strength code 0 runs at only 0.88 GHz at
+ss_cold. Strong cross pairs therefore cannot reach 1.0 GHz at ss_cold, whatever the current,
+which confirms the estimate that the speed lost to their load cannot be won back.
+
+Fix: the cross pairs stay at a sixth, and a latch breaker in the ring cell re-applies the
+reset pattern whenever the ring sits in a latch state. Four minimum nfets on the even nodes
+pull SENSE_EVEN low, and four on the odd nodes pull SENSE_ODD low, against a weak pfet
+(0.42/4 um) that is on while EN is high. A running ring always has at least one even and one
+odd node high, so the sense nodes only charge in a latch state (all even or all odd nodes
+low), and they trip LATCH_B after about 2 ns at tt and 3.7 ns at ss_cold. FIRE then drives the
+existing reset pull-downs on R0 to R3 through the reset gate (RST = EN low or FIRE high), and
+falls by itself once an even or odd node rises. Every node carries one sense gate and one
+4.5 um reset pull-down (active on R0 to R3, dummy on R4 to R7), so all eight loads stay
+equal. The ring-alone code-0 frequency fell by 3.3% (tt) to 3.7% (ss_cold), and the band
+codes moved to tt 3, ss_cold 0 and ff_hot 6 (doc/band_sweep.rst). The start-up bench gives
+8.29 ns (tt), 9.69 ns (ss_cold) and 7.25 ns (ff_hot), against 10 ns.
+
+Breaker reset too weak to leave the latch
+-----------------------------------------
+Seen in ring-alone runs of the first breaker, which drove both reset devices of every node:
+with the reset devices at 0.42 um, FIRE stayed high and the ring stayed latched at all three
+corners. With 1 um pull-downs and 3 um pull-ups the breaker fired five times in 30 ns at
+ss_cold without a start. With EN high, every reset device that moves a node fights a main
+inverter at full bias. 2 um pull-downs with 6 um pull-ups started, but slowed code 0 by 6.5%
+at ss_cold.
+Fix: FIRE drives only the pull-downs on R0 to R3. Pulling those four nodes low turns either
+latch state into a pattern in which every pair Rs, Rs+4 differs, so the ring runs once FIRE
+falls. Pull-downs of 2 um start at ss_cold and 1.5 um do not; 4.5 um are drawn (next entry).
+The pull-ups on R4 to R7 stay minimum and act only while EN is low.
+
+Start-up from a latch state over 10 ns at ss_cold
+-------------------------------------------------
+Seen in the start-up bench at ss_cold with 3 um pull-downs and FIRE held about 1 ns:
+10.54 ns from the even-low state. The bench adds the ring-bias release (6.9 ns after EN at
+ss_cold) to the latch cases, which leaves about 3.1 ns for the breaker and three PH0 edges.
+In the even-high case a 3 um pull-down held R0 at only 0.45 V against its pull-up, PH0 did not
+fall, and the first full-swing edge came a period later.
+Fix: FIRE falls as soon as the reset pattern shows (hold device 0.42/0.5 um instead of
+0.42/3 um), the pull-downs are 4.5 um, and ss_cold takes code 0, which the slower ring now
+centres (+1.2%). The bench gives 9.69 ns at ss_cold. The margin is 0.3 ns, and the ring-bias
+release is now the larger part of it.
+
+Ring stops with the input quiet
+-------------------------------
+Seen in a hand-run copy of the start-up bench at ss_cold, code 0, with FIRE written out: in
+the copy started from the even-low state, the ring ran for about 18 ns and then fell back into
+a latch state. The breaker fired 3.7 ns later and the ring restarted within one period. With
+the input quiet the drivers self-bias all four INJ nets near mid-rail, and the half-on
+injection stacks pull the even nodes together (see the entry above).
+Status: caught by the breaker. FIRE stays low in the phase bench, where INJ switches.
 
 Even/odd split at ss_cold
 -------------------------

@@ -45,8 +45,8 @@ Further figures from the same run: phase error 2.08 degrees (tt), 4.02 degrees (
 
 These are open in signoff/pending and in doc/failures.rst, with the runs behind them.
 
-- Both latch states of the ring (even nodes all high or all low) are stable with the present cross-coupled pairs. The ring does not start from them (row ring_startup), and a common push on the four INJ nets can trap it there. This is why the wake-up misses at one EN offset at ss_cold.
-- At ss_cold the injected outputs sit about 7 degrees from the others, so the phase error is 4.0 degrees and the duty cycle reaches 46.3%.
+- Both latch states of the ring (even nodes all high or all low) are stable with the present cross-coupled pairs, because cross pairs strong enough to remove them cannot reach 1.0 GHz at ss_cold. A latch breaker in the ring cell resets a latched ring within about 2 ns (tt) to 4 ns (ss_cold), so the ring starts from either state within 10 ns of EN. The lock and wake-up benches have not been rerun since the breaker was added.
+- At ss_cold the duty cycle of the outputs reaches 46.8% (phase bench, code 0, schematic).
 - Hold EN low for at least 20 ns before raising it again. Shorter pulses were seen to leave the ring latched before the enables were made to fall with EN, and the pulse case has not been rerun since.
 - At typical process and 27 C the phase error reaches 6 degrees at 1.62 V and at 1.98 V (review runs, not a locked corner), because the ring bias follows VDD.
 
@@ -68,7 +68,7 @@ These are open in signoff/pending and in doc/failures.rst, with the runs behind 
 | amalock_inbuf | xschem/amalock_inbuf.sch | nfet pair with res_high_po loads and a 1 mA tail |
 | amalock_ppf | xschem/amalock_ppf.sch | three RC stages of res_high_po and cap_mim_m3_1, poles at 0.70, 1.00 and 1.45 GHz |
 | amalock_injdrv | xschem/amalock_injdrv.sch | coupling cap, self-biased low-Vt inverter with a res_high_po feedback resistor, a shorting gate until EN_LATE, and a NOR that restores a rail-to-rail INJ |
-| amalock_ring | xschem/amalock_ring.sch | eight starved main inverters (node Rs from R(s+3)), eight cross-coupled inverters, push-pull injection on R0, R2, R4, R6 with matching dummies on the odd nodes, and the reset devices |
+| amalock_ring | xschem/amalock_ring.sch | eight starved main inverters (node Rs from R(s+3)), eight cross-coupled inverters, push-pull injection on R0, R2, R4, R6 with matching dummies on the odd nodes, the reset devices, and a latch breaker that pulls R0 to R3 low (FIRE) when all even or all odd nodes sit low for about 2 ns |
 | amalock_bandcap | xschem/amalock_bandcap.sch | seven cap_mim_m3_1 units on a ring node, in groups of 1, 2 and 4, each switched to VSS by an nfet |
 | amalock_outbuf | xschem/amalock_outbuf.sch | a first inverter of four times minimum area and a second one for the 20 fF load |
 | amalock_core | spice/amalock_core.spice | drivers, ring and band banks, with estimated core wiring (spice/wires_core.spice) |
