@@ -109,15 +109,16 @@ which confirms the estimate that the speed lost to their load cannot be won back
 Fix: the cross pairs stay at a sixth, and a latch breaker in the ring cell re-applies the
 reset pattern whenever the ring sits in a latch state. Four minimum nfets on the even nodes
 pull SENSE_EVEN low, and four on the odd nodes pull SENSE_ODD low, against a weak pfet
-(0.42/4 um) that is on while EN is high. A running ring always has at least one even and one
+(0.42/6 um) that is on while EN is high. A running ring always has at least one even and one
 odd node high, so the sense nodes only charge in a latch state (all even or all odd nodes
-low), and they trip LATCH_B after about 2 ns at tt and 3.7 ns at ss_cold. FIRE then drives the
-existing reset pull-downs on R0 to R3 through the reset gate (RST = EN low or FIRE high), and
+low). Started from a latch state with the sense nodes low, ring alone, FIRE rises after
+2.0 ns (tt), 3.7 ns (ss_cold) and 1.3 ns (ff_hot), and stays high for 0.4 to 0.8 ns. FIRE
+drives the existing reset pull-downs on R0 to R3 through the reset gate (RST = EN low or FIRE high), and
 falls by itself once an even or odd node rises. Every node carries one sense gate and one
 4.5 um reset pull-down (active on R0 to R3, dummy on R4 to R7), so all eight loads stay
 equal. The ring-alone code-0 frequency fell by 3.3% (tt) to 3.7% (ss_cold), and the band
-codes moved to tt 3, ss_cold 0 and ff_hot 6 (doc/band_sweep.rst). The start-up bench gives
-8.29 ns (tt), 9.69 ns (ss_cold) and 7.25 ns (ff_hot), against 10 ns.
+codes moved to tt 3, ss_cold 0 and ff_hot 6 (Ring-alone band sweep, Band codes). The start-up bench gives
+8.31 ns (tt), 9.72 ns (ss_cold) and 7.27 ns (ff_hot), against 10 ns.
 
 Breaker reset too weak to leave the latch
 -----------------------------------------
@@ -141,14 +142,15 @@ In the even-high case a 3 um pull-down held R0 at only 0.45 V against its pull-u
 fall, and the first full-swing edge came a period later.
 Fix: FIRE falls as soon as the reset pattern shows (hold device 0.42/0.5 um instead of
 0.42/3 um), the pull-downs are 4.5 um, and ss_cold takes code 0, which the slower ring now
-centres (+1.2%). The bench gives 9.69 ns at ss_cold. The margin is 0.3 ns, and the ring-bias
-release is now the larger part of it.
+centres (+1.2%). The bench gives 9.72 ns at ss_cold. The margin is 0.3 ns, and the ring-bias
+release (6.9 ns) is now the larger part of the figure.
 
 Ring stops with the input quiet
 -------------------------------
 Seen in a hand-run copy of the start-up bench at ss_cold, code 0, with FIRE written out: in
 the copy started from the even-low state, the ring ran for about 18 ns and then fell back into
-a latch state. The breaker fired 3.7 ns later and the ring restarted within one period. With
+a latch state. The breaker, then with 4 um sense pull-ups, fired 3.7 ns later and the ring
+restarted within one period. With
 the input quiet the drivers self-bias all four INJ nets near mid-rail, and the half-on
 injection stacks pull the even nodes together (see the entry above).
 Status: caught by the breaker. FIRE stays low in the phase bench, where INJ switches.

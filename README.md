@@ -45,7 +45,7 @@ Further figures from the same run: phase error 2.08 degrees (tt), 4.02 degrees (
 
 These are open in signoff/pending and in doc/failures.rst, with the runs behind them.
 
-- Both latch states of the ring (even nodes all high or all low) are stable with the present cross-coupled pairs, because cross pairs strong enough to remove them cannot reach 1.0 GHz at ss_cold. A latch breaker in the ring cell resets a latched ring within about 2 ns (tt) to 4 ns (ss_cold), so the ring starts from either state within 10 ns of EN. The lock and wake-up benches have not been rerun since the breaker was added.
+- Both latch states of the ring (even nodes all high or all low) are stable with the present cross-coupled pairs, because cross pairs strong enough to remove them cannot reach 1.0 GHz at ss_cold. A latch breaker in the ring cell resets a ring that has sat latched for about 2 ns (tt) to 4 ns (ss_cold), so the ring starts from either state within 10 ns of EN. The wake-up bench has not been rerun since the breaker was added.
 - At ss_cold the duty cycle of the outputs reaches 46.8% (phase bench, code 0, schematic).
 - Hold EN low for at least 20 ns before raising it again. Shorter pulses were seen to leave the ring latched before the enables were made to fall with EN, and the pulse case has not been rerun since.
 - At typical process and 27 C the phase error reaches 6 degrees at 1.62 V and at 1.98 V (review runs, not a locked corner), because the ring bias follows VDD.
