@@ -177,8 +177,11 @@ Attempts, each the phase bench at the three corners:
 
 Status: open. The split is zero only with the ring about 12% slower than the input, which
 the lock range does not allow. Injection that treats the odd nodes alike, or drivers whose
-INJ duty cycle holds 50% into the real load, are the candidates. phase_error and
-duty_cycle at ss_cold are listed as unmet.
+INJ duty cycle holds 50% into the real load, are the candidates.
+With the latch breaker, ss_cold can take code 0 (ring 1.2% fast). The phase bench then gives
+an error of 1.62 degrees with a split of -2.15 degrees at ss_cold (0.92 degrees at tt, code 3,
+and 2.08 degrees at ff_hot, code 6), but two outputs still have a duty cycle of 46.8% at
+ss_cold, so duty_cycle stays listed as unmet.
 
 Ring left dead by a short EN-low pulse
 --------------------------------------
@@ -196,4 +199,5 @@ Seen in the phase bench at tt after the buffer change: code 2 gave an error of 1
 with an even/odd split of -3.2 degrees, because the extra buffer load slowed the ring below
 1.0 GHz. Code 1 gives 0.91 degrees with a split of -0.95 degrees.
 Fix: tt took code 1. After the ring was made faster, the sweep and the full chain give tt
-code 3, ss_cold code 1 and ff_hot code 7 (doc/band_sweep.rst).
+code 3, ss_cold code 1 and ff_hot code 7 (doc/band_sweep.rst). With the latch breaker they
+are tt 3, ss_cold 0 and ff_hot 6.
