@@ -1,7 +1,7 @@
 * Amalock band code for each condition
 * The code comes from the process corner (skew), the supply and the temperature, by the rule in
 * doc/band_sweep.rst. temper is read in B sources, because .param cannot see it.
-.param band_base = {skew < -0.5 ? 1 : skew > 0.5 ? 7 : 3}
+.param band_base = {skew < -0.5 ? 0 : skew > 0.5 ? 6 : 3}
 .param band_per_volt = 0
 .param band_per_kelvin = 0
 
