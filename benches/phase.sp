@@ -42,6 +42,7 @@ let inj0 = v(xdut.xcore.inj0)
 let inj2 = v(xdut.xcore.inj2)
 let inj4 = v(xdut.xcore.inj4)
 let inj6 = v(xdut.xcore.inj6)
-wrdata phase.txt v(ckp) v(ckn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) idd v(plate) inj0 inj2 inj4 inj6
+let fire = v(xdut.xcore.xring.fire)
+wrdata phase.txt v(ckp) v(ckn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) idd v(plate) inj0 inj2 inj4 inj6 fire
 .endc
 .end

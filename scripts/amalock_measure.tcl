@@ -356,7 +356,7 @@ proc amalock::enable_time {waves vdd {which first}} {
 proc amalock::phase_figures {waves path vdd options} {
     variable outputs
     variable injections
-    require $waves $path [list ckp ckn {*}$outputs {*}$injections idd plate]
+    require $waves $path [list ckp ckn {*}$outputs {*}$injections idd plate fire]
     set times [dict get $waves time]
     set crossings [input_crossings $waves]
 
@@ -397,13 +397,20 @@ proc amalock::phase_figures {waves path vdd options} {
     lappend figures idd_ma [expr {1e3 * [window_mean $times [dict get $waves idd] $start $stop]}]
     lassign [window_extremes $times [dict get $waves plate] $start $stop] low high
     lappend figures plate_max_v $high plate_min_v $low
+    lappend figures breaker_fires [breaker_fires $waves $vdd]
     return $figures
+}
+
+# Count the latch breaker's firings over the whole run
+
+proc amalock::breaker_fires {waves vdd} {
+    return [llength [crossings [dict get $waves time] [dict get $waves fire] [expr {$vdd / 2.0}] rise]]
 }
 
 proc amalock::lock_figures {waves path vdd options} {
     variable outputs
-    require $waves $path [list ckp ckn {*}$outputs]
-    return [list drift_deg [drift $waves $vdd [input_crossings $waves]]]
+    require $waves $path [list ckp ckn {*}$outputs fire]
+    return [list drift_deg [drift $waves $vdd [input_crossings $waves]] breaker_fires [breaker_fires $waves $vdd]]
 }
 
 proc amalock::wakeup_figures {waves path vdd options} {

@@ -142,9 +142,9 @@ proc clock_bench {name args} {
     set options [dict merge {
         period 1e-9 first 0.3e-9 stop 40e-9 vdd 1.8 edge 30e-12
         phases {} rises {} duty {0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5}
-        idd_base 3.2e-3 spike 10e-3 enable {} flat {} inj_duty {0.5 0.5 0.5 0.5}
+        idd_base 3.2e-3 spike 10e-3 enable {} flat {} inj_duty {0.5 0.5 0.5 0.5} fires {}
         names {time v(ckp) v(ckn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) idd v(plate)
-            v(inj0) v(inj2) v(inj4) v(inj6)}
+            v(inj0) v(inj2) v(inj4) v(inj6) v(fire)}
     } $args]
     dict with options {}
     progress "writing $name"
@@ -201,6 +201,14 @@ proc clock_bench {name args} {
         set inj_rises [locked_rises $first $period $stop $edge [list constant_phase [expr {45.0 * $k + 180.0}]]]
         lappend columns [square_values $times $inj_rises $fraction $vdd $edge $stop]
     }
+
+    # Pulse the breaker output for 0.5 ns at each given time
+    set corners {0.0 0.0}
+    foreach time $fires {
+        lappend corners [expr {$time - 25e-12}] 0.0 [expr {$time + 25e-12}] $vdd \
+            [expr {$time + 0.475e-9}] $vdd [expr {$time + 0.525e-9}] 0.0
+    }
+    lappend columns [pwl_values $times $corners]
 
     # Hold EN low between each pair of edges after the first
     if {$enable ne ""} {
@@ -328,10 +336,14 @@ test phase-1.3 {split is even minus odd} -body {
 } -result 0.5
 
 test phase-1.4 {every figure is printed, duty once per output and per driver} -body {
-    lmap name {phase0_deg phase7_deg error_deg split_deg drift_deg duty_pct inj_duty_pct idd_ma plate_max_v plate_min_v} {
+    lmap name {phase0_deg phase7_deg error_deg split_deg drift_deg duty_pct inj_duty_pct idd_ma plate_max_v plate_min_v breaker_fires} {
         llength [figures $early $name]
     }
-} -result {1 1 1 1 1 8 4 1 1 1}
+} -result {1 1 1 1 1 8 4 1 1 1 1}
+
+test phase-1.5 {a breaker that never fires counts zero} -body {
+    figure $early breaker_fires
+} -result 0
 
 set worst_first [clock_bench worst_first phases [grid_phases 30.0 {0 2.5 0 0 0 0 -1 0}]]
 set worst_last [clock_bench worst_last phases [grid_phases 30.0 {0 1 0 0 0 0 -2.5 0}]]
@@ -390,10 +402,22 @@ test phase-4.5 {injection duty of 53 percent first and 46 percent last} -body {
     }
 } -result {53 50 50 46}
 
+test phase-4.7 {three breaker pulses count three, one of them before EN} -body {
+    set path [clock_bench fired phases [grid_phases 30.0 {0 0 0 0 0 0 0 0}] fires {3e-9 12.2e-9 30.5e-9}]
+    figure [run_measure [list phase --file $path --vdd 1.8]] breaker_fires
+} -result 3
+
+test phase-4.8 {a phase bench without the breaker output fails} -body {
+    set path [clock_bench fire_missing phases [grid_phases 30.0 {0 0 0 0 0 0 0 0}] \
+        names {time v(ckp) v(ckn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) idd v(plate)
+            v(inj0) v(inj2) v(inj4) v(inj6) v(drv0)}]
+    failure [run_measure [list phase --file $path --vdd 1.8]] "*fire*"
+} -result {failed cleanly}
+
 test phase-4.6 {a phase bench without the injection nets fails} -body {
     set path [clock_bench inj_missing phases [grid_phases 30.0 {0 0 0 0 0 0 0 0}] \
         names {time v(ckp) v(ckn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) idd v(plate)
-            v(inj0) v(inj2) v(inj4) v(drv3)}]
+            v(inj0) v(inj2) v(inj4) v(drv3) v(fire)}]
     failure [run_measure [list phase --file $path --vdd 1.8]] "*inj6*"
 } -result {failed cleanly}
 
@@ -442,7 +466,7 @@ test phase-6.4 {output 0 rising through 0 degrees reads near 0 and drifts 1.875 
 } -result {0.0 1.875}
 
 set near_full [clock_bench near_full phases [grid_phases 359.9 {0 0 0 0 0 0 0 0}] \
-    names {time CKP ckn PH0 v(ph1) V(PH2) ph3 ph4 ph5 ph6 ph7 IDD plate INJ0 v(inj2) V(INJ4) inj6}]
+    names {time CKP ckn PH0 v(ph1) V(PH2) ph3 ph4 ph5 ph6 ph7 IDD plate INJ0 v(inj2) V(INJ4) inj6 FIRE}]
 
 test phase-6.5 {a grid sitting just under 360 degrees, with mixed column names} -body {
     set result [run_measure [list phase --file $near_full --vdd 1.8]]
@@ -483,6 +507,11 @@ test lock-1.1 {locked at 1.08 GHz} -body {
     set path [lock_bench lock_high 1.08e9 phases [grid_phases 20.0 {0 0 0 0 0 0 0 0}]]
     expr {[figure [run_measure [list lock --file $path --vdd 1.8]] drift_deg] < 0.01}
 } -result 1
+
+test lock-1.3 {the lock bench counts breaker firings} -body {
+    set path [lock_bench lock_fired 0.92e9 phases [grid_phases 20.0 {0 0 0 0 0 0 0 0}] fires {8e-9 20e-9}]
+    figure [run_measure [list lock --file $path --vdd 1.8]] breaker_fires
+} -result 2
 
 test lock-1.2 {locked at 0.92 GHz} -body {
     set path [lock_bench lock_low 0.92e9 phases [grid_phases 20.0 {0 0 0 0 0 0 0 0}]]
