@@ -23,7 +23,7 @@ build/netlist/%.spice: xschem/%.sch
 sim: netlist
 	signoff sim signoff/amalock.toml phase --corner tt --samples 0
 
-# Ring-alone band sweep at eleven conditions (not part of CI)
+# Ring-alone band sweep at seven conditions (not part of CI)
 band: netlist
 	tclsh scripts/band_sweep.tcl
 

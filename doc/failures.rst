@@ -183,6 +183,39 @@ an error of 1.62 degrees with a split of -2.15 degrees at ss_cold (0.92 degrees 
 and 2.08 degrees at ff_hot, code 6), but two outputs still have a duty cycle of 46.8% at
 ss_cold, so duty_cycle stays listed as unmet.
 
+Even/odd split at the centre frequency
+--------------------------------------
+Seen in hand-run decks of the ring with its bias, band banks, output buffers and estimated
+wiring, the four INJ nets driven by rail-to-rail pulses of exactly 50% duty and 40 ps edges
+(so that the drivers play no part), 50 ns at tt: the split was +14.5 degrees at code 1,
++4.7 degrees at code 3 and -1.5 degrees at code 5, so it is zero only with the ring about 11%
+slower than the input. At code 3, where the ring runs within 1% of the input, INJ0 switched
+9 ps before R0 crossed VDD/2: the injection stack fights the even node until its own input
+switches, and the stage into each even node took 147 ps against 103 ps for the stage into
+each odd node.
+Attempts, each in the same decks:
+
+1. The odd nodes' dummy stacks driven from their partner nodes (R1 from R5 and so on):
+   -6.3 degrees at code 3 and -12.8 degrees at code 5, and the lock weakened (drift of
+   43 to 83 degrees over the last 32 cycles with matching gate loads on the even nodes).
+   The starving devices of those stacks at 0.35 and 0.5 of their width changed nothing
+   (-5.6 and -5.9 degrees), because the stack devices and not their starving sources set
+   the drive.
+2. A small partner-driven inverter on every node, on at the odd nodes with the injection
+   bias and held off at the even nodes, so that every node carries the same load. At 0.3,
+   0.35 and 0.5 of the injection stack, code 3 gave +0.86, +0.33 and -1.76 degrees at tt.
+   At 0.35 the split was -0.21 degrees at ff_hot code 7 and +2.6 degrees at ss_cold code 0,
+   where the lock with ideal injection was slow.
+3. The same inverters at 0.35 in the full chain, with the latch breaker and the first
+   drivers: the split moved by -3.8 to -4.6 degrees at all three corners, to -2.8 (tt),
+   -6.7 (ss_cold) and -0.8 degrees (ff_hot). Once the drivers gave a rail-to-rail INJ of 50%
+   duty, the chain without these inverters already had a negative split (-2.7, -2.4 and
+   -0.8 degrees at tt code 3, ss_cold code 0 and ff_hot code 6), so they were taken out.
+
+Status: the split depends mostly on the detuning, about 0.5 degrees per percent, and the
+band table now centres each condition within a few percent (Ring-alone band sweep). The
+remaining split at each corner is listed with the phase figures in the README.
+
 Ring left dead by a short EN-low pulse
 --------------------------------------
 Found in the review of the changed design: with EN low for 3 to 8 ns at tt, the drivers'
