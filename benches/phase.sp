@@ -16,10 +16,11 @@ rckn ckn_source ckn 50
 ven en_source 0 pwl(0 0 5n 0 5.1n {vdd})
 ren en_source en 1k
 
-xdut vdd 0 ckp ckn en band0 band1 band2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 amalock
-
 * Plate of the lowest off band unit on R0 (at code 7 every unit is on, and bit 2's plate is shown)
 bplate plate 0 v = v(band0) < {vdd/2} ? v(xdut.xcore.xband0.p0) : v(band1) < {vdd/2} ? v(xdut.xcore.xband0.p1a) : v(xdut.xcore.xband0.p2a)
+
+xdut vdd 0 ckp ckn en band0 band1 band2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 amalock
+
 
 * Sampler inputs, 20 fF each
 xload0 ph0 0 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
@@ -38,6 +39,7 @@ set wr_vecnames
 option numdgt=7
 run
 let idd = -i(vdd)
+
 let inj0 = v(xdut.xcore.inj0)
 let inj2 = v(xdut.xcore.inj2)
 let inj4 = v(xdut.xcore.inj4)
