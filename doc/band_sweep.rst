@@ -2,10 +2,12 @@ Ring-alone band sweep
 =====================
 
 The band code switches binary cap_mim_m3_1 units (1, 2 and 4 per node) onto every ring
-node, and so sets the free-running frequency of the ring. Each corner uses the code whose
-free-running frequency is closest to 1.0 GHz, and that code must hold the ring within 5% of
-1.0 GHz. The sweep below measures the free-running frequency for codes 0 to 7 at the three
-corners. All figures come from the schematic.
+node, and so sets the free-running frequency of the ring. Each condition (process, supply
+and temperature) uses the code whose free-running frequency is closest to f_set = 1.0 GHz,
+and that code must hold the ring within 4% of it. Free-running here means the ring with its
+injection stacks held off, as the odd nodes' stacks are. The sweep below measures the
+free-running frequency for codes 0 to 7 at the three corners and at typical process with
+each end of the supply and temperature ranges. All figures come from the schematic.
 
 Testbench
 ---------
@@ -25,11 +27,15 @@ window, or whose PH0 does not swing below 10% and above 90% of VDD there, gives 
 and is reported as not oscillating.
 
 ======== =================== ======================== ======= ===========
-Corner   Kit library section Resistors and capacitors VDD     Temperature
+Condition Kit library section Resistors and capacitors VDD    Temperature
 ======== =================== ======================== ======= ===========
 tt       tt                  nominal                  1.8 V   27 C
 ss_cold  ss                  high                     1.62 V  -40 C
 ff_hot   ff                  low                      1.98 V  85 C
+tt_1v62  tt                  nominal                  1.62 V  27 C
+tt_1v98  tt                  nominal                  1.98 V  27 C
+tt_m40c  tt                  nominal                  1.8 V   -40 C
+tt_85c   tt                  nominal                  1.8 V   85 C
 ======== =================== ======================== ======= ===========
 
 The script writes the model header of every run itself, because this sweep runs outside
@@ -47,80 +53,88 @@ Build the netlists and run the sweep with::
 
     make band
 
-This runs ``tclsh scripts/band_sweep.tcl``. The 24 decks run in ``build/band/CORNER_codeN/``,
+This runs ``tclsh scripts/band_sweep.tcl``. The 56 decks run in ``build/band/CORNER_codeN/``,
 each folder with a ``.spiceinit`` that sets one thread, and at most six run at once
 (``-jobs N`` sets fewer). The script prints each run as it finishes, writes
 ``build/band/table.csv``, and prints the table and the figures below. It exits with status 1
 if any run gives no frequency.
 
-The results below come from ``make band`` (``tclsh scripts/band_sweep.tcl -jobs 3``) on the
-ring with its latch breaker, 4.5 um reset pull-downs and 1.7 um band units. The 24 runs took
-3.8 min in all. The breaker's sense gates and the wider reset devices load every node
-equally and made code 0 3.3% (tt) to 3.7% (ss_cold) slower than in the ring without them.
+The breaker's sense gates and the wider reset devices load every node equally and made code 0
+3.3% (tt) to 3.7% (ss_cold) slower than in the ring without them (an earlier sweep at the
+three corners with 1.7 um units).
 
 Results
 -------
 
-Free-running frequency of PH0 and ring supply current, schematic:
+The results below come from ``make band`` on the ring with the latch breaker and band units
+of 1.9 um (six runs at once, 7.9 min for the 56 runs, with other simulations sharing the
+machine). Free-running frequency of PH0 and ring supply current, schematic:
 
-==== ======== ======= ======== ======= ======== =======
-Code tt (GHz) tt (mA) ss_cold  ss_cold ff_hot   ff_hot
-                      (GHz)    (mA)    (GHz)    (mA)
-==== ======== ======= ======== ======= ======== =======
-0    1.2014   1.511   1.0123   1.022   1.3554   2.087
-1    1.1112   1.506   0.9117   1.017   1.2777   2.084
-2    1.0337   1.503   0.8294   1.013   1.2087   2.080
-3    0.9665   1.499   0.7609   1.009   1.1468   2.077
-4    0.9076   1.496   0.7028   1.006   1.0911   2.074
-5    0.8556   1.493   0.6531   1.003   1.0407   2.071
-6    0.8092   1.491   0.6100   1.001   0.9948   2.069
-7    0.7677   1.489   0.5723   0.998   0.9529   2.066
-==== ======== ======= ======== ======= ======== =======
+==== ============ ============ ============ ============ ============ ============ ============
+Code tt           ss_cold      ff_hot       tt_1v62      tt_1v98      tt_m40c      tt_85c
+==== ============ ============ ============ ============ ============ ============ ============
+0    1.1827 GHz   0.9939 GHz   1.3374 GHz   1.0189 GHz   1.3214 GHz   1.3306 GHz   1.0795 GHz
+1    1.0760       0.8773       1.2436       0.9253       1.2039       1.2052       0.9855
+2    0.9870       0.7851       1.1622       0.8476       1.1056       1.1016       0.9066
+3    0.9117       0.7105       1.0909       0.7821       1.0222       1.0145       0.8395
+4    0.8472       0.6490       1.0280       0.7261       0.9506       0.9403       0.7818
+5    0.7913       0.5972       0.9721       0.6776       0.8884       0.8763       0.7315
+6    0.7423       0.5532       0.9219       0.6353       0.8340       0.8205       0.6873
+7    0.6991       0.5152       0.8768       0.5980       0.7858       0.7714       0.6483
+mA   1.49-1.51    1.00-1.02    2.06-2.08    1.12-1.14    1.88-1.90    1.58-1.61    1.43-1.45
+==== ============ ============ ============ ============ ============ ============ ============
 
 Every run oscillated.
-
-Band codes
-----------
-
-spice/band_table.spice takes the code closest to 1.0 GHz at each corner. The codes that
-latched in the full chain before the breaker (ss_cold code 0, ff_hot code 6) now lock.
-
-======== ==== ========== =========
-Corner   Code Frequency  Detuning
-======== ==== ========== =========
-tt       3    0.9665 GHz -3.4%
-ss_cold  0    1.0123 GHz +1.2%
-ff_hot   6    0.9948 GHz -0.5%
-======== ==== ========== =========
-
-At tt, code 2 (1.0337 GHz, +3.4%) is as close as code 3.
 
 Spread and range
 ----------------
 
-The spread of the free-running frequency at code 0 is 1.339:1 (ff_hot over ss_cold), which
-is within 1.6:1. At the chosen codes it is 1.047:1.
+The spread of the code-0 frequency over the seven conditions is 1.346:1 (ff_hot over
+ss_cold), within the 1.6:1 that the band allows. The band range C(7)/C(0), taken as
+f(0)/f(7), must be at least 1.1 times that spread, which is 1.480:
 
-The band range C(7)/C(0) is inferred as f(0)/f(7). It must be at least 1.1 times the
-code-0 spread, which is 1.473.
+========== ========= ====================
+Condition  C(7)/C(0) Ratio to the spread
+========== ========= ====================
+tt         1.692     1.257
+ss_cold    1.929     1.433
+ff_hot     1.525     1.133
+tt_1v62    1.704     1.266
+tt_1v98    1.682     1.250
+tt_m40c    1.725     1.282
+tt_85c     1.665     1.237
+========== ========= ====================
 
-======== ========= ==================== ==========
-Corner   C(7)/C(0) Ratio to the spread  At least 1.1
-======== ========= ==================== ==========
-tt       1.565     1.169                yes
-ss_cold  1.769     1.321                yes
-ff_hot   1.422     1.062                no
-======== ========= ==================== ==========
+ff_hot, the cap-low corner, has the least range. With units of 1.7 um it fell short
+(1.417 against the 1.1 times the spread that it needs), which is why the units are 1.9 um.
 
-The range falls just short at ff_hot, the cap-low corner, where each unit is smallest
-against the fixed node capacitance. Code 7 still brings ff_hot to 0.95 GHz.
+Choosing the code
+-----------------
 
-What the ring needs
--------------------
+The chip picks the code once for each condition. Take the code from
 
-To meet both figures with margin, the switched capacitance at ff_hot must grow by about
-10% against the fixed node capacitance, and the step at code 0 must shrink at ss_cold. A
-unit split that is finer at low codes, or less fixed capacitance per node (the estimated
-wiring is 10 fF of each node's load), serves both. The first cut of the ring, with
-regular-Vt pull-ups and narrower starving devices, ran 19.5% slow at ss_cold at code 0 and is
-recorded in doc/failures.rst.
+    code = round(P + 8.6 (VDD - 1.8 V) / 1 V - 0.019 (T - 27 C) / 1 C)
+
+limited to 0 to 7, with P = 1.9 at typical process, 0.2 at the slow corner and 4.1 at the
+fast corner. spice/band_table.spice applies the same rule to the benches' corner parameter
+(skew), supply and temperature. It gives these codes:
+
+========== ==== ========== =========
+Condition  Code Frequency  Detuning
+========== ==== ========== =========
+tt         2    0.9870 GHz -1.3%
+ss_cold    0    0.9939 GHz -0.6%
+ff_hot     5    0.9721 GHz -2.8%
+tt_1v62    0    1.0189 GHz +1.9%
+tt_1v98    3    1.0222 GHz +2.2%
+tt_m40c    3    1.0145 GHz +1.5%
+tt_85c     1    0.9855 GHz -1.4%
+========== ==== ========== =========
+
+Every condition lies within 4% of 1.0 GHz, and each takes the code whose frequency is
+closest. The rule was fitted to these runs: the supply term from tt_1v62 and tt_1v98, the
+temperature term from tt_m40c and tt_85c, and P from each corner's own run. The four corners
+of supply and temperature at typical process (phase_error_conditions in signoff/amalock.toml)
+take codes 2 (1.62 V, -40 C), 0 (1.62 V, 85 C), 5 (1.98 V, -40 C) and 2 (1.98 V, 85 C); they
+were not swept here, and the phase bench is their check. At 1.62 V and 85 C even code 0 ran
+6.2% slow in the sweep with the 1.7 um units, so that condition sits at the edge of the band.
