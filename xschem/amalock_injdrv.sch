@@ -63,71 +63,89 @@ C {lab_pin.sym} 1120 90 0 1 {name=l27 lab=B}
 C {lab_pin.sym} 1120 60 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 1080 60 0 0 {name=l29 lab=EN_LATE}
 T {Low Vt, as M5.} 1230 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=M9 L=0.15 W=6.75 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {First stage} 260 -320 0 0 0.2 0.2 {}
+T {Shorting gate} 1060 -180 0 0 0.2 0.2 {}
+T {Restoring stages X, Y and INJ} 1860 -320 0 0 0.2 0.2 {}
+T {Every restoring stage copies the first stage finger for finger (same
+devices, lengths and finger widths, enable devices in both rails), so all
+trip points are equal at every corner. With the input quiet B sits at the
+trip point and so do X, Y and INJ.} 1860 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=M9 L=0.15 W=4.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -230 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 1920 -170 0 1 {name=l31 lab=PH2}
 C {lab_pin.sym} 1920 -200 0 1 {name=l32 lab=VDD}
-C {lab_pin.sym} 1880 -200 0 0 {name=l33 lab=EN_LATE_B}
-T {Header of the second stage, 0.75 times M3.} 2030 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -60 0 0 {name=M8 L=0.35 W=4.25 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1880 -200 0 0 {name=l33 lab=EN_B}
+T {Half of M3.} 2030 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -60 0 0 {name=M8 L=0.35 W=2.25 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 -90 0 1 {name=l34 lab=PH2}
 C {lab_pin.sym} 1920 -30 0 1 {name=l35 lab=X}
 C {lab_pin.sym} 1920 -60 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 1880 -60 0 0 {name=l37 lab=B}
-T {M7, M9 and M10 copy the first stage at 0.75 times its width, so the
-threshold follows the bias at B at every corner. Kept small to leave B
-its swing; a wider copy loads B and moved INJ duty away from 50% at ss_cold.
-M8 is 0.94 times M2 rather than 0.75: the raised threshold cuts the
-duty split between the I and Q drivers at ss_cold from 1.2 to 0.9 points.} 2030 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 60 0 0 {name=M7 L=0.15 W=1.125 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {Half of the first stage, to leave B its swing.} 2030 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 60 0 0 {name=M7 L=0.15 W=0.75 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 30 0 1 {name=l38 lab=X}
 C {lab_pin.sym} 1920 90 0 1 {name=l39 lab=NF2}
 C {lab_pin.sym} 1920 60 0 1 {name=l40 lab=VSS}
 C {lab_pin.sym} 1880 60 0 0 {name=l41 lab=B}
-T {0.75 times M1.} 2030 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=M10 L=0.15 W=2.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Half of M1.} 2030 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=M10 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 170 0 1 {name=l42 lab=NF2}
 C {lab_pin.sym} 1920 230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1920 200 0 1 {name=l44 lab=VSS}
-C {lab_pin.sym} 1880 200 0 0 {name=l45 lab=EN_LATE}
-T {Footer, 0.75 times M4.} 2030 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 360 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 330 0 1 {name=l46 lab=X}
-C {lab_pin.sym} 1920 390 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 1920 360 0 1 {name=l48 lab=VSS}
-C {lab_pin.sym} 1880 360 0 0 {name=l49 lab=EN_LATE_B}
-T {Minimum. It holds X low, and so INJ low, while EN_LATE is low.} 2030 340 0 0 0.2 0.2 {}
-T {First stage} 260 -320 0 0 0.2 0.2 {}
-T {Shorting gate} 1060 -180 0 0 0.2 0.2 {}
-T {Second stage, NOR of B and EN_LATE_B} 1860 -320 0 0 0.2 0.2 {}
-T {Output buffer} 2660 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -200 0 0 {name=M13 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 -230 0 1 {name=l50 lab=VDD}
-C {lab_pin.sym} 2720 -170 0 1 {name=l51 lab=Y}
-C {lab_pin.sym} 2720 -200 0 1 {name=l52 lab=VDD}
-C {lab_pin.sym} 2680 -200 0 0 {name=l53 lab=X}
-T {Weak on purpose. Y rises late and INJ falls late, more so at ss_cold,
-which lifts ss_cold against ff_hot. 2 um left INJ about 3 points low at ss_cold.} 2830 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -60 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 -90 0 1 {name=l54 lab=Y}
-C {lab_pin.sym} 2720 -30 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 2720 -60 0 1 {name=l56 lab=VSS}
-C {lab_pin.sym} 2680 -60 0 0 {name=l57 lab=X}
-T {Drives the gates of M14 and M15 only.} 2830 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 100 0 0 {name=M15 L=0.15 W=3.2 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 70 0 1 {name=l58 lab=VDD}
-C {lab_pin.sym} 2720 130 0 1 {name=l59 lab=INJ}
-C {lab_pin.sym} 2720 100 0 1 {name=l60 lab=VDD}
-C {lab_pin.sym} 2680 100 0 0 {name=l61 lab=Y}
-T {Sized with M14 for the real INJ load, about 20 fF: the injection pfet
-(4/0.35) and nfet (1.5/0.15) gates and 3 fF of wire. The pull-up width
-sets INJ duty at ss_cold, 0.2 um for about a point there (3.0 um gave
-49.1 and 3.3 um gave 49.6% on the I drivers).} 2830 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 240 0 0 {name=M14 L=0.15 W=12 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 210 0 1 {name=l62 lab=INJ}
-C {lab_pin.sym} 2720 270 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 2720 240 0 1 {name=l64 lab=VSS}
-C {lab_pin.sym} 2680 240 0 0 {name=l65 lab=Y}
-T {Wide on purpose. A stronger pull-down lowers INJ duty at tt and ff_hot
-but hardly at ss_cold, which brings the three corners together
-(4.5 um left tt 1.2 points above ss_cold and ff_hot).} 2830 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1880 200 0 0 {name=l45 lab=EN}
+T {Half of M4.} 2030 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -200 0 0 {name=M11 L=0.15 W=4.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 -230 0 1 {name=l46 lab=VDD}
+C {lab_pin.sym} 2720 -170 0 1 {name=l47 lab=PH3}
+C {lab_pin.sym} 2720 -200 0 1 {name=l48 lab=VDD}
+C {lab_pin.sym} 2680 -200 0 0 {name=l49 lab=EN_B}
+T {Half of M3.} 2830 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -60 0 0 {name=M12 L=0.35 W=2.25 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2720 -90 0 1 {name=l50 lab=PH3}
+C {lab_pin.sym} 2720 -30 0 1 {name=l51 lab=Y}
+C {lab_pin.sym} 2720 -60 0 1 {name=l52 lab=VDD}
+C {lab_pin.sym} 2680 -60 0 0 {name=l53 lab=X}
+T {Half of the first stage. It drives the INJ stage only.} 2830 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 60 0 0 {name=M13 L=0.15 W=0.75 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2720 30 0 1 {name=l54 lab=Y}
+C {lab_pin.sym} 2720 90 0 1 {name=l55 lab=NF3}
+C {lab_pin.sym} 2720 60 0 1 {name=l56 lab=VSS}
+C {lab_pin.sym} 2680 60 0 0 {name=l57 lab=X}
+T {Half of M1.} 2830 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 200 0 0 {name=M14 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 170 0 1 {name=l58 lab=NF3}
+C {lab_pin.sym} 2720 230 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 2720 200 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 2680 200 0 0 {name=l61 lab=EN}
+T {Half of M4.} 2830 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -200 0 0 {name=M15 L=0.15 W=9 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 -230 0 1 {name=l62 lab=VDD}
+C {lab_pin.sym} 3520 -170 0 1 {name=l63 lab=PH4}
+C {lab_pin.sym} 3520 -200 0 1 {name=l64 lab=VDD}
+C {lab_pin.sym} 3480 -200 0 0 {name=l65 lab=EN_LATE_B}
+T {As M3. The late enables keep INJ released only after the bias.} 3630 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -60 0 0 {name=M16 L=0.35 W=4.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3520 -90 0 1 {name=l66 lab=PH4}
+C {lab_pin.sym} 3520 -30 0 1 {name=l67 lab=INJ}
+C {lab_pin.sym} 3520 -60 0 1 {name=l68 lab=VDD}
+C {lab_pin.sym} 3480 -60 0 0 {name=l69 lab=Y}
+T {As M2. One first stage drives the real INJ load, about 20 fF: the
+injection pfet (4/0.35) and nfet (1.5/0.15) gates and 3 fF of wire.} 3630 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 60 0 0 {name=M17 L=0.15 W=1.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3520 30 0 1 {name=l70 lab=INJ}
+C {lab_pin.sym} 3520 90 0 1 {name=l71 lab=NF4}
+C {lab_pin.sym} 3520 60 0 1 {name=l72 lab=VSS}
+C {lab_pin.sym} 3480 60 0 0 {name=l73 lab=Y}
+T {As M1.} 3630 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=M18 L=0.15 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 170 0 1 {name=l74 lab=NF4}
+C {lab_pin.sym} 3520 230 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 3520 200 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 3480 200 0 0 {name=l77 lab=EN_LATE}
+T {As M4.} 3630 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 360 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 330 0 1 {name=l78 lab=INJ}
+C {lab_pin.sym} 3520 390 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 3520 360 0 1 {name=l80 lab=VSS}
+C {lab_pin.sym} 3480 360 0 0 {name=l81 lab=EN_LATE_B}
+T {Minimum. It holds INJ low while EN_LATE is low.} 3630 340 0 0 0.2 0.2 {}
