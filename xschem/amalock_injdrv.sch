@@ -128,14 +128,14 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -60 0 0 {name=M16 L=0.35 W=4.5 nf=2 mult
 C {lab_pin.sym} 3520 -90 0 1 {name=l66 lab=PH4}
 C {lab_pin.sym} 3520 -30 0 1 {name=l67 lab=INJ}
 C {lab_pin.sym} 3520 -60 0 1 {name=l68 lab=VDD}
-C {lab_pin.sym} 3480 -60 0 0 {name=l69 lab=Y}
+C {lab_pin.sym} 3480 -60 0 0 {name=l69 lab=D}
 T {As M2. One first stage drives the real INJ load, about 20 fF: the
 injection pfet (4/0.35) and nfet (1.5/0.15) gates and 3 fF of wire.} 3630 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 60 0 0 {name=M17 L=0.15 W=1.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3520 30 0 1 {name=l70 lab=INJ}
 C {lab_pin.sym} 3520 90 0 1 {name=l71 lab=NF4}
 C {lab_pin.sym} 3520 60 0 1 {name=l72 lab=VSS}
-C {lab_pin.sym} 3480 60 0 0 {name=l73 lab=Y}
+C {lab_pin.sym} 3480 60 0 0 {name=l73 lab=D}
 T {As M1.} 3630 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=M18 L=0.15 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 170 0 1 {name=l74 lab=NF4}
@@ -149,3 +149,13 @@ C {lab_pin.sym} 3520 390 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 3520 360 0 1 {name=l80 lab=VSS}
 C {lab_pin.sym} 3480 360 0 0 {name=l81 lab=EN_LATE_B}
 T {Minimum. It holds INJ low while EN_LATE is low.} 3630 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 500 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3100 470 0 1 {name=l82 lab=D}
+C {lab_pin.sym} 3100 530 0 1 {name=l83 lab=Y}
+T {As C1. The INJ stage is coupled and self-biased like the first stage,
+so with the input quiet INJ sits at its own trip point whatever Y does.} 3120 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3100 700 0 0 {name=R2 W=0.35 L=128 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3100 670 0 1 {name=l84 lab=INJ}
+C {lab_pin.sym} 3100 730 0 1 {name=l85 lab=D}
+C {lab_pin.sym} 3080 700 0 0 {name=l86 lab=VSS}
+T {As R1.} 3120 700 0 0 0.2 0.2 {}
