@@ -154,8 +154,9 @@ C {lab_pin.sym} 3100 470 0 1 {name=l82 lab=D}
 C {lab_pin.sym} 3100 530 0 1 {name=l83 lab=Y}
 T {As C1. The INJ stage is coupled and self-biased like the first stage,
 so with the input quiet INJ sits at its own trip point whatever Y does.} 3120 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3100 700 0 0 {name=R2 W=0.35 L=128 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3100 700 0 0 {name=R2 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3100 670 0 1 {name=l84 lab=INJ}
 C {lab_pin.sym} 3100 730 0 1 {name=l85 lab=D}
 C {lab_pin.sym} 3080 700 0 0 {name=l86 lab=VSS}
-T {As R1.} 3120 700 0 0 0.2 0.2 {}
+T {About 30 kohm. While INJ switches there is no Miller reduction, and
+R1's length left a 12 ns settling tail (duty 79% falling to 48%) after EN_LATE.} 3120 700 0 0 0.2 0.2 {}
