@@ -67,10 +67,9 @@ T {First stage} 260 -320 0 0 0.2 0.2 {}
 T {Shorting gate} 1060 -180 0 0 0.2 0.2 {}
 T {Restoring stages X, Y and INJ} 1860 -320 0 0 0.2 0.2 {}
 T {Every restoring stage copies the first stage finger for finger (same
-devices, lengths and finger widths, enable devices in both rails), so the
-trip points track over the corners. X and Y are DC-coupled, and their gain
-of about a hundred can rail Y with the input quiet. The INJ stage is
-therefore coupled and self-biased on its own, and INJ sits at its trip point.} 1860 -420 0 0 0.2 0.2 {}
+devices, lengths and finger widths, enable devices in both rails), so all
+trip points are equal at every corner. With the input quiet B sits at the
+trip point and so do X, Y and INJ.} 1860 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=M9 L=0.15 W=4.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -230 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 1920 -170 0 1 {name=l31 lab=PH2}
@@ -89,14 +88,12 @@ C {lab_pin.sym} 1920 90 0 1 {name=l39 lab=NF2}
 C {lab_pin.sym} 1920 60 0 1 {name=l40 lab=VSS}
 C {lab_pin.sym} 1880 60 0 0 {name=l41 lab=B}
 T {Half of M1.} 2030 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=M10 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=M10 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 170 0 1 {name=l42 lab=NF2}
 C {lab_pin.sym} 1920 230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1920 200 0 1 {name=l44 lab=VSS}
 C {lab_pin.sym} 1880 200 0 0 {name=l45 lab=EN}
-T {Narrow on purpose. A weak regular-Vt footer raises the threshold at
-which X slices B, most at ss_cold, where INJ duty was lowest. Half of M4
-(1.5 um) gave 46.8 to 47.6% there, 0.75 um 48.0 to 48.7%, 0.5 um 49.4 to 50.1%.} 2030 180 0 0 0.2 0.2 {}
+T {Half of M4.} 2030 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -200 0 0 {name=M11 L=0.15 W=4.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 -230 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 2720 -170 0 1 {name=l47 lab=PH3}
