@@ -67,9 +67,10 @@ T {First stage} 260 -320 0 0 0.2 0.2 {}
 T {Shorting gate} 1060 -180 0 0 0.2 0.2 {}
 T {Restoring stages X, Y and INJ} 1860 -320 0 0 0.2 0.2 {}
 T {Every restoring stage copies the first stage finger for finger (same
-devices, lengths and finger widths, enable devices in both rails), so all
-trip points are equal at every corner. With the input quiet B sits at the
-trip point and so do X, Y and INJ.} 1860 -420 0 0 0.2 0.2 {}
+devices, lengths and finger widths, enable devices in both rails), so the
+trip points track over the corners. X and Y are DC-coupled, and their gain
+of about a hundred can rail Y with the input quiet. The INJ stage is
+therefore coupled and self-biased on its own, and INJ sits at its trip point.} 1860 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=M9 L=0.15 W=4.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -230 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 1920 -170 0 1 {name=l31 lab=PH2}
