@@ -197,3 +197,100 @@ their own on the schematic.
        a strong driver.
      - Row wakeup; startup prints the release time.
      - Open. The total supply current still meets 5 mA.
+
+Review of the first cut
+-----------------------
+
+The first cut's CI run was repeated on a clean clone, its netlists and waveforms were read,
+and the changed plan was read by a reviewer who had only the specification, the plan and
+the first cut's results. The findings keep the numbers of that review. Present results are
+from the CI run named in the README (schematic core with estimated wiring) unless a row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Present result
+   * - 20
+     - With the cross pairs at a sixth of the main inverters both latch states are stable;
+       the chain latched at ss_cold at 0.92 GHz and at one of 24 wake-up offsets, and
+       ring_startup gave no figure.
+     - high
+     - A latch breaker in the ring cell (sense of all-low even or odd nodes, FIRE re-applies
+       the reset pull-downs on R0 to R3). The cross-pair sweep showed that cross pairs strong
+       enough to remove the latch cannot reach 1.0 GHz at ss_cold (doc/failures.rst, Ring
+       trapped in its latch state).
+     - Row ring_startup at three corners; the cross-pair sweep; breaker_fires in the phase
+       and lock benches; fault_circuit_startup.
+     - RESULT_20
+   * - 21
+     - ss_cold had to take code 1 (5.6% slow) and ff_hot code 7 because codes 0 and 6
+       latched.
+     - high
+     - A latch-free ring and a band rule that gives each condition the code closest to
+       1.0 GHz; band units of 1.9 um so that C(7)/C(0) spans the spread at cap low.
+     - doc/band_sweep.rst (seven conditions); rows lock_range and phase_error.
+     - Every condition within 2.8% of 1.0 GHz; spread 1.346:1; C(7)/C(0) at least 1.13 times
+       the spread (ff_hot). RESULT_21
+   * - 22
+     - The drivers' INJ duty cycle was 39% at ss_cold (44% in the kit's compatibility mode).
+     - high
+     - Restoring stages that are copies of the first stage, the INJ stage coupled and
+       self-biased; inj_duty_pct printed for each driver.
+     - Row inj_duty (the project's own); rows phase_error and duty_cycle.
+     - RESULT_22
+   * - 23
+     - At tt process the phase error reached 6 degrees at 1.62 V and 1.98 V with the tt code.
+     - high
+     - The band code follows supply and temperature by a fitted rule (spice/band_table.spice).
+     - Row phase_error_conditions (tt at 1.62 and 1.98 V, -40 and 85 C).
+     - RESULT_23
+   * - 24
+     - A 3 to 8 ns EN-low pulse left the ring latched.
+     - medium
+     - The latch breaker, and enables that fall with EN.
+     - Row wakeup_pulse (3 ns and 10 ns pulses at every corner).
+     - RESULT_24
+   * - 25
+     - Cross pairs strong enough to remove the latch cost speed that cannot be won back.
+     - high
+     - Way (b), the latch breaker, after a ring-alone sweep of the cross-pair strength.
+     - doc/failures.rst (Ring trapped in its latch state); rows supply_current and
+       ring_startup.
+     - Confirmed by the sweep: the latch states vanish between 1/2 and 3/4 of the main
+       inverters, and 1/2 already runs at 0.88 GHz at ss_cold. RESULT_25
+   * - 26
+     - A header or footer shared between inverters gives a DC path through the reset devices
+       in power-down.
+     - high
+     - Every main and cross inverter keeps its own header and footer, also with the breaker.
+     - Row powerdown_current at ff_hot with BAND = 7.
+     - RESULT_26
+   * - 27
+     - f_set was measured with half-on injection stacks, a state that never occurs.
+     - high
+     - f_set is the ring-alone frequency with the injection stacks held off, as the odd
+       nodes' stacks are; the split is recorded against the code.
+     - split_deg at each corner's code (row even_odd_split), doc/band_sweep.rst; rows
+       phase_error and lock_range.
+     - RESULT_27
+   * - 28
+     - A straight two-row floorplan gives unequal ring routes.
+     - high
+     - Four stage pairs round a square with equal hops, the same vias on every hop, mirrored
+       stacks, equal INJ routes.
+     - signoff/core.toml rows node_cap_match and inj_cap_match on the extracted core;
+       fault_layout.
+     - RESULT_28
+   * - 29
+     - A common INJ duty error of 1.5 points is a 1.2 degree split.
+     - medium
+     - INJ duty 50 +- 1% at every corner.
+     - Row inj_duty; row phase_error.
+     - RESULT_29

@@ -216,6 +216,140 @@ Status: the split depends mostly on the detuning, about 0.5 degrees per percent,
 band table now centres each condition within a few percent (Ring-alone band sweep). The
 remaining split at each corner is listed with the phase figures in the README.
 
+INJ duty cycle off 50% at ss_cold
+---------------------------------
+Seen in a copy of the phase bench that writes the four INJ nets: INJ duty was 44.0% (I
+drivers) and 45.4% (Q drivers) at ss_cold, against 50.4 to 51.0% at tt and 51.3 to 51.5%
+at ff_hot. B swings only 0.4 to 0.5 V peak to peak at 1 GHz, and the NOR that took it to
+INJ drove about 20 fF of injection gates with slow, unequal edges. An earlier figure of 39%
+came from a deck run without the kit's compatibility mode (ngbehavior=hsa).
+Attempts, in a driver-alone bench and then the full chain:
+
+1. NOR scaled to 2 and 3 times: 41.9% and 36.7% at ss_cold, because the wider input
+   loads B and cuts its swing.
+2. NOR at half width and an inverter pair: within 2 points, but tt sat 1.2 to 1.5 points
+   above ss_cold and ff_hot, and the I and Q drivers differed by 1.2 points at ss_cold,
+   where the filter's I and Q amplitudes are 0.111 and 0.136 V peak to peak.
+3. The NOR at 0.75 of the first stage and an inverter pair with skewed ratios (Y 1.5/1,
+   INJ 3.2/12 um): 49.26 to 50.75% at all three corners. With the input quiet, the skewed
+   trip points railed INJ (next entry), so this chain was replaced.
+
+Quiet drivers rail INJ and hold the ring in a latch state
+---------------------------------------------------------
+Seen in the start-up bench with the skewed chain of attempt 3 above: with the input quiet
+all four INJ sat at a rail (VDD at ff_hot), the four injection stacks pushed every even node
+the same way, and the ring stayed latched despite the breaker. ring_startup gave no figure
+at tt and ss_cold, and the wake case ran at 0.49 GHz at tt. Three DC-coupled copies of the
+first stage did no better: their DC gain, of the order of a thousand, rails INJ on
+millivolts of offset (11.0 ns at tt, no start at ss_cold).
+Fix: the restoring stages are copies of the first stage (X and Y at half size on EN, the
+INJ stage full size on EN_LATE), and the INJ stage is coupled from Y through its own
+cap_mim_m3_1 and self-biased by its own res_high_po, as the first stage is. With the input
+quiet INJ then sits at its own trip point. ring_startup is 8.43 ns (tt), 9.94 ns (ss_cold)
+and 7.36 ns (ff_hot) in the driver's own runs, before the band rule changed the codes.
+
+Slow INJ duty settling after EN_LATE
+------------------------------------
+Seen in the phase bench with the INJ stage's feedback resistor as long as the first
+stage's (about 120 kohm): at ss_cold the INJ duty cycle fell from 79% just after EN_LATE
+to 48% over about 50 ns, and drift_deg was 2.40 (ss_cold) and 1.13 (tt). The stage
+switches rail to rail, so the resistor gets no Miller reduction and the coupling node
+settles with about 120 kohm times 120 fF.
+Fix: the resistor was cut to about 30 kohm (L = 32 um). drift_deg is now 0.03 (tt),
+0.09 (ss_cold) and 0.006 degrees (ff_hot).
+
+INJ duty cycle low at ss_cold with the coupled chain
+----------------------------------------------------
+Seen in the phase bench: the INJ duty cycle is 49.66 to 50.05% (tt) and 49.90 to 49.94%
+(ff_hot), but 46.82 to 47.59% at ss_cold. A narrower regular-Vt footer on the X stage
+raises the level at which B is sliced. At 0.5 um it gave 49.4 to 50.1% at ss_cold, but
+52.8 to 53.1% (tt) and 54.7 to 55.0% (ff_hot), with phase errors of 4.2 and 6.8 degrees,
+so it was withdrawn. A duty loop (a VDD/2 divider, an inverter on INJ averaged by an RC, an
+amplifier and an integrating capacitor trimming the Y stage) settled within 0.3 points of
+50% at tt and ff_hot in a driver-alone bench, but at ss_cold it slewed for over 40 ns and
+overshot to its trim limit. An RC average of INJ itself misreads the duty cycle, because the
+stack's gate-drain coupling bends INJ's edges, so any loop must sense INJ through an
+inverter.
+Status: open, listed as the row inj_duty in signoff/pending.
+
+Extracted core of the first layout does not lock
+------------------------------------------------
+Seen in the phase bench at tt on the extracted core of the first layout: drift 360 degrees,
+error 146 degrees, 3 min 51 s of CPU. Each ring node carried about 98 fF of wiring, 30 fF
+of it to its partner, against 6 fF estimated. One long device row per stage had about 20
+channel tracks along its whole length, and ring tracks ran round a 233 um square.
+Fix: stages redrawn as a p row over an n row, pairs round the centre with the core bus on
+rings there (next entry).
+
+Drawn core still too slow for the band
+--------------------------------------
+Seen in the phase bench at tt on the extracted core of the redrawn layout, run by hand from
+the deck that signoff wrote: at code 3 the ring stopped in a latch state after 63 ns (that
+layout had no latch breaker yet); at code 0 it locked with a drift of 0.17 degrees, an error
+of 10.6 degrees and a split of -21.0 degrees. Each node carried about 45 fF of wiring: the
+hop to the next pair with its shield about 14 fF, the route to the partner's cross gate
+about 7 fF, the band bank about 5 fF, and about 19 fF inside the stage.
+Status: open. The hop length is set by the pair's size, so the stages must become much
+smaller. The chain is simulated with the schematic core and the estimated wiring until then.
+
+Finger count sets the extracted run's CPU time
+----------------------------------------------
+Seen: the first layout's extracted phase run (392 MOSFETs, 1338 capacitors) took
+3 min 51 s, and 2 min 50 s with its capacitors removed, against 1 min 32 s for the
+schematic. Every drawn finger is a device of its own in the extracted netlist.
+Fix: 12 um and 9 um fingers for the starving devices and one finger for every driver
+device, 276 MOSFETs in all: 2.0 to 2.7 min per run.
+
+Port labels on subcell metal
+----------------------------
+Seen: LVS refused the core because the ports had no label on a drawn shape of the top cell.
+The labels sat on tracks inside subcells.
+Fix: each label gets its own small piece of metal in the top cell.
+
+Split global nets in the pair
+-----------------------------
+Seen in LVS: 177 nets in the layout against 157 in the schematic, and the pfet bodies and
+sources of half the stages had no VDD. The two halves of each pair carried separate copies
+of the global tracks, and nothing joined them.
+Fix: one metal3 riser per global net at the pair's end.
+
+Driver resistor length and terminals
+------------------------------------
+Seen in LVS: the snake res_high_po drawn as 8 segments of 16 um extracted as 124.75 um
+against 128 um, and its ends were unconnected. The generator's segment length does not add
+up to the total, and its end contacts stop at local interconnect.
+Fix: segments of 16.335 um, and an mcon under the via stack at each end.
+
+Band switches and p-row wells tied only through the substrate
+-------------------------------------------------------------
+Seen in LVS: the band switches' sources reached VSS only through the substrate, and in the
+first draw the p rows' wells were floating. The metal1 ties started at the guard ring's end,
+which the ring's own metal1 does not reach.
+Fix: each tie runs along the guard ring's side from its middle.
+
+Two-finger driver pfets short VDD to EN_B and EN_LATE_B
+-------------------------------------------------------
+Seen in LVS after the driver devices M3 and M9 were drawn with two fingers. The cause was
+not isolated; the gate pick-up of these 0.15 um devices lands over their middle column.
+Fix: one finger for every driver device.
+
+MIM clearance and metal3 notches
+--------------------------------
+Seen in Magic's full DRC: capm.11 errors next to band units and the driver's coupling cap
+(a MIM cap must keep 1.34 um from unrelated metal3), and metal3 spacing errors between via2
+pads on adjacent tracks.
+Fix: band units at a wider pitch with the bit lines on metal2 stubs and metal3 risers at
+least 3 um from the caps, and 0.38 um risers on a 0.7 um track pitch.
+
+Plate probe cannot be resolved in the extracted core
+----------------------------------------------------
+Seen in the phase bench at tt on the extracted core: ngspice stopped at the operating point
+with a singular matrix at xdut.xcore.xband0.p2a. LVS names only the bit-0 plate (as
+xband0_p0), because the units within a bit group are interchangeable; labels on the plate
+nets in the top cell did not help.
+Status: open. The phase bench needs a plate net that both the schematic and the extracted
+netlist name before it can run on the drawn core.
+
 Ring left dead by a short EN-low pulse
 --------------------------------------
 Found in the review of the changed design: with EN low for 3 to 8 ns at tt, the drivers'
