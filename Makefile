@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR := /tmp
 
-.PHONY: all netlist sim test unit signoff band clean
+.PHONY: all netlist layout layout-plot sim test unit signoff band clean
 
 all: netlist
 
@@ -18,6 +18,22 @@ build/netlist/%.spice: xschem/%.sch
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is incomplete"; exit 1; }
+
+# Core layout from the kit's device generators, as .mag and GDS
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/amalock_core.gds
+
+build/layout/amalock_core.gds: layout/amalock_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	@echo "layout amalock_core"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/write.tcl \
+	  >amalock_core.log 2>&1 </dev/null
+	@test -s $@ || { echo "layout of amalock_core failed, see build/layout/amalock_core.log"; exit 1; }
+
+# Picture of the core layout for the documents
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/amalock_core.gds doc/amalock_core_layout.png
 
 # Phase bench at the typical corner
 sim: netlist

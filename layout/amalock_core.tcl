@@ -4,20 +4,20 @@
 # Each row: name, kit device, total W, L, fingers drawn, then the nets on the even
 # diffusion columns, the odd columns and the gate. A net named CAPk runs up to band unit k.
 set stage_devices {
-    MPS  pfet_01v8      72   0.25 12  VDD  PM   PBR
+    MPS  pfet_01v8      72   0.25 12  VDD  PM   PBIAS_RING
     MP   pfet_01v8_lvt  8    0.35 2   NODE PM   IN
-    MXPS pfet_01v8      4    0.25 1   VDD  PX   PBR
+    MXPS pfet_01v8      4    0.25 1   VDD  PX   PBIAS_RING
     MXP  pfet_01v8_lvt  1.35 0.35 1   NODE PX   X
-    MIPS pfet_01v8      36   0.25 6   VDD  PI   PBI
+    MIPS pfet_01v8      36   0.25 6   VDD  PI   PBIAS_INJ
     MIP  pfet_01v8_lvt  4    0.35 1   NODE PI   GIP
     MRP  pfet_01v8      0.42 0.15 1   NODE VDD  GRP
     MRN  nfet_01v8      0.42 0.15 1   NODE VSS  GRN
     MIN  nfet_01v8      1.5  0.15 1   NODE NI   GIN
-    MINS nfet_01v8      9    0.25 2   VSS  NI   NBI
+    MINS nfet_01v8      9    0.25 2   VSS  NI   NBIAS_INJ
     MXN  nfet_01v8      0.5  0.15 1   NODE NX   X
-    MXNS nfet_01v8      1    0.25 1   VSS  NX   NBR
+    MXNS nfet_01v8      1    0.25 1   VSS  NX   NBIAS_RING
     MN   nfet_01v8      3    0.15 1   NODE NM   IN
-    MNS  nfet_01v8      18   0.25 3   VSS  NM   NBR
+    MNS  nfet_01v8      18   0.25 3   VSS  NM   NBIAS_RING
     SW0  nfet_01v8      1    0.15 1   VSS  CAP0 B0
     SW1A nfet_01v8      1    0.15 1   VSS  CAP1 B1
     SW1B nfet_01v8      1    0.15 1   VSS  CAP2 B1
@@ -45,7 +45,7 @@ set driver_devices {
 set stage_tracks {
     PM 0 PX 0 PI 0 NI 0 NX 0 NM 0
     VDD 1 EN_LATE 2 EN_LATE_B 3 EN 4 EN_B 5 GIP 6 GIN 7 GRP 8 GRN 9 VSS 10
-    PBR 11 PBI 12 NBI 13 NBR 14 B0 15 B1 16 B2 17 X 18 NODE 19 IN 20 HOP 20
+    PBIAS_RING 11 PBIAS_INJ 12 NBIAS_INJ 13 NBIAS_RING 14 B0 15 B1 16 B2 17 X 18 NODE 19 IN 20 HOP 20
 }
 set driver_tracks {
     PH1 0 NF1 1 PH2 2 NF2 3 A 4 B 5 INJ 6
@@ -53,10 +53,10 @@ set driver_tracks {
 }
 
 # Stage tracks that run through every corner, and the core ports on them
-set ring_tracks {VDD EN_LATE EN_LATE_B EN EN_B VSS PBR PBI NBI NBR B0 B1 B2}
+set ring_tracks {VDD EN_LATE EN_LATE_B EN EN_B VSS PBIAS_RING PBIAS_INJ NBIAS_INJ NBIAS_RING B0 B1 B2}
 
 # Drawing units and rules used below
-set pitch 0.6
+set pitch 0.7
 set track0 -0.45
 set row_y 1.6
 set strap_even 1.1
@@ -146,7 +146,7 @@ proc draw_row {parent devices tracks} {
     }
     cap_cell 1.7
     load $parent -silent
-    set x 0.8
+    set x 8.2
     set spans [dict create]
     set caps {}
     set wells {}
@@ -313,3 +313,240 @@ wire metal3 0.38 $x_join $y_node $x_join $y_hop
 via 2 $x_join $y_node
 via 2 $x_join $y_hop
 save amalock_stage
+
+# Pair: stage s above the midline, stage s+4 mirrored below it
+set track_last [dict get $stage_tracks IN]
+set stage_bottom [expr {$track0 - $track_last * $pitch - 0.4}]
+set half [expr {$stage_top - $stage_bottom + $pitch / 2.0 + $stage_bottom - ($track0 - $track_last * $pitch)}]
+set mid [expr {$stage_top - ($track0 - $track_last * $pitch) + $pitch / 2.0}]
+set pair_height [expr {2 * $mid}]
+set pair_width [expr {$stage_width + 2.5 + 0.7 * [llength $ring_tracks]}]
+set y_stage_a [expr {$mid + $pitch / 2.0 - ($track0 - $track_last * $pitch)}]
+set y_stage_b [expr {$mid - $pitch / 2.0 + ($track0 - $track_last * $pitch)}]
+
+proc track_y {slot net} {
+    global stage_tracks track0 pitch y_stage_a y_stage_b
+    set local [expr {$track0 - [dict get $stage_tracks $net] * $pitch}]
+    return [expr {$slot eq "A" ? $y_stage_a + $local : $y_stage_b - $local}]
+}
+
+load amalock_pair -silent
+getcell amalock_stage child 0 0 parent 0 [i $y_stage_a]
+getcell amalock_stage v child 0 0 parent 0 [i $y_stage_b]
+
+# Carry the ring tracks and the hops to both ends
+foreach slot {A B} {
+    foreach net $ring_tracks {
+        set y [track_y $slot $net]
+        wire metal2 0.3 -0.35 $y [expr {$pair_width + 0.35}] $y
+    }
+    set y [track_y $slot HOP]
+    wire metal2 0.3 $stage_width $y [expr {$pair_width + 0.35}] $y
+    set y [track_y $slot IN]
+    wire metal2 0.3 -0.35 $y 0 $y
+}
+
+# Cross the pair: each stage's cross inverter takes the other node
+foreach {from to x} [list A B [expr {$stage_width + 0.6}] B A [expr {$stage_width + 1.4}]] {
+    set y_x [track_y $from X]
+    set y_node [track_y $to NODE]
+    wire metal2 0.3 $stage_width $y_x [expr {$x + 0.2}] $y_x
+    wire metal2 0.3 $stage_width $y_node [expr {$x + 0.2}] $y_node
+    wire metal3 0.38 $x $y_x $x $y_node
+    via 2 $x $y_x
+    via 2 $x $y_node
+}
+
+# Join the two copies of every ring track at the east end
+set x [expr {$stage_width + 2.2}]
+foreach net $ring_tracks {
+    set y0 [track_y A $net]
+    set y1 [track_y B $net]
+    wire metal3 0.38 $x $y0 $x $y1
+    via 2 $x $y0
+    via 2 $x $y1
+    set x [expr {$x + 0.7}]
+}
+
+# Reset gates: stage s pulls low on EN_B, stage s+4 pulls high on EN
+foreach {slot gate net x} {A GRP VDD 0.8 A GRN EN_B 1.6 B GRP EN 0.8 B GRN VSS 1.6} {
+    set y0 [track_y $slot $gate]
+    set y1 [track_y $slot $net]
+    wire metal3 0.38 $x $y0 $x $y1
+    via 2 $x $y0
+    via 2 $x $y1
+}
+save amalock_pair
+
+# Corners: every ring track turns into the next pair, and each hop lands on the next IN
+proc draw_corner {name crossed} {
+    global ring_tracks pair_height
+    load $name -silent
+    set size $pair_height
+    set routes {}
+    foreach slot {A B} {
+        foreach net $ring_tracks {
+            lappend routes [track_y $slot $net] [track_y $slot $net]
+        }
+    }
+    if {$crossed} {
+        lappend routes [track_y A HOP] [track_y B IN] [track_y B HOP] [track_y A IN]
+    } else {
+        lappend routes [track_y A HOP] [track_y A IN] [track_y B HOP] [track_y B IN]
+    }
+    foreach {from to} $routes {
+        set x [expr {$size - $to}]
+        wire metal2 0.3 0 $from [expr {$x + 0.15}] $from
+        via 2 $x $from
+        wire metal3 0.38 $x $from $x [expr {$size - 0.2}]
+        via 2 $x [expr {$size - 0.2}]
+    }
+    save $name
+}
+draw_corner amalock_corner_cross 1
+draw_corner amalock_corner_straight 0
+
+
+# Injection driver: devices over their channel, then the coupling cap and the feedback resistor
+lassign [draw_row amalock_drv $driver_devices $driver_tracks] driver_end driver_spans
+proc res_cell {} {
+    load res_high_po_0p35_l16_nx8 -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+        {w 0.35 l 16.335 nx 8 snake 1}]
+    save res_high_po_0p35_l16_nx8
+    return [list res_high_po_0p35_l16_nx8 [bbox_of xpolycontact]]
+}
+lassign [res_cell] cell_res res_ends
+set cell_cap [cap_cell 7]
+load amalock_drv -silent
+
+# Resistor ends: A on the left, B on the right
+set x_res [expr {$driver_end + 4.5}]
+set y_res [expr {$row_y + 9.5}]
+getcell $cell_res child 0 0 parent [i $x_res] [i $y_res]
+lassign $res_ends ex0 ey0 ex1 ey1
+foreach {net dx} [list A [expr {$ex0 + 0.175}] B [expr {$ex1 - 0.175}]] {
+    set x [expr {$x_res + $dx}]
+    set y [expr {$y_res + ($ey0 + $ey1) / 2.0}]
+    box values [i [expr {$x - 0.085}]] [i [expr {$y - 0.085}]] [i [expr {$x + 0.085}]] [i [expr {$y + 0.085}]]
+    sky130::mcon_draw
+    via 1 $x $y
+    via 2 $x $y
+    set yt [expr {$track0 - [dict get $driver_tracks $net] * $pitch}]
+    wire metal3 0.38 $x $y $x $yt
+    via 2 $x $yt
+    dict lappend driver_spans $net $x
+}
+
+# Coupling cap: bottom plate to Q, top plate round to A
+set x_cap [expr {$x_res + 11.0}]
+set y_cap [expr {$row_y + 5.5}]
+getcell $cell_cap child 0 0 parent [i $x_cap] [i $y_cap]
+set yq [expr {$track0 - [dict get $driver_tracks Q] * $pitch}]
+set x [expr {$x_cap + 1.5}]
+wire metal3 0.38 $x [expr {$y_cap - 3.5}] $x $yq
+via 2 $x $yq
+dict lappend driver_spans Q $x
+set x_top [expr {$x_cap - 6.2}]
+set y_top [expr {$y_cap + 4.3}]
+wire metal4 0.6 [expr {$x_cap - 2.0}] $y_cap [expr {$x_cap - 2.0}] $y_top
+wire metal4 0.6 [expr {$x_cap - 1.7}] $y_top $x_top $y_top
+via 3 $x_top $y_top
+set ya [expr {$track0 - [dict get $driver_tracks A] * $pitch}]
+wire metal3 0.38 $x_top $y_top $x_top $ya
+via 2 $x_top $ya
+dict lappend driver_spans A $x_top
+set driver_width [expr {$x_cap + 5.5}]
+draw_tracks $driver_tracks $driver_spans {INJ VDD VSS EN EN_B EN_LATE EN_LATE_B} {Q} $driver_width
+save amalock_drv
+set driver_lift [expr {1.0 - ($track0 - [dict get $driver_tracks Q] * $pitch - 0.4)}]
+
+# Core: four pairs round a square, each turned a quarter from the last
+load amalock_core -silent
+set side [expr {$pair_width / 2.0}]
+proc turn {quarter x y} {
+    for {set k 0} {$k < $quarter} {incr k} {
+        lassign [list [expr {-$y}] $x] x y
+    }
+    return [list $x $y]
+}
+
+# Draw in the frame of one pair
+proc pair_point {quarter x y} {
+    global side pair_height
+    return [turn $quarter [expr {$x - $side}] [expr {$y - $side - $pair_height}]]
+}
+proc pair_wire {quarter layer width x0 y0 x1 y1} {
+    lassign [pair_point $quarter $x0 $y0] gx0 gy0
+    lassign [pair_point $quarter $x1 $y1] gx1 gy1
+    wire $layer $width $gx0 $gy0 $gx1 $gy1
+}
+proc pair_via {quarter level x y} {
+    lassign [pair_point $quarter $x $y] gx gy
+    via $level $gx $gy
+}
+proc pair_label {quarter net layer x y} {
+    lassign [pair_point $quarter $x $y] gx gy
+    rect $layer [expr {$gx - 0.15}] [expr {$gy - 0.15}] [expr {$gx + 0.15}] [expr {$gy + 0.15}]
+    label_at $net $layer $gx $gy
+}
+
+# Join stage track and driver track on a metal3 riser
+proc riser {quarter x ys} {
+    pair_wire $quarter metal3 0.38 $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]
+    foreach y $ys {
+        pair_via $quarter 2 $x $y
+    }
+}
+foreach quarter {0 1 2 3} {
+    set orientation [lindex {0 270 180 90} $quarter]
+    lassign [turn $quarter [expr {-$side}] [expr {-$side - $pair_height}]] x y
+    getcell amalock_pair $orientation child 0 0 parent [i $x] [i $y]
+    set corner [expr {$quarter == 3 ? "amalock_corner_straight" : "amalock_corner_cross"}]
+    lassign [turn $quarter $side [expr {-$side - $pair_height}]] x y
+    getcell $corner $orientation child 0 0 parent [i $x] [i $y]
+}
+
+# Drivers by the injected pairs, the one for stage s inside the square, the one for s+4 outside
+set feeds {VDD 3.2 VSS 4.0 EN 4.8 EN_B 5.6 EN_LATE 6.4 EN_LATE_B 7.2}
+set injected {0 {Q180 Q0} 2 {Q270 Q90}}
+foreach quarter {0 1 2 3} {
+    foreach slot {A B} sign {1 -1} {
+        if {[dict exists $injected $quarter]} {
+            set y_driver [expr {$slot eq "A" ? $pair_height + $driver_lift : -$driver_lift}]
+            set orientation [lindex {0 270 180 90} $quarter]
+            if {$slot eq "B"} {
+                set orientation [lindex {v 90v h 270v} $quarter]
+            }
+            lassign [pair_point $quarter 0 $y_driver] x y
+            getcell amalock_drv $orientation child 0 0 parent [i $x] [i $y]
+            proc driver_y {net} [format {
+                global driver_tracks track0 pitch
+                return [expr {%s + %s * ($track0 - [dict get $driver_tracks $net] * $pitch)}]
+            } $y_driver $sign]
+            riser $quarter 2.4 [list [track_y $slot GIN] [track_y $slot GIP] [driver_y INJ]]
+            foreach {net x} $feeds {
+                riser $quarter $x [list [track_y $slot $net] [driver_y $net]]
+            }
+            set input [lindex [dict get $injected $quarter] [expr {$slot eq "B"}]]
+            pair_label $quarter $input metal2 [expr {$driver_width - 0.2}] [driver_y Q]
+        } else {
+            riser $quarter 2.4 [list [track_y $slot GIP] [track_y $slot VDD]]
+            riser $quarter 3.2 [list [track_y $slot GIN] [track_y $slot VSS]]
+        }
+    }
+}
+
+# Ports: ring nodes on their hops, the rest at the outer edge of the first corner
+foreach quarter {0 1 2 3} {
+    pair_label $quarter R$quarter metal2 [expr {$pair_width + 0.2}] [track_y A HOP]
+    pair_label $quarter R[expr {$quarter + 4}] metal2 [expr {$pair_width + 0.2}] [track_y B HOP]
+}
+foreach net $ring_tracks {
+    set t [track_y B $net]
+    set x [expr {$pair_width + $pair_height - $t}]
+    pair_wire 0 metal3 0.38 $x 0 $x $t
+    pair_label 0 $net metal3 $x 0.2
+}
+save amalock_core

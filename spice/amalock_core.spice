@@ -22,7 +22,4 @@ xband4 VSS R4 B0 B1 B2 amalock_bandcap
 xband5 VSS R5 B0 B1 B2 amalock_bandcap
 xband6 VSS R6 B0 B1 B2 amalock_bandcap
 xband7 VSS R7 B0 B1 B2 amalock_bandcap
-
-* Estimated wiring inside the core, dropped once the core is drawn
-xwires VSS R0 R1 R2 R3 R4 R5 R6 R7 INJ0 INJ2 INJ4 INJ6 amalock_wires_core
 .ends
