@@ -46,7 +46,7 @@ band: netlist
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

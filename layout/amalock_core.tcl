@@ -136,7 +136,7 @@ proc device_cell {type w l nf} {
 }
 
 # Place a row of devices over a channel of tracks and wire every terminal down to its track.
-# Returns the net of each drawn vertical, for the caller's ends.
+# Returns the row's end, the verticals on each net and the foot of each band unit's riser.
 proc draw_row {parent devices tracks} {
     global geometry pitch track0 row_y strap_even strap_odd
 
@@ -316,8 +316,6 @@ save amalock_stage
 
 # Pair: stage s above the midline, stage s+4 mirrored below it
 set track_last [dict get $stage_tracks IN]
-set stage_bottom [expr {$track0 - $track_last * $pitch - 0.4}]
-set half [expr {$stage_top - $stage_bottom + $pitch / 2.0 + $stage_bottom - ($track0 - $track_last * $pitch)}]
 set mid [expr {$stage_top - ($track0 - $track_last * $pitch) + $pitch / 2.0}]
 set pair_height [expr {2 * $mid}]
 set pair_width [expr {$stage_width + 2.5 + 0.7 * [llength $ring_tracks]}]

@@ -71,7 +71,7 @@ These are open in signoff/pending and in doc/failures.rst, with the runs behind 
 | amalock_ring | xschem/amalock_ring.sch | eight starved main inverters (node Rs from R(s+3)), eight cross-coupled inverters, push-pull injection on R0, R2, R4, R6 with matching dummies on the odd nodes, and the reset devices |
 | amalock_bandcap | xschem/amalock_bandcap.sch | seven cap_mim_m3_1 units on a ring node, in groups of 1, 2 and 4, each switched to VSS by an nfet |
 | amalock_outbuf | xschem/amalock_outbuf.sch | a first inverter of four times minimum area and a second one for the 20 fF load |
-| amalock_core | spice/amalock_core.spice | drivers, ring and band banks, with estimated core wiring (spice/wires_core.spice) |
+| amalock_core | spice/amalock_core.spice, layout/amalock_core.tcl | drivers, ring and band banks, drawn in Magic from the kit's device generators (doc/amalock_core_layout.png); signoff/core.toml checks its DRC, LVS and the match of its node and INJ capacitances |
 | amalock | spice/amalock.spice | the top, with estimated wiring between blocks (spice/wires_top.spice) |
 
 The schematics in xschem/ are the sources and are edited in xschem, each device with the reason for its size beside it. The ring-alone band sweep and the choice of codes are recorded in doc/band_sweep.rst, the design failures met so far in doc/failures.rst, and the review findings with the runs that cover them in doc/design_review.rst.
@@ -84,6 +84,8 @@ You need the machine's ngspice, xschem, Tcl and the SKY130 kit under PDK_ROOT, a
 |---|---|
 | `make sim` | netlists the schematics and runs the phase bench at tt, printing the eight phases, the phase error, drift, duty cycle and supply current |
 | `make test` | netlists, runs the measurement-script tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws the core with Magic into build/layout (.mag and GDS) |
+| `make layout-plot` | renders doc/amalock_core_layout.png from the core's GDS |
 | `make band` | the ring-alone band sweep at three corners (about 3 min on 8 cores, not part of CI), recorded in doc/band_sweep.rst |
 
 The benches in benches/ are plain ngspice decks. Figures of phase, drift, duty cycle, wake-up, start-up and current come from scripts/amalock_measure.tcl, which reads the waveforms each deck writes; its tests are in tests/ (`tclsh tests/all.tcl`).
