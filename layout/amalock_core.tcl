@@ -1,38 +1,47 @@
 # Amalock core layout
 
-# Device lists
-# Each row: name, kit device, total W, L, fingers drawn, then the nets on the even
-# diffusion columns, the odd columns and the gate. A net named CAPk runs up to band unit k.
-set stage_devices {
-    MPS  pfet_01v8      72   0.25 12  VDD  PM   PBIAS_RING
-    MP   pfet_01v8_lvt  8    0.35 2   NODE PM   IN
-    MXPS pfet_01v8      4    0.25 1   VDD  PX   PBIAS_RING
-    MXP  pfet_01v8_lvt  1.35 0.35 1   NODE PX   X
-    MIPS pfet_01v8      36   0.25 6   VDD  PI   PBIAS_INJ
-    MIP  pfet_01v8_lvt  4    0.35 1   NODE PI   GIP
-    MRP  pfet_01v8      0.42 0.15 1   NODE VDD  GRP
-    MRN  nfet_01v8      0.42 0.15 1   NODE VSS  GRN
-    MIN  nfet_01v8      1.5  0.15 1   NODE NI   GIN
-    MINS nfet_01v8      9    0.25 2   VSS  NI   NBIAS_INJ
-    MXN  nfet_01v8      0.5  0.15 1   NODE NX   X
-    MXNS nfet_01v8      1    0.25 1   VSS  NX   NBIAS_RING
-    MN   nfet_01v8      3    0.15 1   NODE NM   IN
-    MNS  nfet_01v8      18   0.25 3   VSS  NM   NBIAS_RING
-    SW0  nfet_01v8      1    0.15 1   VSS  CAP0 B0
-    SW1A nfet_01v8      1    0.15 1   VSS  CAP1 B1
-    SW1B nfet_01v8      1    0.15 1   VSS  CAP2 B1
-    SW2A nfet_01v8      1    0.15 1   VSS  CAP3 B2
-    SW2B nfet_01v8      1    0.15 1   VSS  CAP4 B2
-    SW2C nfet_01v8      1    0.15 1   VSS  CAP5 B2
-    SW2D nfet_01v8      1    0.15 1   VSS  CAP6 B2
+# Stage devices, one column each: p device over n device, their gates joined where they share a net
+# Each row: name, kit device, total W, L, fingers, then the nets on the even diffusion
+# columns, the odd columns and the gate
+set stage_p {
+    MIPS pfet_01v8     36   0.25 3 VDD  PI   PBIAS_INJ
+    MIP  pfet_01v8_lvt 4    0.35 1 NODE PI   GIP
+    MRP  pfet_01v8     0.42 0.15 1 NODE VDD  GRP
+    MXP  pfet_01v8_lvt 1.35 0.35 1 NODE PX   X
+    MP   pfet_01v8_lvt 8    0.35 1 NODE PM   IN
+    MXPS pfet_01v8     4    0.25 1 VDD  PX   PBIAS_RING
+    MPS  pfet_01v8     72   0.25 6 VDD  PM   PBIAS_RING
 }
+set stage_n {
+    MINS nfet_01v8     9    0.25 1 VSS  NI   NBIAS_INJ
+    MIN  nfet_01v8     1.5  0.15 1 NODE NI   GIN
+    MRN  nfet_01v8     0.42 0.15 1 NODE VSS  GRN
+    MXN  nfet_01v8     0.5  0.15 1 NODE NX   X
+    MN   nfet_01v8     3    0.15 1 NODE NM   IN
+    MXNS nfet_01v8     1    0.25 1 VSS  NX   NBIAS_RING
+    MNS  nfet_01v8     18   0.25 2 VSS  NM   NBIAS_RING
+}
+
+# Space before each column; the wide ones hold the cross-pair lanes and the node exit
+set stage_gaps {0.4 0.4 0.4 1.2 1.2 1.2 0.4}
+
+# Band bank: one switch and one unit cap per bit unit, with the bit on its gate
+set band_units {B0 B1 B1 B2 B2 B2 B2}
+
+# Channel tracks between the rows, from the p side; local nets with disjoint spans share a track
+set channel {VDD 0 PM 1 PI 2 PX 2 NODE 3 NI 4 NX 4 NM 5 VSS 6}
+
+# Lines outside the rows: above the p row, in the band, below the n row
+set p_lines {GRP PBIAS_RING PBIAS_INJ}
+set band_lines {VSS B0 B1 B2}
+set n_lines {GRN NBIAS_RING NBIAS_INJ}
 
 set driver_devices {
     M3   pfet_01v8      9    0.15 1   VDD  PH1  EN_B
-    M2   pfet_01v8_lvt  4.5  0.35 2   B    PH1  A
+    M2   pfet_01v8_lvt  4.5  0.35 1   B    PH1  A
     M6   pfet_01v8_lvt  2    0.35 1   A    B    EN_LATE
     M9   pfet_01v8      13.5 0.15 1   VDD  PH2  EN_LATE_B
-    M8   pfet_01v8_lvt  6.75 0.35 3   PH2  INJ  B
+    M8   pfet_01v8_lvt  6.75 0.35 1   PH2  INJ  B
     M7   nfet_01v8_lvt  2.25 0.15 1   INJ  NF2  B
     M10  nfet_01v8      4.5  0.15 1   VSS  NF2  EN_LATE
     M11  nfet_01v8      0.42 0.15 1   INJ  VSS  EN_LATE_B
@@ -40,23 +49,17 @@ set driver_devices {
     M1   nfet_01v8_lvt  1.5  0.15 1   B    NF1  A
     M4   nfet_01v8      3    0.15 1   VSS  NF1  EN
 }
-
-# Channel tracks, counted from the devices. Local nets with disjoint spans share track 0.
-set stage_tracks {
-    PM 0 PX 0 PI 0 NI 0 NX 0 NM 0
-    VDD 1 EN_LATE 2 EN_LATE_B 3 EN 4 EN_B 5 GIP 6 GIN 7 GRP 8 GRN 9 VSS 10
-    PBIAS_RING 11 PBIAS_INJ 12 NBIAS_INJ 13 NBIAS_RING 14 B0 15 B1 16 B2 17 X 18 NODE 19 IN 20 HOP 20
-}
 set driver_tracks {
     PH1 0 NF1 1 PH2 2 NF2 3 A 4 B 5 INJ 6
     VDD 7 EN 8 EN_B 9 EN_LATE 10 EN_LATE_B 11 VSS 12 Q 13
 }
 
-# Stage tracks that run through every corner, and the core ports on them
-set ring_tracks {VDD EN_LATE EN_LATE_B EN EN_B VSS PBIAS_RING PBIAS_INJ NBIAS_INJ NBIAS_RING B0 B1 B2}
+# Core nets on the bus at each pair's end and on the rings at the centre, widest first
+set bus_nets {VDD 1.5 VSS 1.5 PBIAS_RING 0.38 NBIAS_RING 0.38 PBIAS_INJ 0.38 NBIAS_INJ 0.38
+    EN 0.38 EN_B 0.38 EN_LATE 0.38 EN_LATE_B 0.38 B0 0.38 B1 0.38 B2 0.38}
 
 # Drawing units and rules used below
-set pitch 0.7
+set pitch 0.75
 set track0 -0.45
 set row_y 1.6
 set strap_even 1.1
@@ -89,6 +92,13 @@ proc via {level x y} {
     sky130::via${level}_draw
 }
 
+# Vertical metal3 between two heights, landed on metal2 at both ends
+proc riser {x y0 y1} {
+    wire metal3 0.38 $x $y0 $x $y1
+    via 2 $x $y0
+    via 2 $x $y1
+}
+
 proc label_at {net layer x y} {
     box values [i $x] [i $y] [i $x] [i $y]
     label $net FreeSans 0.2um 0 0 0 c $layer
@@ -104,18 +114,18 @@ proc bbox_of {types} {
     return [lmap value $result {expr {$value / 200.0}}]
 }
 
-# Draw a kit device once and record where its terminals are
-proc device_cell {type w l nf} {
+# Draw a kit device once, gate contact on the given side, and record where its terminals are
+proc device_cell {type w l nf {side top}} {
     global geometry
-    set name [format "%s_w%s_l%s_nf%d" $type [string map {. p} $w] [string map {. p} $l] $nf]
+    set name [format "%s_w%s_l%s_nf%d_%s" $type [string map {. p} $w] [string map {. p} $l] $nf $side]
     if {[info exists geometry($name)]} {
         return $name
     }
     load $name -silent
     box values 0 0 0 0
-    set parameters [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
-        [list w $w l $l nf $nf topc 1 botc 0 viagl 100 min_allc 0.2]]
-    sky130::sky130_fd_pr__${type}_draw $parameters
+    set contacts [expr {$side eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    sky130::sky130_fd_pr__${type}_draw [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
+        [list w $w l $l nf $nf viagl 100 min_allc 0.2] $contacts]
     save $name
 
     # Diffusion columns, gate contacts and the left side of the guard ring
@@ -128,27 +138,359 @@ proc device_cell {type w l nf} {
     for {set k 0} {$k <= $nf} {incr k} {
         lappend columns [expr {$dx0 + 0.085 + $k * $step}]
     }
-    set geometry($name) [dict create columns $columns bottom [expr {$dy0 - 0.06}] \
+    set geometry($name) [dict create columns $columns diff [list $dy0 $dy1] bottom [expr {$dy0 - 0.06}] \
         gate [list [expr {$gx0 - 0.06}] [expr {$gy0 - 0.03}] [expr {$gx1 + 0.06}] [expr {$gy1 + 0.03}]] \
         ring [list [expr {$rx0 + 0.085}] [expr {$ry0 - 0.03}] [expr {$ry1 + 0.03}]] \
         box [list $bx0 $by0 $bx1 $by1]]
     return $name
 }
 
-# Place a row of devices over a channel of tracks and wire every terminal down to its track.
-# Returns the row's end, the verticals on each net and the foot of each band unit's riser.
+proc cap_cell {side} {
+    global geometry
+    set name [format "cap_mim_m3_1_%s" [string map {. p} $side]]
+    if {[info exists geometry($name)]} {
+        return $name
+    }
+    set geometry($name) {}
+    load $name -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [list w $side l $side bconnect 0]]
+    save $name
+    return $name
+}
+
+proc res_cell {} {
+    load res_high_po_0p35_l16_nx8 -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+        {w 0.35 l 16.335 nx 8 snake 1}]
+    save res_high_po_0p35_l16_nx8
+    return [list res_high_po_0p35_l16_nx8 [bbox_of xpolycontact]]
+}
+
+# Place a device centred on x with the channel side of its diffusion at y_edge.
+# Direction -1 takes the terminals down to straps below it, +1 up to straps above it.
+# Returns the riser of the even and the odd columns, the strap heights, the gate and the body tie.
+proc place_device {cell x y_edge direction} {
+    global geometry
+    set shape $geometry($cell)
+    set columns [dict get $shape columns]
+    lassign [dict get $shape diff] dy0 dy1
+    set first [lindex $columns 0]
+    set last [lindex $columns end]
+    set nf [expr {[llength $columns] - 1}]
+    set ox [expr {$x - ($first + $last) / 2.0}]
+    set oy [expr {$y_edge - ($direction < 0 ? $dy0 : $dy1)}]
+    box values [i $ox] [i $oy] [i $ox] [i $oy]
+    getcell $cell child 0 0 parent [i $ox] [i $oy]
+
+    # Straps beside the diffusion
+    set y_even [expr {$y_edge + $direction * 0.5}]
+    set y_odd [expr {$y_edge + $direction * 1.05}]
+    set k 0
+    foreach column $columns {
+        set cx [expr {$ox + $column}]
+        set ystrap [expr {$k % 2 == 0 ? $y_even : $y_odd}]
+        wire metal1 0.23 $cx [expr {$y_edge - $direction * 0.04}] $cx [expr {$ystrap + $direction * 0.1}]
+        via 1 $cx $ystrap
+        incr k
+    }
+    set xs_even [expr {$ox + $first - 0.5}]
+    set xs_odd [expr {$ox + $last + 0.5}]
+    set last_even [lindex $columns [expr {$nf - $nf % 2}]]
+    wire metal2 0.3 $xs_even $y_even [expr {$ox + $last_even}] $y_even
+    wire metal2 0.3 [expr {$ox + [lindex $columns 1]}] $y_odd $xs_odd $y_odd
+    via 2 $xs_even $y_even
+    via 2 $xs_odd $y_odd
+
+    # Gate contacts joined on metal1, lifted to metal3
+    lassign [dict get $shape gate] gx0 gy0 gx1 gy1
+    rect metal1 [expr {$ox + $gx0}] [expr {$oy + $gy0}] [expr {$ox + $gx1}] [expr {$oy + $gy1}]
+    set yg [expr {$oy + ($gy0 + $gy1) / 2.0}]
+    via 1 $x $yg
+    via 2 $x $yg
+
+    # Body tie along the guard ring's left side, out to the channel
+    lassign [dict get $shape ring] rx ry0 ry1
+    set xb [expr {$ox + $rx}]
+    set yb [expr {$oy + ($ry0 + $ry1) / 2.0}]
+    lassign [dict get $shape box] bx0 by0 bx1 by1
+    return [dict create even [list $xs_even $y_even] odd [list $xs_odd $y_odd] gate $yg \
+        tie [list $xb $yb] outer [expr {$oy + ($direction < 0 ? $by1 : $by0)}] \
+        half [expr {max($x - ($ox + $bx0), ($ox + $bx1) - $x)}]]
+}
+
+# Stage: p row over the channel over the n row, band bank above the p row, all above the pair's midline.
+# Injected stages take INJ from the west on metal4; the others tie the stack gates to the rails.
+proc draw_stage {name injected} {
+    global stage_p stage_n stage_gaps band_units channel p_lines band_lines n_lines geometry stage
+    load $name -silent
+
+    # Column widths from both rows
+    set cells_p {}
+    set cells_n {}
+    foreach {n t w l f e o g} $stage_p {
+        lappend cells_p [device_cell $t [expr {$w / double($f)}] $l $f top]
+    }
+    foreach {n t w l f e o g} $stage_n {
+        lappend cells_n [device_cell $t [expr {$w / double($f)}] $l $f bottom]
+    }
+    set switch [device_cell nfet_01v8 1 0.15 1 bottom]
+    set cap [cap_cell 1.7]
+    load $name -silent
+    set x 0.6
+    set columns {}
+    foreach cp $cells_p cn $cells_n gap $stage_gaps {
+        lassign [dict get $geometry($cp) box] a0 b0 a1 b1
+        lassign [dict get $geometry($cn) box] c0 d0 c1 d1
+        set half [expr {max($a1 - $a0, $c1 - $c0) / 2.0}]
+        set x [expr {$x + $gap + $half}]
+        lappend columns $x
+        set x [expr {$x + $half}]
+    }
+    set x_end [expr {$x + 0.6}]
+
+    # Heights: n-line tops, n row, channel, p row, p-lines, band
+    set y_n_edge 0
+    foreach cn $cells_n {
+        lassign [dict get $geometry($cn) diff] dy0 dy1
+        lassign [dict get $geometry($cn) box] c0 d0 c1 d1
+        set y_n_edge [expr {max($y_n_edge, 3.95 + $dy1 - $d0)}]
+    }
+    set y_p_edge [expr {$y_n_edge + 8.1}]
+    set y_track [dict create]
+    foreach {net t} $channel {
+        dict set y_track $net [expr {$y_p_edge - 1.8 - 0.75 * $t}]
+    }
+
+    # Place both rows
+    set terminals {}
+    set spans [dict create]
+    set p_top 0
+    foreach {n t w l f e o g} $stage_p cell $cells_p x $columns {
+        set pin [place_device $cell $x $y_p_edge -1]
+        set p_top [expr {max($p_top, [dict get $pin outer])}]
+        lappend terminals p $x $e $o $g $pin
+    }
+    foreach {n t w l f e o g} $stage_n cell $cells_n x $columns {
+        lappend terminals n $x $e $o $g [place_device $cell $x $y_n_edge 1]
+    }
+    set y_line [dict create]
+    foreach net $p_lines k {0 1 2} {
+        dict set y_line P$net [expr {$p_top + 0.6 + 0.75 * $k}]
+    }
+    foreach net $band_lines k {0 1 2 3} {
+        dict set y_line B$net [expr {$p_top + 2.85 + 0.75 * $k}]
+    }
+    foreach net $n_lines k {0 1 2} {
+        dict set y_line N$net [expr {3.5 - 0.75 * $k}]
+    }
+
+    # One well over the p row
+    rect nwell [expr {[lindex $columns 0] - 3.0}] [expr {$y_p_edge - 0.9}] [expr {[lindex $columns end] + 3.0}] [expr {$p_top + 0.05}]
+
+    # Source and drain risers, body ties, and starving and reset gates to their lines
+    set gates [dict create]
+    foreach {row x e o g pin} $terminals {
+        foreach net [list $e $o] side {even odd} {
+            lassign [dict get $pin $side] xs ys
+            set yt [dict get $y_track $net]
+            riser $xs $ys $yt
+            dict lappend spans $net $xs
+        }
+        lassign [dict get $pin tie] xb yb
+        set body [expr {$row eq "p" ? "VDD" : "VSS"}]
+        set yt [dict get $y_track $body]
+        wire metal1 0.23 $xb $yb $xb $yt
+        via 1 $xb $yt
+        set yg [dict get $pin gate]
+        set line [string toupper [string index $row 0]]$g
+        if {[dict exists $y_line $line]} {
+            riser $x $yg [dict get $y_line $line]
+        } else {
+            dict set gates $row$g [list $x $yg]
+        }
+    }
+
+    # Inverter and cross gates joined through the channel
+    foreach net {IN X} {
+        lassign [dict get $gates p$net] x y0
+        lassign [dict get $gates n$net] x y1
+        wire metal3 0.38 $x $y0 $x $y1
+    }
+    set x_in [lindex [dict get $gates pIN] 0]
+    set x_x [lindex [dict get $gates pX] 0]
+    set x_inj [lindex $columns 1]
+    set x_reset [lindex $columns 2]
+
+    # Band bank above the p-lines, east of the reset column
+    set y_switch [expr {$p_top + 5.1 + 0.45 + 1.395}]
+    set x_unit [expr {$x_reset + 3.6}]
+    set tops {}
+    set plates {}
+    foreach bit $band_units {
+        set shape $geometry($switch)
+        lassign [dict get $shape columns] c0 c1
+        lassign [dict get $shape diff] dy0 dy1
+        lassign [dict get $shape gate] gx0 gy0 gx1 gy1
+        lassign [dict get $shape ring] rx ry0 ry1
+        set ox [expr {$x_unit - ($c0 + $c1) / 2.0}]
+        box values [i $ox] [i $y_switch] [i $ox] [i $y_switch]
+        getcell $switch child 0 0 parent [i $ox] [i $y_switch]
+
+        # Gate to its bit line
+        rect metal1 [expr {$ox + $gx0}] [expr {$y_switch + $gy0}] [expr {$ox + $gx1}] [expr {$y_switch + $gy1}]
+        set yg [expr {$y_switch + ($gy0 + $gy1) / 2.0}]
+        via 1 $x_unit $yg
+        riser $x_unit $yg [dict get $y_line B$bit]
+
+        # Source to the ring, the ring down to VSS
+        set xr [expr {$ox + $rx}]
+        rect metal1 $xr [expr {$y_switch + 0.05}] [expr {$ox + $c0}] [expr {$y_switch + 0.3}]
+        wire metal1 0.23 $xr [expr {$y_switch + $ry0}] $xr [dict get $y_line BVSS]
+        via 1 $xr [dict get $y_line BVSS]
+
+        # Drain up into the unit's bottom plate, which stays 1.34 um clear of other metal3
+        set xd [expr {$ox + $c1}]
+        set yd [expr {$y_switch + $dy1 - 0.2}]
+        set xc [expr {$xd - 1.1}]
+        set yc [expr {$yg + 2.5}]
+        via 1 $xd $yd
+        lappend plates $xd $yd
+        wire metal2 0.3 $xd $yd $xd [expr {$yc - 0.6}]
+        via 2 $xd [expr {$yc - 0.6}]
+        getcell $cap child 0 0 parent [i $xc] [i $yc]
+        lappend tops [expr {$xc - 0.73}]
+        set x_unit [expr {$x_unit + 4.7}]
+    }
+
+    # Top plates joined on metal4 and taken down to NODE beside the reset column
+    set y_bar [expr {$yc + 1.05 + 0.65}]
+    foreach xt $tops {
+        wire metal4 0.6 $xt $yc $xt [expr {$y_bar + 0.2}]
+    }
+    wire metal4 0.4 [expr {$x_reset - 0.2}] $y_bar [expr {[lindex $tops end] + 0.3}] $y_bar
+    set y_node [dict get $y_track NODE]
+    wire metal4 0.4 $x_reset $y_bar $x_reset $y_node
+    via 3 $x_reset $y_node
+    via 2 $x_reset $y_node
+    rect metal3 [expr {$x_reset - 0.22}] [expr {$y_node - 0.3}] [expr {$x_reset + 0.22}] [expr {$y_node + 0.3}]
+    dict lappend spans NODE $x_reset
+    set x_end [expr {max($x_end, [lindex $tops end] + 2.9)}]
+
+    # Injection stack gates: INJ from the west on metal4, or the rails
+    lassign [dict get $gates pGIP] x y_gip
+    lassign [dict get $gates nGIN] x y_gin
+    if {$injected} {
+        wire metal4 0.4 0 $y_bar [expr {$x_inj + 0.2}] $y_bar
+        via 3 $x_inj $y_bar
+        wire metal3 0.38 $x_inj $y_bar $x_inj $y_gin
+    } else {
+        riser $x_inj $y_gip [dict get $y_track VDD]
+        riser $x_inj $y_gin [dict get $y_track VSS]
+    }
+
+    # Node exit to the pair's east end, and the input from the west end, both beside the midline
+    set x_exit [expr {$x_in + ([lindex $columns 5] - $x_in) / 2.0}]
+    riser $x_exit $y_node 1.25
+    dict lappend spans NODE $x_exit
+    wire metal2 0.3 $x_exit 1.25 $x_end 1.25
+    wire metal3 0.38 $x_in 1.25 $x_in [lindex [dict get $gates nIN] 1]
+    via 2 $x_in 1.25
+    wire metal2 0.3 0 1.25 [expr {$x_in + 0.15}] 1.25
+
+    # Tracks over their spans, rails and lines across the whole stage
+    foreach {net t} $channel {
+        set y [dict get $y_track $net]
+        if {$net in {VDD VSS}} {
+            wire metal2 0.3 0 $y $x_end $y
+            continue
+        }
+        set xs [dict get $spans $net]
+        wire metal2 0.3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $y [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $y
+    }
+    dict for {line y} $y_line {
+        wire metal2 0.3 [expr {[lindex $columns 0] - 1.0}] $y $x_end $y
+    }
+    save $name
+
+    set stage [dict create end $x_end top [expr {$y_bar + 0.5}] x_in $x_in x_x $x_x x_inj $x_inj \
+        y_node $y_node y_gx [lindex [dict get $gates nX] 1] y_bar $y_bar lines $y_line tracks $y_track plates $plates]
+}
+
+draw_stage amalock_stage_inj 1
+draw_stage amalock_stage_odd 0
+
+# Pair: stage s above the midline, stage s+4 mirrored below it, the core bus at the east end
+proc draw_pair {name stage_cell} {
+    global stage bus_nets bus
+    load $name -silent
+    getcell $stage_cell child 0 0 parent 0 0
+    getcell $stage_cell v child 0 0 parent 0 0
+    set x_x [dict get $stage x_x]
+    set y_node [dict get $stage y_node]
+    set y_gate [dict get $stage y_gx]
+
+    # Cross the pair: each node reaches its partner's cross gate through a lane beside the gate,
+    # one lane on each side, so that both routes have the same length
+    foreach sign {1 -1} {
+        set x_lane [expr {$x_x + 1.7 * $sign}]
+        set y_jog [expr {-0.5 * $sign}]
+        riser $x_lane [expr {$y_node * $sign}] $y_jog
+        wire metal2 0.3 $x_x $y_jog $x_lane $y_jog
+        via 2 $x_x $y_jog
+        wire metal3 0.38 $x_x $y_jog $x_x [expr {-$y_gate * $sign}]
+    }
+
+    # Bus lines east of the stages
+    set top [dict get $stage top]
+    set x [expr {[dict get $stage end] + 0.6}]
+    set bus [dict create]
+    foreach {net width} $bus_nets {
+        set x [expr {$x + $width / 2.0}]
+        dict set bus $net $x
+        wire metal3 $width $x [expr {-$top}] $x $top
+        set x [expr {$x + $width / 2.0 + 0.45}]
+    }
+    set bus_end $x
+
+    # Stage lines and rails onto the bus; the reset lines differ between the two slots
+    set map_a {PGRP VDD NGRN EN_B}
+    set map_b {PGRP EN NGRN VSS}
+    set lines [dict merge [dict get $stage lines] [dict create TVDD [dict get $stage tracks VDD] TVSS [dict get $stage tracks VSS]]]
+    dict for {line y} $lines {
+        foreach sign {1 -1} map [list $map_a $map_b] {
+            if {[dict exists $map $line]} {
+                set net [dict get $map $line]
+            } else {
+                set net [string range $line 1 end]
+            }
+            set xb [dict get $bus $net]
+            wire metal2 0.3 [dict get $stage end] [expr {$y * $sign}] [expr {$xb + 0.2}] [expr {$y * $sign}]
+            via 2 $xb [expr {$y * $sign}]
+        }
+    }
+
+    # Node exits across the bus
+    foreach sign {1 -1} {
+        wire metal2 0.3 [dict get $stage end] [expr {1.25 * $sign}] $bus_end [expr {1.25 * $sign}]
+    }
+    save $name
+    dict set stage bus_end $bus_end
+}
+draw_pair amalock_pair_inj amalock_stage_inj
+draw_pair amalock_pair_odd amalock_stage_odd
+
+# Injection driver: devices over their channel, then the feedback resistor and the coupling cap
 proc draw_row {parent devices tracks} {
     global geometry pitch track0 row_y strap_even strap_odd
-
-    # Draw the kit devices first, each in its own cell
     foreach {name type width length fingers even odd gate} $devices {
         device_cell $type [expr {$width / double($fingers)}] $length $fingers
     }
-    cap_cell 1.7
     load $parent -silent
-    set x 8.2
+    set x 0.6
     set spans [dict create]
-    set caps {}
     set wells {}
     foreach {name type width length fingers even odd gate} $devices {
         set cell [device_cell $type [expr {$width / double($fingers)}] $length $fingers]
@@ -204,26 +546,20 @@ proc draw_row {parent devices tracks} {
 
         # Verticals to the tracks
         foreach {net xv ystart} [list $even $xs_even $strap_even $odd $xs_odd $strap_odd $gate $xg $yg] {
-            if {[string match CAP* $net]} {
-                lappend caps $xv $ystart [expr {$origin_x + ($first + $last) / 2.0}] [expr {$origin_y + $by1}]
-                continue
-            }
             set yt [expr {$track0 - [dict get $tracks $net] * $pitch}]
             wire metal3 0.38 $xv $ystart $xv $yt
             via 2 $xv $yt
             dict lappend spans $net $xv
         }
-        set x [expr {$origin_x + $bx1 + 0.3 + ([string match B? $gate] ? 2.3 : 0.6)}]
+        set x [expr {$origin_x + $bx1 + 0.9}]
     }
 
     # One well over all pfets
-    if {[llength $wells] > 0} {
-        set left [lindex $wells 0]
-        set right [lindex $wells end-1]
-        set top [tcl::mathfunc::max {*}[lmap {a b c} $wells {set c}]]
-        rect nwell [expr {$left - 0.2}] [expr {$row_y - 1.2}] [expr {$right + 0.2}] [expr {$top + 0.2}]
-    }
-    return [list $x $spans $caps]
+    set left [lindex $wells 0]
+    set right [lindex $wells end-1]
+    set top [tcl::mathfunc::max {*}[lmap {a b c} $wells {set c}]]
+    rect nwell [expr {$left - 0.2}] [expr {$row_y - 1.2}] [expr {$right + 0.2}] [expr {$top + 0.2}]
+    return [list $x $spans]
 }
 
 # Tracks, each from its first to its last vertical, or out to the given ends
@@ -231,9 +567,6 @@ proc draw_tracks {tracks spans west east width} {
     global pitch track0
     foreach {net track} $tracks {
         if {![dict exists $spans $net]} {
-            if {$net ni $west || $net ni $east} {
-                continue
-            }
             dict set spans $net [list 0 $width]
         }
         set xs [dict get $spans $net]
@@ -250,171 +583,7 @@ proc draw_tracks {tracks spans west east width} {
     }
 }
 
-# Band units above their switches, top plates joined on metal4 and taken down to NODE
-proc draw_band {caps tracks width} {
-    global pitch track0
-    set top 0
-    foreach {xv ystart xc ytop} $caps {
-        set top [expr {max($top, $ytop)}]
-    }
-    set yc [expr {$top + 1.6}]
-    set bar [expr {$yc + 1.55}]
-    set cell [cap_cell 1.7]
-    set xmin 1e9
-    set xmax -1e9
-    foreach {xv ystart xc ytop} $caps {
-        getcell $cell child 0 0 parent [i $xc] [i $yc]
-        wire metal3 0.38 $xv $ystart $xv [expr {$yc - 0.8}]
-        set xt [expr {$xc - 0.73}]
-        wire metal4 0.6 $xt $yc $xt [expr {$bar + 0.2}]
-        set xmin [expr {min($xmin, $xt)}]
-        set xmax [expr {max($xmax, $xt)}]
-    }
-    set xn [expr {$width - 0.6}]
-    wire metal4 0.4 [expr {$xmin - 0.3}] $bar $xn $bar
-    via 3 $xn $bar
-    set yn [expr {$track0 - [dict get $tracks NODE] * $pitch}]
-    wire metal3 0.38 $xn $bar $xn $yn
-    via 2 $xn $yn
-    return [expr {$bar + 0.5}]
-}
-
-proc cap_cell {side} {
-    global geometry
-    set name [format "cap_mim_m3_1_%s" [string map {. p} $side]]
-    if {[info exists geometry($name)]} {
-        return $name
-    }
-    set geometry($name) {}
-    load $name -silent
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-        [list w $side l $side bconnect 0]]
-    save $name
-    return $name
-}
-
-# Stage: one ring node with its band bank
-lassign [draw_row amalock_stage $stage_devices $stage_tracks] stage_width stage_spans stage_caps
-set stage_width [expr {$stage_width + 1.0}]
-set stage_top [draw_band $stage_caps $stage_tracks $stage_width]
-
-# Split the innermost track: IN from the west end, the hop of NODE to the east end
-set in_end [tcl::mathfunc::max {*}[dict get $stage_spans IN]]
-dict lappend stage_spans NODE [expr {$stage_width - 0.6}] [expr {$stage_width - 1.3}]
-dict set stage_spans HOP [list [expr {$in_end + 1.5}] [expr {$stage_width - 1.3}]]
-draw_tracks $stage_tracks $stage_spans [concat $ring_tracks GIP GIN GRP GRN IN] [concat $ring_tracks NODE X HOP] $stage_width
-
-# Join NODE to its hop near the east end
-set x_join [expr {$stage_width - 1.3}]
-set y_node [expr {$track0 - [dict get $stage_tracks NODE] * $pitch}]
-set y_hop [expr {$track0 - [dict get $stage_tracks HOP] * $pitch}]
-wire metal3 0.38 $x_join $y_node $x_join $y_hop
-via 2 $x_join $y_node
-via 2 $x_join $y_hop
-save amalock_stage
-
-# Pair: stage s above the midline, stage s+4 mirrored below it
-set track_last [dict get $stage_tracks IN]
-set mid [expr {$stage_top - ($track0 - $track_last * $pitch) + $pitch / 2.0}]
-set pair_height [expr {2 * $mid}]
-set pair_width [expr {$stage_width + 2.5 + 0.7 * [llength $ring_tracks]}]
-set y_stage_a [expr {$mid + $pitch / 2.0 - ($track0 - $track_last * $pitch)}]
-set y_stage_b [expr {$mid - $pitch / 2.0 + ($track0 - $track_last * $pitch)}]
-
-proc track_y {slot net} {
-    global stage_tracks track0 pitch y_stage_a y_stage_b
-    set local [expr {$track0 - [dict get $stage_tracks $net] * $pitch}]
-    return [expr {$slot eq "A" ? $y_stage_a + $local : $y_stage_b - $local}]
-}
-
-load amalock_pair -silent
-getcell amalock_stage child 0 0 parent 0 [i $y_stage_a]
-getcell amalock_stage v child 0 0 parent 0 [i $y_stage_b]
-
-# Carry the ring tracks and the hops to both ends
-foreach slot {A B} {
-    foreach net $ring_tracks {
-        set y [track_y $slot $net]
-        wire metal2 0.3 -0.35 $y [expr {$pair_width + 0.35}] $y
-    }
-    set y [track_y $slot HOP]
-    wire metal2 0.3 $stage_width $y [expr {$pair_width + 0.35}] $y
-    set y [track_y $slot IN]
-    wire metal2 0.3 -0.35 $y 0 $y
-}
-
-# Cross the pair: each stage's cross inverter takes the other node
-foreach {from to x} [list A B [expr {$stage_width + 0.6}] B A [expr {$stage_width + 1.4}]] {
-    set y_x [track_y $from X]
-    set y_node [track_y $to NODE]
-    wire metal2 0.3 $stage_width $y_x [expr {$x + 0.2}] $y_x
-    wire metal2 0.3 $stage_width $y_node [expr {$x + 0.2}] $y_node
-    wire metal3 0.38 $x $y_x $x $y_node
-    via 2 $x $y_x
-    via 2 $x $y_node
-}
-
-# Join the two copies of every ring track at the east end
-set x [expr {$stage_width + 2.2}]
-foreach net $ring_tracks {
-    set y0 [track_y A $net]
-    set y1 [track_y B $net]
-    wire metal3 0.38 $x $y0 $x $y1
-    via 2 $x $y0
-    via 2 $x $y1
-    set x [expr {$x + 0.7}]
-}
-
-# Reset gates: stage s pulls low on EN_B, stage s+4 pulls high on EN
-foreach {slot gate net x} {A GRP VDD 0.8 A GRN EN_B 1.6 B GRP EN 0.8 B GRN VSS 1.6} {
-    set y0 [track_y $slot $gate]
-    set y1 [track_y $slot $net]
-    wire metal3 0.38 $x $y0 $x $y1
-    via 2 $x $y0
-    via 2 $x $y1
-}
-save amalock_pair
-
-# Corners: every ring track turns into the next pair, and each hop lands on the next IN
-proc draw_corner {name crossed} {
-    global ring_tracks pair_height
-    load $name -silent
-    set size $pair_height
-    set routes {}
-    foreach slot {A B} {
-        foreach net $ring_tracks {
-            lappend routes [track_y $slot $net] [track_y $slot $net]
-        }
-    }
-    if {$crossed} {
-        lappend routes [track_y A HOP] [track_y B IN] [track_y B HOP] [track_y A IN]
-    } else {
-        lappend routes [track_y A HOP] [track_y A IN] [track_y B HOP] [track_y B IN]
-    }
-    foreach {from to} $routes {
-        set x [expr {$size - $to}]
-        wire metal2 0.3 0 $from [expr {$x + 0.15}] $from
-        via 2 $x $from
-        wire metal3 0.38 $x $from $x [expr {$size - 0.2}]
-        via 2 $x [expr {$size - 0.2}]
-    }
-    save $name
-}
-draw_corner amalock_corner_cross 1
-draw_corner amalock_corner_straight 0
-
-
-# Injection driver: devices over their channel, then the coupling cap and the feedback resistor
 lassign [draw_row amalock_drv $driver_devices $driver_tracks] driver_end driver_spans
-proc res_cell {} {
-    load res_high_po_0p35_l16_nx8 -silent
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-        {w 0.35 l 16.335 nx 8 snake 1}]
-    save res_high_po_0p35_l16_nx8
-    return [list res_high_po_0p35_l16_nx8 [bbox_of xpolycontact]]
-}
 lassign [res_cell] cell_res res_ends
 set cell_cap [cap_cell 7]
 load amalock_drv -silent
@@ -456,95 +625,162 @@ wire metal3 0.38 $x_top $y_top $x_top $ya
 via 2 $x_top $ya
 dict lappend driver_spans A $x_top
 set driver_width [expr {$x_cap + 5.5}]
-draw_tracks $driver_tracks $driver_spans {INJ VDD VSS EN EN_B EN_LATE EN_LATE_B} {Q} $driver_width
+set driver_feeds {VDD VSS EN EN_B EN_LATE EN_LATE_B}
+draw_tracks $driver_tracks $driver_spans [concat INJ $driver_feeds] [concat Q $driver_feeds] $driver_width
 save amalock_drv
-set driver_lift [expr {1.0 - ($track0 - [dict get $driver_tracks Q] * $pitch - 0.4)}]
 
-# Core: four pairs round a square, each turned a quarter from the last
-load amalock_core -silent
-set side [expr {$pair_width / 2.0}]
+# Core: four pairs round the centre, each turned a quarter from the last, the bus of each
+# pair on a rings of metal4 at the centre, the drivers of pairs 0 and 2 west of their pairs
+set top [dict get $stage top]
+set bus_end [dict get $stage bus_end]
+set bus_start [expr {[dict get $stage end] + 0.6}]
+set tx [expr {-($bus_start + $bus_end) / 2.0}]
+set radius [expr {($bus_end - $bus_start) / 2.0 + 1.0}]
+set rings [dict create]
+foreach {net width} $bus_nets {
+    set radius [expr {$radius + $width / 2.0}]
+    dict set rings $net [list $radius $width]
+    set radius [expr {$radius + $width / 2.0 + 0.45}]
+}
+set centre [expr {$radius + 0.6}]
+set ty [expr {-$centre - $top}]
+
 proc turn {quarter x y} {
-    for {set k 0} {$k < $quarter} {incr k} {
+    for {set k 0} {$k < $quarter % 4} {incr k} {
         lassign [list [expr {-$y}] $x] x y
     }
     return [list $x $y]
 }
+proc qwire {quarter layer width x0 y0 x1 y1} {
+    lassign [turn $quarter $x0 $y0] a0 b0
+    lassign [turn $quarter $x1 $y1] a1 b1
+    wire $layer $width $a0 $b0 $a1 $b1
+}
+proc qvia {quarter level x y} {
+    lassign [turn $quarter $x $y] a b
+    via $level $a $b
+}
+proc qriser {quarter x y0 y1} {
+    qwire $quarter metal3 0.38 $x $y0 $x $y1
+    qvia $quarter 2 $x $y0
+    qvia $quarter 2 $x $y1
+}
+proc qlabel {quarter net layer x y} {
+    lassign [turn $quarter $x $y] a b
+    rect $layer [expr {$a - 0.15}] [expr {$b - 0.15}] [expr {$a + 0.15}] [expr {$b + 0.15}]
+    label_at $net $layer $a $b
+}
 
-# Draw in the frame of one pair
-proc pair_point {quarter x y} {
-    global side pair_height
-    return [turn $quarter [expr {$x - $side}] [expr {$y - $side - $pair_height}]]
-}
-proc pair_wire {quarter layer width x0 y0 x1 y1} {
-    lassign [pair_point $quarter $x0 $y0] gx0 gy0
-    lassign [pair_point $quarter $x1 $y1] gx1 gy1
-    wire $layer $width $gx0 $gy0 $gx1 $gy1
-}
-proc pair_via {quarter level x y} {
-    lassign [pair_point $quarter $x $y] gx gy
-    via $level $gx $gy
-}
-proc pair_label {quarter net layer x y} {
-    lassign [pair_point $quarter $x $y] gx gy
-    rect $layer [expr {$gx - 0.15}] [expr {$gy - 0.15}] [expr {$gx + 0.15}] [expr {$gy + 0.15}]
-    label_at $net $layer $gx $gy
-}
+load amalock_core -silent
 
-# Join stage track and driver track on a metal3 riser
-proc riser {quarter x ys} {
-    pair_wire $quarter metal3 0.38 $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]
-    foreach y $ys {
-        pair_via $quarter 2 $x $y
+# Rings at the centre
+dict for {net ring} $rings {
+    lassign $ring r w
+    foreach quarter {0 1 2 3} {
+        qwire $quarter metal4 $w [expr {-$r - $w / 2.0}] [expr {-$r}] [expr {$r + $w / 2.0}] [expr {-$r}]
     }
 }
-foreach quarter {0 1 2 3} {
-    set orientation [lindex {0 270 180 90} $quarter]
-    lassign [turn $quarter [expr {-$side}] [expr {-$side - $pair_height}]] x y
-    getcell amalock_pair $orientation child 0 0 parent [i $x] [i $y]
-    set corner [expr {$quarter == 3 ? "amalock_corner_straight" : "amalock_corner_cross"}]
-    lassign [turn $quarter $side [expr {-$side - $pair_height}]] x y
-    getcell $corner $orientation child 0 0 parent [i $x] [i $y]
-}
 
-# Drivers by the injected pairs, the one for stage s inside the square, the one for s+4 outside
-set feeds {VDD 3.2 VSS 4.0 EN 4.8 EN_B 5.6 EN_LATE 6.4 EN_LATE_B 7.2}
-set injected {0 {Q180 Q0} 2 {Q270 Q90}}
+# Pairs and the bus of each, carried on metal3 to its ring
 foreach quarter {0 1 2 3} {
-    foreach slot {A B} sign {1 -1} {
-        if {[dict exists $injected $quarter]} {
-            set y_driver [expr {$slot eq "A" ? $pair_height + $driver_lift : -$driver_lift}]
-            set orientation [lindex {0 270 180 90} $quarter]
-            if {$slot eq "B"} {
-                set orientation [lindex {v 90v h 270v} $quarter]
-            }
-            lassign [pair_point $quarter 0 $y_driver] x y
-            getcell amalock_drv $orientation child 0 0 parent [i $x] [i $y]
-            proc driver_y {net} [format {
-                global driver_tracks track0 pitch
-                return [expr {%s + %s * ($track0 - [dict get $driver_tracks $net] * $pitch)}]
-            } $y_driver $sign]
-            riser $quarter 2.4 [list [track_y $slot GIN] [track_y $slot GIP] [driver_y INJ]]
-            foreach {net x} $feeds {
-                riser $quarter $x [list [track_y $slot $net] [driver_y $net]]
-            }
-            set input [lindex [dict get $injected $quarter] [expr {$slot eq "B"}]]
-            pair_label $quarter $input metal2 [expr {$driver_width - 0.2}] [driver_y Q]
-        } else {
-            riser $quarter 2.4 [list [track_y $slot GIP] [track_y $slot VDD]]
-            riser $quarter 3.2 [list [track_y $slot GIN] [track_y $slot VSS]]
+    set cell [expr {$quarter % 2 == 0 ? "amalock_pair_inj" : "amalock_pair_odd"}]
+    lassign [turn $quarter $tx $ty] x y
+    getcell $cell [lindex {0 270 180 90} $quarter] child 0 0 parent [i $x] [i $y]
+    foreach {net width} $bus_nets {
+        set u [expr {[dict get $bus $net] + $tx}]
+        lassign [dict get $rings $net] r w
+        qwire $quarter metal3 $width $u [expr {$ty + $top}] $u [expr {-$r + 0.3}]
+        foreach du [expr {$width > 1.0 ? {-0.45 0 0.45} : {0}}] {
+            qvia $quarter 3 [expr {$u + $du}] [expr {-$r}]
         }
     }
 }
 
-# Ports: ring nodes on their hops, the rest at the outer edge of the first corner
+# Hops: the node of each pair to the input of the next, one metal2 leg and one metal3 leg.
+# Every hop gets the same leg lengths, so stubs lengthen the short legs; the corner from
+# pair 3 into pair 0 has no crossing and carries the longest stubs.
+set x_start [expr {$bus_end + $tx}]
 foreach quarter {0 1 2 3} {
-    pair_label $quarter R$quarter metal2 [expr {$pair_width + 0.2}] [track_y A HOP]
-    pair_label $quarter R[expr {$quarter + 4}] metal2 [expr {$pair_width + 0.2}] [track_y B HOP]
+    foreach from {1 -1} {
+        set to [expr {$quarter == 3 ? $from : -$from}]
+        set y0 [expr {$ty + 1.25 * $from}]
+        set x1 [expr {-$ty - 1.25 * $to}]
+        set stub2 [expr {$from < 0 || $to > 0 ? 2.5 : 0.0}]
+        set stub3 [expr {$from > 0 ? 2.5 : 0.0}]
+        qwire $quarter metal2 0.3 $x_start $y0 [expr {$x1 + $stub2 + 0.15}] $y0
+        qvia $quarter 2 $x1 $y0
+        qwire $quarter metal3 0.38 $x1 [expr {$y0 - $stub3}] $x1 [expr {$tx + 0.3}]
+        qvia $quarter 2 $x1 [expr {$tx + 0.15}]
+    }
 }
-foreach net $ring_tracks {
-    set t [track_y B $net]
-    set x [expr {$pair_width + $pair_height - $t}]
-    pair_wire 0 metal3 0.38 $x 0 $x $t
-    pair_label 0 $net metal3 $x 0.2
+
+# Drivers west of the injected pairs, mirrored about the pair's midline; INJ on metal4
+set x_driver [expr {$ty - 4.0}]
+set y_bar [dict get $stage y_bar]
+set y_drv_a [expr {$ty + $top - 20.1}]
+set y_inj [expr {$track0 - [dict get $driver_tracks INJ] * $pitch}]
+set feeds_x [expr {$x_driver - $driver_width - 1.0}]
+foreach quarter {0 2} stages {{0 4} {2 6}} inputs {{Q180 Q0} {Q270 Q90}} {
+    foreach sign {1 -1} stage_index $stages input $inputs {
+        set y_origin [expr {$ty + $sign * ($y_drv_a - $ty)}]
+        set orientation [lindex [expr {$quarter == 0 ? {h 180} : {v 0}}] [expr {$sign < 0}]]
+        lassign [turn $quarter $x_driver $y_origin] x y
+        getcell amalock_drv $orientation child 0 0 parent [i $x] [i $y]
+
+        # INJ to the pair's west end
+        set y_track [expr {$y_origin + $sign * $y_inj}]
+        set y_entry [expr {$ty + $sign * $y_bar}]
+        qwire $quarter metal2 0.3 $x_driver $y_track [expr {$x_driver + 1.0}] $y_track
+        qvia $quarter 2 [expr {$x_driver + 0.8}] $y_track
+        qvia $quarter 3 [expr {$x_driver + 0.8}] $y_track
+        lassign [turn $quarter [expr {$x_driver + 0.8}] $y_track] x y
+        rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        qwire $quarter metal4 0.4 [expr {$x_driver + 0.8}] $y_track [expr {$x_driver + 0.8}] $y_entry
+        qwire $quarter metal4 0.4 [expr {$x_driver + 0.6}] $y_entry [expr {$tx + 0.2}] $y_entry
+
+        # Filter phase at the outer end of the Q track
+        set y_q [expr {$y_origin + $sign * ($track0 - [dict get $driver_tracks Q] * $pitch)}]
+        qlabel $quarter $input metal2 [expr {$x_driver - $driver_width + 0.2}] $y_q
+
+        # Feeds from the bus of the previous pair, carried past the driver's outer end on metal4
+        set k 0
+        foreach net $driver_feeds {
+            set y_feed [expr {$y_origin + $sign * ($track0 - [dict get $driver_tracks $net] * $pitch)}]
+            set x_feed [expr {$feeds_x - 0.9 * $k}]
+            qwire $quarter metal2 0.3 [expr {$x_driver - $driver_width}] $y_feed [expr {$x_feed - 0.2}] $y_feed
+            qvia $quarter 2 $x_feed $y_feed
+            qvia $quarter 3 $x_feed $y_feed
+            lassign [turn $quarter $x_feed $y_feed] x y
+            rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+            set y_bus [expr {-([dict get $bus $net] + $tx)}]
+            qwire $quarter metal4 0.4 $x_feed $y_feed $x_feed $y_bus
+            incr k
+        }
+    }
+
+    # Bus of the previous pair carried out to the feeds, ports at its end
+    set x_far [expr {$feeds_x - 0.9 * [llength $driver_feeds] - 0.5}]
+    foreach {net width} $bus_nets {
+        set y_bus [expr {-([dict get $bus $net] + $tx)}]
+        qwire $quarter metal3 $width $x_far $y_bus [expr {$ty - $top + 0.5}] $y_bus
+        set k [lsearch $driver_feeds $net]
+        if {$k >= 0} {
+            qvia $quarter 3 [expr {$feeds_x - 0.9 * $k}] $y_bus
+        }
+        if {$quarter == 0} {
+            qlabel $quarter $net metal3 [expr {$x_far + 0.3}] $y_bus
+        }
+    }
+}
+
+# Ring nodes on their exits, and the plates of the R0 bank for the testbench's probe
+foreach quarter {0 1 2 3} {
+    qlabel $quarter R$quarter metal2 [expr {$x_start - 1.0}] [expr {$ty + 1.25}]
+    qlabel $quarter R[expr {$quarter + 4}] metal2 [expr {$x_start - 1.0}] [expr {$ty - 1.25}]
+}
+foreach {xd yd} [dict get $stage plates] net {xband0_p0 xband0_p1a - xband0_p2a - - -} {
+    if {$net ne "-"} {
+        qlabel 0 $net metal2 [expr {$xd + $tx}] [expr {$yd + $ty}]
+    }
 }
 save amalock_core
