@@ -328,7 +328,6 @@ proc draw_stage {name injected} {
     set y_switch [expr {$p_top + 5.1 + 0.45 + 1.395}]
     set x_unit [expr {$x_reset + 3.6}]
     set tops {}
-    set plates {}
     foreach bit $band_units {
         set shape $geometry($switch)
         lassign [dict get $shape columns] c0 c1
@@ -357,7 +356,6 @@ proc draw_stage {name injected} {
         set xc [expr {$xd - 1.1}]
         set yc [expr {$yg + 2.5}]
         via 1 $xd $yd
-        lappend plates $xd $yd
         wire metal2 0.3 $xd $yd $xd [expr {$yc - 0.6}]
         via 2 $xd [expr {$yc - 0.6}]
         getcell $cap child 0 0 parent [i $xc] [i $yc]
@@ -416,7 +414,7 @@ proc draw_stage {name injected} {
     save $name
 
     set stage [dict create end $x_end top [expr {$y_bar + 0.5}] x_in $x_in x_x $x_x x_inj $x_inj \
-        y_node $y_node y_gx [lindex [dict get $gates nX] 1] y_bar $y_bar lines $y_line tracks $y_track plates $plates]
+        y_node $y_node y_gx [lindex [dict get $gates nX] 1] y_bar $y_bar lines $y_line tracks $y_track]
 }
 
 draw_stage amalock_stage_inj 1
@@ -773,14 +771,9 @@ foreach quarter {0 2} stages {{0 4} {2 6}} inputs {{Q180 Q0} {Q270 Q90}} {
     }
 }
 
-# Ring nodes on their exits, and the plates of the R0 bank for the testbench's probe
+# Ring nodes on their exits
 foreach quarter {0 1 2 3} {
     qlabel $quarter R$quarter metal2 [expr {$x_start - 1.0}] [expr {$ty + 1.25}]
     qlabel $quarter R[expr {$quarter + 4}] metal2 [expr {$x_start - 1.0}] [expr {$ty - 1.25}]
-}
-foreach {xd yd} [dict get $stage plates] net {xband0_p0 xband0_p1a - xband0_p2a - - -} {
-    if {$net ne "-"} {
-        qlabel 0 $net metal2 [expr {$xd + $tx}] [expr {$yd + $ty}]
-    }
 }
 save amalock_core
