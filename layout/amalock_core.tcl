@@ -4,22 +4,22 @@
 # Each row: name, kit device, total W, L, fingers, then the nets on the even diffusion
 # columns, the odd columns and the gate
 set stage_p {
-    MIPS pfet_01v8     36   0.25 3 VDD  PI   PBIAS_INJ
+    MIPS pfet_01v8     36   0.25 4 VDD  PI   PBIAS_INJ
     MIP  pfet_01v8_lvt 4    0.35 1 NODE PI   GIP
     MRP  pfet_01v8     0.42 0.15 1 NODE VDD  GRP
     MXP  pfet_01v8_lvt 1.35 0.35 1 NODE PX   X
     MP   pfet_01v8_lvt 8    0.35 1 NODE PM   IN
     MXPS pfet_01v8     4    0.25 1 VDD  PX   PBIAS_RING
-    MPS  pfet_01v8     72   0.25 6 VDD  PM   PBIAS_RING
+    MPS  pfet_01v8     72   0.25 8 VDD  PM   PBIAS_RING
 }
 set stage_n {
-    MINS nfet_01v8     9    0.25 1 VSS  NI   NBIAS_INJ
+    MINS nfet_01v8     9    0.25 2 VSS  NI   NBIAS_INJ
     MIN  nfet_01v8     1.5  0.15 1 NODE NI   GIN
     MRN  nfet_01v8     0.42 0.15 1 NODE VSS  GRN
     MXN  nfet_01v8     0.5  0.15 1 NODE NX   X
     MN   nfet_01v8     3    0.15 1 NODE NM   IN
     MXNS nfet_01v8     1    0.25 1 VSS  NX   NBIAS_RING
-    MNS  nfet_01v8     18   0.25 2 VSS  NM   NBIAS_RING
+    MNS  nfet_01v8     18   0.25 3 VSS  NM   NBIAS_RING
 }
 
 # Space before each column; the wide ones hold the cross-pair lanes and the node exit
@@ -55,10 +55,11 @@ set driver_tracks {
 }
 
 # Core nets on the bus at each pair's end and on the rings at the centre, widest first
-set bus_nets {VDD 1.5 VSS 1.5 PBIAS_RING 0.38 NBIAS_RING 0.38 PBIAS_INJ 0.38 NBIAS_INJ 0.38
+set bus_nets {VDD 1.0 VSS 1.0 PBIAS_RING 0.38 NBIAS_RING 0.38 PBIAS_INJ 0.38 NBIAS_INJ 0.38
     EN 0.38 EN_B 0.38 EN_LATE 0.38 EN_LATE_B 0.38 B0 0.38 B1 0.38 B2 0.38}
 
-# Drawing units and rules used below
+# Drawing units and rules used below; the nodes leave and the inputs arrive at y_port beside the midline
+set y_port 1.6
 set pitch 0.75
 set track0 -0.45
 set row_y 1.6
@@ -224,7 +225,7 @@ proc place_device {cell x y_edge direction} {
 # Stage: p row over the channel over the n row, band bank above the p row, all above the pair's midline.
 # Injected stages take INJ from the west on metal4; the others tie the stack gates to the rails.
 proc draw_stage {name injected} {
-    global stage_p stage_n stage_gaps band_units channel p_lines band_lines n_lines geometry stage
+    global stage_p stage_n stage_gaps band_units channel p_lines band_lines n_lines geometry stage y_port
     load $name -silent
 
     # Column widths from both rows
@@ -256,7 +257,7 @@ proc draw_stage {name injected} {
     foreach cn $cells_n {
         lassign [dict get $geometry($cn) diff] dy0 dy1
         lassign [dict get $geometry($cn) box] c0 d0 c1 d1
-        set y_n_edge [expr {max($y_n_edge, 3.95 + $dy1 - $d0)}]
+        set y_n_edge [expr {max($y_n_edge, $y_port + 2.95 + $dy1 - $d0)}]
     }
     set y_p_edge [expr {$y_n_edge + 8.1}]
     set y_track [dict create]
@@ -284,7 +285,7 @@ proc draw_stage {name injected} {
         dict set y_line B$net [expr {$p_top + 2.85 + 0.75 * $k}]
     }
     foreach net $n_lines k {0 1 2} {
-        dict set y_line N$net [expr {3.5 - 0.75 * $k}]
+        dict set y_line N$net [expr {$y_port + 2.5 - 0.75 * $k}]
     }
 
     # One well over the p row
@@ -347,7 +348,7 @@ proc draw_stage {name injected} {
         # Source to the ring, the ring down to VSS
         set xr [expr {$ox + $rx}]
         rect metal1 $xr [expr {$y_switch + 0.05}] [expr {$ox + $c0}] [expr {$y_switch + 0.3}]
-        wire metal1 0.23 $xr [expr {$y_switch + $ry0}] $xr [dict get $y_line BVSS]
+        wire metal1 0.23 $xr [expr {$y_switch + ($ry0 + $ry1) / 2.0}] $xr [dict get $y_line BVSS]
         via 1 $xr [dict get $y_line BVSS]
 
         # Drain up into the unit's bottom plate, which stays 1.34 um clear of other metal3
@@ -391,12 +392,12 @@ proc draw_stage {name injected} {
 
     # Node exit to the pair's east end, and the input from the west end, both beside the midline
     set x_exit [expr {$x_in + ([lindex $columns 5] - $x_in) / 2.0}]
-    riser $x_exit $y_node 1.25
+    riser $x_exit $y_node $y_port
     dict lappend spans NODE $x_exit
-    wire metal2 0.3 $x_exit 1.25 $x_end 1.25
-    wire metal3 0.38 $x_in 1.25 $x_in [lindex [dict get $gates nIN] 1]
-    via 2 $x_in 1.25
-    wire metal2 0.3 0 1.25 [expr {$x_in + 0.15}] 1.25
+    wire metal2 0.3 $x_exit $y_port $x_end $y_port
+    wire metal3 0.38 $x_in $y_port $x_in [lindex [dict get $gates nIN] 1]
+    via 2 $x_in $y_port
+    wire metal2 0.3 0 $y_port [expr {$x_in + 0.15}] $y_port
 
     # Tracks over their spans, rails and lines across the whole stage
     foreach {net t} $channel {
@@ -422,7 +423,7 @@ draw_stage amalock_stage_odd 0
 
 # Pair: stage s above the midline, stage s+4 mirrored below it, the core bus at the east end
 proc draw_pair {name stage_cell} {
-    global stage bus_nets bus
+    global stage bus_nets bus y_port
     load $name -silent
     getcell $stage_cell child 0 0 parent 0 0
     getcell $stage_cell v child 0 0 parent 0 0
@@ -449,7 +450,7 @@ proc draw_pair {name stage_cell} {
         set x [expr {$x + $width / 2.0}]
         dict set bus $net $x
         wire metal3 $width $x [expr {-$top}] $x $top
-        set x [expr {$x + $width / 2.0 + 0.45}]
+        set x [expr {$x + $width / 2.0 + 0.4}]
     }
     set bus_end $x
 
@@ -472,7 +473,7 @@ proc draw_pair {name stage_cell} {
 
     # Node exits across the bus
     foreach sign {1 -1} {
-        wire metal2 0.3 [dict get $stage end] [expr {1.25 * $sign}] $bus_end [expr {1.25 * $sign}]
+        wire metal2 0.3 [dict get $stage end] [expr {$y_port * $sign}] $bus_end [expr {$y_port * $sign}]
     }
     save $name
     dict set stage bus_end $bus_end
@@ -628,19 +629,21 @@ draw_tracks $driver_tracks $driver_spans [concat INJ $driver_feeds] [concat Q $d
 save amalock_drv
 
 # Core: four pairs round the centre, each turned a quarter from the last, the bus of each
-# pair on a rings of metal4 at the centre, the drivers of pairs 0 and 2 west of their pairs
+# pair on rings of metal4 and metal2 at the centre, the drivers of pairs 0 and 2 west of their pairs
 set top [dict get $stage top]
 set bus_end [dict get $stage bus_end]
 set bus_start [expr {[dict get $stage end] + 0.6}]
 set tx [expr {-($bus_start + $bus_end) / 2.0}]
-set radius [expr {($bus_end - $bus_start) / 2.0 + 1.0}]
+set inner [expr {($bus_end - $bus_start) / 2.0 + 1.0}]
+set radius [dict create metal4 $inner metal2 $inner]
 set rings [dict create]
 foreach {net width} $bus_nets {
-    set radius [expr {$radius + $width / 2.0}]
-    dict set rings $net [list $radius $width]
-    set radius [expr {$radius + $width / 2.0 + 0.45}]
+    set layer [lindex {metal4 metal2} [expr {[dict size $rings] % 2}]]
+    set r [expr {[dict get $radius $layer] + $width / 2.0}]
+    dict set rings $net [list $r $width $layer]
+    dict set radius $layer [expr {$r + $width / 2.0 + 0.45}]
 }
-set centre [expr {$radius + 0.6}]
+set centre [expr {max([dict get $radius metal4], [dict get $radius metal2]) + 0.6}]
 set ty [expr {-$centre - $top}]
 
 proc turn {quarter x y} {
@@ -673,9 +676,9 @@ load amalock_core -silent
 
 # Rings at the centre
 dict for {net ring} $rings {
-    lassign $ring r w
+    lassign $ring r w layer
     foreach quarter {0 1 2 3} {
-        qwire $quarter metal4 $w [expr {-$r - $w / 2.0}] [expr {-$r}] [expr {$r + $w / 2.0}] [expr {-$r}]
+        qwire $quarter $layer $w [expr {-$r - $w / 2.0}] [expr {-$r}] [expr {$r + $w / 2.0}] [expr {-$r}]
     }
 }
 
@@ -686,10 +689,10 @@ foreach quarter {0 1 2 3} {
     getcell $cell [lindex {0 270 180 90} $quarter] child 0 0 parent [i $x] [i $y]
     foreach {net width} $bus_nets {
         set u [expr {[dict get $bus $net] + $tx}]
-        lassign [dict get $rings $net] r w
+        lassign [dict get $rings $net] r w layer
         qwire $quarter metal3 $width $u [expr {$ty + $top}] $u [expr {-$r + 0.3}]
-        foreach du [expr {$width > 1.0 ? {-0.45 0 0.45} : {0}}] {
-            qvia $quarter 3 [expr {$u + $du}] [expr {-$r}]
+        foreach du [expr {$width > 0.5 ? {-0.3 0.3} : {0}}] {
+            qvia $quarter [expr {$layer eq "metal4" ? 3 : 2}] [expr {$u + $du}] [expr {-$r}]
         }
     }
 }
@@ -701,10 +704,10 @@ set x_start [expr {$bus_end + $tx}]
 foreach quarter {0 1 2 3} {
     foreach from {1 -1} {
         set to [expr {$quarter == 3 ? $from : -$from}]
-        set y0 [expr {$ty + 1.25 * $from}]
-        set x1 [expr {-$ty - 1.25 * $to}]
-        set stub2 [expr {$from < 0 || $to > 0 ? 2.5 : 0.0}]
-        set stub3 [expr {$from > 0 ? 2.5 : 0.0}]
+        set y0 [expr {$ty + $y_port * $from}]
+        set x1 [expr {-$ty - $y_port * $to}]
+        set stub2 [expr {$from < 0 || $to > 0 ? 2 * $y_port : 0.0}]
+        set stub3 [expr {$from > 0 ? 2 * $y_port : 0.0}]
         qwire $quarter metal2 0.3 $x_start $y0 [expr {$x1 + $stub2 + 0.15}] $y0
         qvia $quarter 2 $x1 $y0
         qwire $quarter metal3 0.38 $x1 [expr {$y0 - $stub3}] $x1 [expr {$tx + 0.3}]
@@ -773,7 +776,7 @@ foreach quarter {0 2} stages {{0 4} {2 6}} inputs {{Q180 Q0} {Q270 Q90}} {
 
 # Ring nodes on their exits
 foreach quarter {0 1 2 3} {
-    qlabel $quarter R$quarter metal2 [expr {$x_start - 1.0}] [expr {$ty + 1.25}]
-    qlabel $quarter R[expr {$quarter + 4}] metal2 [expr {$x_start - 1.0}] [expr {$ty - 1.25}]
+    qlabel $quarter R$quarter metal2 [expr {$x_start - 1.0}] [expr {$ty + $y_port}]
+    qlabel $quarter R[expr {$quarter + 4}] metal2 [expr {$x_start - 1.0}] [expr {$ty - $y_port}]
 }
 save amalock_core
