@@ -237,10 +237,10 @@ proc draw_stage {name injected} {
     foreach {n t w l f e o g} $stage_n {
         lappend cells_n [device_cell $t [expr {$w / double($f)}] $l $f bottom]
     }
-    set switch [device_cell nfet_01v8 1 0.15 1 bottom]
+    set switch [device_cell nfet_01v8 1 0.15 1 top]
     set cap [cap_cell 1.7]
     load $name -silent
-    set x 0.6
+    set x 10.8
     set columns {}
     foreach cp $cells_p cn $cells_n gap $stage_gaps {
         lassign [dict get $geometry($cp) box] a0 b0 a1 b1
@@ -323,60 +323,67 @@ proc draw_stage {name injected} {
     set x_in [lindex [dict get $gates pIN] 0]
     set x_x [lindex [dict get $gates pX] 0]
     set x_inj [lindex $columns 1]
-    set x_reset [lindex $columns 2]
 
-    # Band bank above the p-lines, east of the reset column
-    set y_switch [expr {$p_top + 5.1 + 0.45 + 1.395}]
-    set x_unit [expr {$x_reset + 3.6}]
-    set tops {}
-    foreach bit $band_units {
-        set shape $geometry($switch)
-        lassign [dict get $shape columns] c0 c1
-        lassign [dict get $shape diff] dy0 dy1
-        lassign [dict get $shape gate] gx0 gy0 gx1 gy1
-        lassign [dict get $shape ring] rx ry0 ry1
-        set ox [expr {$x_unit - ($c0 + $c1) / 2.0}]
-        box values [i $ox] [i $y_switch] [i $ox] [i $y_switch]
-        getcell $switch child 0 0 parent [i $ox] [i $y_switch]
-
-        # Gate to its bit line
-        rect metal1 [expr {$ox + $gx0}] [expr {$y_switch + $gy0}] [expr {$ox + $gx1}] [expr {$y_switch + $gy1}]
-        set yg [expr {$y_switch + ($gy0 + $gy1) / 2.0}]
-        via 1 $x_unit $yg
-        riser $x_unit $yg [dict get $y_line B$bit]
-
-        # Source to the ring, the ring down to VSS
-        set xr [expr {$ox + $rx}]
-        rect metal1 $xr [expr {$y_switch + 0.05}] [expr {$ox + $c0}] [expr {$y_switch + 0.3}]
-        wire metal1 0.23 $xr [expr {$y_switch + ($ry0 + $ry1) / 2.0}] $xr [dict get $y_line BVSS]
-        via 1 $xr [dict get $y_line BVSS]
-
-        # Drain up into the unit's bottom plate, which stays 1.34 um clear of other metal3
-        set xd [expr {$ox + $c1}]
-        set yd [expr {$y_switch + $dy1 - 0.2}]
-        set xc [expr {$xd - 1.1}]
-        set yc [expr {$yg + 2.5}]
-        via 1 $xd $yd
-        wire metal2 0.3 $xd $yd $xd [expr {$yc - 0.6}]
-        via 2 $xd [expr {$yc - 0.6}]
-        getcell $cap child 0 0 parent [i $xc] [i $yc]
-        lappend tops [expr {$xc - 0.73}]
-        set x_unit [expr {$x_unit + 4.7}]
-    }
-
-    # Top plates joined on metal4 and taken down to NODE beside the reset column
-    set y_bar [expr {$yc + 1.05 + 0.65}]
-    foreach xt $tops {
-        wire metal4 0.6 $xt $yc $xt [expr {$y_bar + 0.2}]
-    }
-    wire metal4 0.4 [expr {$x_reset - 0.2}] $y_bar [expr {[lindex $tops end] + 0.3}] $y_bar
+    # Band bank at the west end: units stacked over the channel, bits and VSS on metal3 beside them.
+    # A unit's plate stays 1.34 um clear of other metal3, and NODE passes between two units.
     set y_node [dict get $y_track NODE]
-    wire metal4 0.4 $x_reset $y_bar $x_reset $y_node
-    via 3 $x_reset $y_node
-    via 2 $x_reset $y_node
-    rect metal3 [expr {$x_reset - 0.22}] [expr {$y_node - 0.3}] [expr {$x_reset + 0.22}] [expr {$y_node + 0.3}]
-    dict lappend spans NODE $x_reset
-    set x_end [expr {max($x_end, [lindex $tops end] + 2.9)}]
+    set y_first [expr {$y_node - 1.65 - 3.3 * 2}]
+    set shape $geometry($switch)
+    lassign [dict get $shape columns] c0 c1
+    lassign [dict get $shape diff] dy0 dy1
+    lassign [dict get $shape gate] gx0 gy0 gx1 gy1
+    lassign [dict get $shape ring] rx ry0 ry1
+    set x_bit [dict create VSS 0.6 B0 1.35 B1 2.1 B2 2.85]
+    set x_unit 4.6
+    set xc [expr {$x_unit + 3.2}]
+    set y_gates {}
+    foreach bit $band_units k {0 1 2 3 4 5 6} {
+        set yc [expr {$y_first + 3.3 * $k}]
+        set ox [expr {$x_unit - ($c0 + $c1) / 2.0}]
+        set oy [expr {$yc - 0.1 - ($dy0 + $dy1) / 2.0}]
+        box values [i $ox] [i $oy] [i $ox] [i $oy]
+        getcell $switch child 0 0 parent [i $ox] [i $oy]
+
+        # Gate to its bit on metal2
+        rect metal1 [expr {$ox + $gx0}] [expr {$oy + $gy0}] [expr {$ox + $gx1}] [expr {$oy + $gy1}]
+        set yg [expr {$oy + ($gy0 + $gy1) / 2.0}]
+        via 1 $x_unit $yg
+        wire metal2 0.3 [dict get $x_bit $bit] $yg $x_unit $yg
+        via 2 [dict get $x_bit $bit] $yg
+        dict lappend y_gates $bit $yg
+
+        # Source to the ring, the ring to VSS on metal1
+        set xr [expr {$ox + $rx}]
+        rect metal1 $xr [expr {$yc - 0.22}] [expr {$ox + $c0}] [expr {$yc + 0.02}]
+        wire metal1 0.23 [dict get $x_bit VSS] [expr {$yc - 0.6}] $xr [expr {$yc - 0.6}]
+        via 1 [dict get $x_bit VSS] [expr {$yc - 0.6}]
+        via 2 [dict get $x_bit VSS] [expr {$yc - 0.6}]
+        dict lappend y_gates VSS [expr {$yc - 0.6}]
+
+        # Drain into the unit's bottom plate beside its top plate
+        set xd [expr {$ox + $c1}]
+        via 1 $xd $yc
+        wire metal2 0.3 $xd $yc [expr {$xc + 0.75}] $yc
+        via 2 [expr {$xc + 0.6}] $yc
+        getcell $cap child 0 0 parent [i $xc] [i $yc]
+    }
+
+    # Bits and VSS up to their lines above the p row
+    dict for {bit x} $x_bit {
+        wire metal3 0.38 $x [tcl::mathfunc::min {*}[dict get $y_gates $bit]] $x [dict get $y_line B$bit]
+        via 2 $x [dict get $y_line B$bit]
+    }
+
+    # Top plates joined on metal4 and taken to NODE between the second and third units
+    set x_bar [expr {$xc - 0.73}]
+    wire metal4 0.6 $x_bar $y_first $x_bar $yc
+    set x_band [expr {$xc + 2.5}]
+    wire metal4 0.4 $x_bar $y_node $x_band $y_node
+    via 3 $x_band $y_node
+    via 2 $x_band $y_node
+    rect metal3 [expr {$x_band - 0.22}] [expr {$y_node - 0.3}] [expr {$x_band + 0.22}] [expr {$y_node + 0.3}]
+    dict lappend spans NODE $x_band
+    set y_bar [expr {[dict get $y_line BB2] + 0.75}]
 
     # Injection stack gates: INJ from the west on metal4, or the rails
     lassign [dict get $gates pGIP] x y_gip
@@ -403,14 +410,15 @@ proc draw_stage {name injected} {
     foreach {net t} $channel {
         set y [dict get $y_track $net]
         if {$net in {VDD VSS}} {
-            wire metal2 0.3 0 $y $x_end $y
+            wire metal2 0.3 10.3 $y $x_end $y
             continue
         }
         set xs [dict get $spans $net]
         wire metal2 0.3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $y [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $y
     }
     dict for {line y} $y_line {
-        wire metal2 0.3 [expr {[lindex $columns 0] - 1.0}] $y $x_end $y
+        set x0 [expr {[string index $line 0] eq "B" ? 0.3 : [lindex $columns 0] - 1.0}]
+        wire metal2 0.3 $x0 $y $x_end $y
     }
     save $name
 
