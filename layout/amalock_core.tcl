@@ -483,6 +483,10 @@ proc draw_pair {name stage_cell} {
     foreach sign {1 -1} {
         wire metal2 0.3 [dict get $stage end] [expr {$y_port * $sign}] $bus_end [expr {$y_port * $sign}]
     }
+
+    # Shield on the midline between the partners' exits and inputs
+    wire metal2 0.2 0.3 0 $bus_end 0
+    via 2 [dict get $bus VSS] 0
     save $name
     dict set stage bus_end $bus_end
 }
@@ -716,11 +720,17 @@ foreach quarter {0 1 2 3} {
         set x1 [expr {-$ty - $y_port * $to}]
         set stub2 [expr {$from < 0 || $to > 0 ? 2 * $y_port : 0.0}]
         set stub3 [expr {$from > 0 ? 2 * $y_port : 0.0}]
-        qwire $quarter metal2 0.3 $x_start $y0 [expr {$x1 + $stub2 + 0.15}] $y0
+        qwire $quarter metal2 0.2 $x_start $y0 [expr {$x1 + $stub2 + 0.1}] $y0
         qvia $quarter 2 $x1 $y0
-        qwire $quarter metal3 0.38 $x1 [expr {$y0 - $stub3}] $x1 [expr {$tx + 0.3}]
+        qwire $quarter metal3 0.3 $x1 [expr {$y0 - $stub3}] $x1 [expr {$tx + 0.3}]
         qvia $quarter 2 $x1 [expr {$tx + 0.15}]
     }
+
+    # Shield between the two hops, joining the midline shields of both pairs
+    qwire $quarter metal2 0.2 [expr {$x_start - 0.1}] $ty [expr {-$ty + 0.1}] $ty
+    qvia $quarter 2 [expr {-$ty}] $ty
+    qwire $quarter metal3 0.3 [expr {-$ty}] $ty [expr {-$ty}] [expr {$tx + 0.45}]
+    qvia $quarter 2 [expr {-$ty}] [expr {$tx + 0.35}]
 }
 
 # Drivers west of the injected pairs, mirrored about the pair's midline; INJ on metal4
