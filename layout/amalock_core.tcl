@@ -4,22 +4,22 @@
 # Each row: name, kit device, total W, L, fingers, then the nets on the even diffusion
 # columns, the odd columns and the gate
 set stage_p {
-    MIPS pfet_01v8     36   0.25 4 VDD  PI   PBIAS_INJ
+    MIPS pfet_01v8     36   0.25 3 VDD  PI   PBIAS_INJ
     MIP  pfet_01v8_lvt 4    0.35 1 NODE PI   GIP
     MRP  pfet_01v8     0.42 0.15 1 NODE VDD  GRP
     MXP  pfet_01v8_lvt 1.35 0.35 1 NODE PX   X
     MP   pfet_01v8_lvt 8    0.35 1 NODE PM   IN
     MXPS pfet_01v8     4    0.25 1 VDD  PX   PBIAS_RING
-    MPS  pfet_01v8     72   0.25 8 VDD  PM   PBIAS_RING
+    MPS  pfet_01v8     72   0.25 6 VDD  PM   PBIAS_RING
 }
 set stage_n {
-    MINS nfet_01v8     9    0.25 2 VSS  NI   NBIAS_INJ
+    MINS nfet_01v8     9    0.25 1 VSS  NI   NBIAS_INJ
     MIN  nfet_01v8     1.5  0.15 1 NODE NI   GIN
     MRN  nfet_01v8     0.42 0.15 1 NODE VSS  GRN
     MXN  nfet_01v8     0.5  0.15 1 NODE NX   X
     MN   nfet_01v8     3    0.15 1 NODE NM   IN
     MXNS nfet_01v8     1    0.25 1 VSS  NX   NBIAS_RING
-    MNS  nfet_01v8     18   0.25 3 VSS  NM   NBIAS_RING
+    MNS  nfet_01v8     18   0.25 2 VSS  NM   NBIAS_RING
 }
 
 # Space before each column; the wide ones hold the cross-pair lanes and the node exit
