@@ -318,7 +318,7 @@ proc draw_stage {name injected} {
     foreach net {IN X} {
         lassign [dict get $gates p$net] x y0
         lassign [dict get $gates n$net] x y1
-        wire metal3 0.38 $x $y0 $x $y1
+        wire metal3 0.3 $x $y0 $x $y1
     }
     set x_in [lindex [dict get $gates pIN] 0]
     set x_x [lindex [dict get $gates pX] 0]
@@ -399,12 +399,14 @@ proc draw_stage {name injected} {
 
     # Node exit to the pair's east end, and the input from the west end, both beside the midline
     set x_exit [expr {$x_in + ([lindex $columns 5] - $x_in) / 2.0}]
-    riser $x_exit $y_node $y_port
+    wire metal3 0.3 $x_exit $y_node $x_exit $y_port
+    via 2 $x_exit $y_node
+    via 2 $x_exit $y_port
     dict lappend spans NODE $x_exit
-    wire metal2 0.3 $x_exit $y_port $x_end $y_port
-    wire metal3 0.38 $x_in $y_port $x_in [lindex [dict get $gates nIN] 1]
+    wire metal2 0.2 $x_exit $y_port $x_end $y_port
+    wire metal3 0.3 $x_in $y_port $x_in [lindex [dict get $gates nIN] 1]
     via 2 $x_in $y_port
-    wire metal2 0.3 0 $y_port [expr {$x_in + 0.15}] $y_port
+    wire metal2 0.2 0 $y_port [expr {$x_in + 0.1}] $y_port
 
     # Tracks over their spans, rails and lines across the whole stage
     foreach {net t} $channel {
@@ -414,7 +416,8 @@ proc draw_stage {name injected} {
             continue
         }
         set xs [dict get $spans $net]
-        wire metal2 0.3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $y [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $y
+        set width [expr {$net eq "NODE" ? 0.2 : 0.3}]
+        wire metal2 $width [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $y [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $y
     }
     dict for {line y} $y_line {
         set x0 [expr {[string index $line 0] eq "B" ? 0.3 : [lindex $columns 0] - 1.0}]
@@ -444,10 +447,12 @@ proc draw_pair {name stage_cell} {
     foreach sign {1 -1} {
         set x_lane [expr {$x_x + 1.7 * $sign}]
         set y_jog [expr {-0.5 * $sign}]
-        riser $x_lane [expr {$y_node * $sign}] $y_jog
-        wire metal2 0.3 $x_x $y_jog $x_lane $y_jog
+        wire metal3 0.3 $x_lane [expr {$y_node * $sign}] $x_lane $y_jog
+        via 2 $x_lane [expr {$y_node * $sign}]
+        via 2 $x_lane $y_jog
+        wire metal2 0.2 $x_x $y_jog $x_lane $y_jog
         via 2 $x_x $y_jog
-        wire metal3 0.38 $x_x $y_jog $x_x [expr {-$y_gate * $sign}]
+        wire metal3 0.3 $x_x $y_jog $x_x [expr {-$y_gate * $sign}]
     }
 
     # Bus lines east of the stages
@@ -481,7 +486,7 @@ proc draw_pair {name stage_cell} {
 
     # Node exits across the bus
     foreach sign {1 -1} {
-        wire metal2 0.3 [dict get $stage end] [expr {$y_port * $sign}] $bus_end [expr {$y_port * $sign}]
+        wire metal2 0.2 [dict get $stage end] [expr {$y_port * $sign}] $bus_end [expr {$y_port * $sign}]
     }
 
     # Shield on the midline between the partners' exits and inputs
