@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout layout-plot sim test unit signoff band clean
+.PHONY: all netlist layout layout-plot sim test unit signoff band split clean
 
 all: netlist
 
@@ -39,9 +39,13 @@ layout-plot: layout
 sim: netlist
 	signoff sim signoff/amalock.toml phase --corner tt --samples 0
 
-# Ring-alone band sweep at the three corners (not part of CI)
+# Ring-alone band sweep at seven conditions (not part of CI)
 band: netlist
 	tclsh scripts/band_sweep.tcl
+
+# Even/odd split of the full chain against the band code at the three corners (not part of CI)
+split: netlist
+	tclsh scripts/split_sweep.tcl
 
 unit:
 	tclsh tests/all.tcl
