@@ -2,7 +2,7 @@
 
 # Stage devices, one column each: p device over n device, their gates joined where they share a net
 # Each row: name, kit device, total W, L, fingers, then the nets on the even diffusion
-# columns, the odd columns and the gate
+# columns, the odd columns and the gate; a dash leaves the slot empty
 set stage_p {
     MIPS pfet_01v8     36   0.25 3 VDD  PI   PBIAS_INJ
     MIP  pfet_01v8_lvt 4    0.35 1 NODE PI   GIP
@@ -11,52 +11,84 @@ set stage_p {
     MP   pfet_01v8_lvt 8    0.35 1 NODE PM   IN
     MXPS pfet_01v8     4    0.25 1 VDD  PX   PBIAS_RING
     MPS  pfet_01v8     72   0.25 6 VDD  PM   PBIAS_RING
+    -    -             0    0    0 -    -    -
 }
 set stage_n {
     MINS nfet_01v8     9    0.25 1 VSS  NI   NBIAS_INJ
     MIN  nfet_01v8     1.5  0.15 1 NODE NI   GIN
-    MRN  nfet_01v8     0.42 0.15 1 NODE VSS  GRN
+    MRN  nfet_01v8     4.5  0.15 1 NODE VSS  GRN
     MXN  nfet_01v8     0.5  0.15 1 NODE NX   X
     MN   nfet_01v8     3    0.15 1 NODE NM   IN
     MXNS nfet_01v8     1    0.25 1 VSS  NX   NBIAS_RING
     MNS  nfet_01v8     18   0.25 2 VSS  NM   NBIAS_RING
+    MSN  nfet_01v8     0.42 0.15 1 SENSE VSS NODE
 }
 
 # Space before each column; the wide ones hold the cross-pair lanes and the node exit
-set stage_gaps {0.4 0.4 0.4 1.2 1.2 1.2 0.4}
+set stage_gaps {0.4 0.4 0.4 1.2 1.2 1.2 0.4 0.4}
 
 # Band bank: one switch and one unit cap per bit unit, with the bit on its gate
 set band_units {B0 B1 B1 B2 B2 B2 B2}
 
 # Channel tracks between the rows, from the p side; local nets with disjoint spans share a track
-set channel {VDD 0 PM 1 PI 2 PX 2 NODE 3 NI 4 NX 4 NM 5 VSS 6}
+set channel {VDD 0 PM 1 PI 2 PX 2 NODE 3 NI 4 NX 4 SENSE 4 NM 5 VSS 6}
 
 # Lines outside the rows: above the p row, in the band, below the n row
 set p_lines {GRP PBIAS_RING PBIAS_INJ}
 set band_lines {VSS B0 B1 B2}
 set n_lines {GRN NBIAS_RING NBIAS_INJ}
 
+# Driver and latch breaker rows, pfets first so that one well covers them
 set driver_devices {
     M3   pfet_01v8      9    0.15 1   VDD  PH1  EN_B
     M2   pfet_01v8_lvt  4.5  0.35 1   B    PH1  A
     M6   pfet_01v8_lvt  2    0.35 1   A    B    EN_LATE
-    M9   pfet_01v8      13.5 0.15 1   VDD  PH2  EN_LATE_B
-    M8   pfet_01v8_lvt  6.75 0.35 1   PH2  INJ  B
-    M7   nfet_01v8_lvt  2.25 0.15 1   INJ  NF2  B
-    M10  nfet_01v8      4.5  0.15 1   VSS  NF2  EN_LATE
-    M11  nfet_01v8      0.42 0.15 1   INJ  VSS  EN_LATE_B
+    M9   pfet_01v8      6.75 0.15 1   VDD  PH2  EN_LATE_B
+    M8   pfet_01v8_lvt  4.25 0.35 1   X    PH2  B
+    M13  pfet_01v8      1.5  0.15 1   Y    VDD  X
+    M15  pfet_01v8      3.2  0.15 1   INJ  VDD  Y
+    M14  nfet_01v8      12   0.15 1   INJ  VSS  Y
+    M12  nfet_01v8      1    0.15 1   Y    VSS  X
+    M11  nfet_01v8      0.42 0.15 1   X    VSS  EN_LATE_B
+    M7   nfet_01v8_lvt  1.125 0.15 1  X    NF2  B
+    M10  nfet_01v8      2.25 0.15 1   VSS  NF2  EN_LATE
     M5   nfet_01v8_lvt  2    0.15 1   A    B    EN_LATE_B
     M1   nfet_01v8_lvt  1.5  0.15 1   B    NF1  A
     M4   nfet_01v8      3    0.15 1   VSS  NF1  EN
 }
 set driver_tracks {
-    PH1 0 NF1 1 PH2 2 NF2 3 A 4 B 5 INJ 6
-    VDD 7 EN 8 EN_B 9 EN_LATE 10 EN_LATE_B 11 VSS 12 Q 13
+    PH1 0 NF1 1 PH2 2 NF2 3 A 4 B 5 X 6 Y 7 INJ 8
+    VDD 9 EN 10 EN_B 11 EN_LATE 12 EN_LATE_B 13 VSS 14 Q 15
 }
+
+set breaker_devices {
+    MBEP  pfet_01v8 0.42 6    1 SENSE_EVEN VDD     EN_B
+    MBOP  pfet_01v8 0.42 6    1 SENSE_ODD  VDD     EN_B
+    MBNP1 pfet_01v8 0.84 0.15 1 VDD        NOR_MID SENSE_EVEN
+    MBNP2 pfet_01v8 0.84 0.15 1 LATCH_B    NOR_MID SENSE_ODD
+    MBSP  pfet_01v8 0.84 0.15 1 VDD        FIRE    LATCH_B
+    MBFP  pfet_01v8 0.84 0.15 1 VDD        FIRE_B  FIRE
+    MBRP1 pfet_01v8 2    0.15 1 VDD        RST     EN
+    MBRP2 pfet_01v8 2    0.15 1 VDD        RST     FIRE_B
+    MBRN2 nfet_01v8 1    0.15 1 VSS        NAND_MID FIRE_B
+    MBRN1 nfet_01v8 1    0.15 1 RST        NAND_MID EN
+    MBFN  nfet_01v8 0.42 0.15 1 VSS        FIRE_B  FIRE
+    MBSN  nfet_01v8 0.42 0.5  1 VSS        FIRE    LATCH_B
+    MBNN2 nfet_01v8 0.42 0.15 1 VSS        LATCH_B SENSE_ODD
+    MBNN1 nfet_01v8 0.42 0.15 1 VSS        LATCH_B SENSE_EVEN
+    MBOC  nfet_01v8 0.42 0.15 1 VSS        SENSE_ODD EN_B
+    MBEC  nfet_01v8 0.42 0.15 1 VSS        SENSE_EVEN EN_B
+}
+set breaker_tracks {
+    VDD 0 VSS 1 EN 2 EN_B 3 RST 4 SENSE_EVEN 5 SENSE_ODD 6
+    NOR_MID 7 LATCH_B 8 FIRE 9 FIRE_B 10 NAND_MID 11
+}
+set breaker_feeds {VDD VSS EN EN_B RST SENSE_EVEN SENSE_ODD}
 
 # Core nets on the bus at each pair's end and on the rings at the centre, widest first
 set bus_nets {VDD 1.0 VSS 1.0 PBIAS_RING 0.38 NBIAS_RING 0.38 PBIAS_INJ 0.38 NBIAS_INJ 0.38
-    EN 0.38 EN_B 0.38 EN_LATE 0.38 EN_LATE_B 0.38 B0 0.38 B1 0.38 B2 0.38}
+    EN 0.38 EN_B 0.38 EN_LATE 0.38 EN_LATE_B 0.38 B0 0.38 B1 0.38 B2 0.38
+    RST 0.38 SENSE_EVEN 0.38 SENSE_ODD 0.38}
 
 # Drawing units and rules used below; the nodes leave and the inputs arrive at y_port beside the midline
 set y_port 1.6
@@ -232,20 +264,24 @@ proc draw_stage {name injected} {
     set cells_p {}
     set cells_n {}
     foreach {n t w l f e o g} $stage_p {
-        lappend cells_p [device_cell $t [expr {$w / double($f)}] $l $f top]
+        lappend cells_p [expr {$n eq "-" ? "" : [device_cell $t [expr {$w / double($f)}] $l $f top]}]
     }
     foreach {n t w l f e o g} $stage_n {
-        lappend cells_n [device_cell $t [expr {$w / double($f)}] $l $f bottom]
+        lappend cells_n [expr {$n eq "-" ? "" : [device_cell $t [expr {$w / double($f)}] $l $f bottom]}]
     }
     set switch [device_cell nfet_01v8 1 0.15 1 top]
-    set cap [cap_cell 1.7]
+    set cap [cap_cell 1.9]
     load $name -silent
     set x 10.8
     set columns {}
     foreach cp $cells_p cn $cells_n gap $stage_gaps {
-        lassign [dict get $geometry($cp) box] a0 b0 a1 b1
-        lassign [dict get $geometry($cn) box] c0 d0 c1 d1
-        set half [expr {max($a1 - $a0, $c1 - $c0) / 2.0}]
+        set half 0
+        foreach cell [list $cp $cn] {
+            if {$cell ne ""} {
+                lassign [dict get $geometry($cell) box] a0 b0 a1 b1
+                set half [expr {max($half, ($a1 - $a0) / 2.0)}]
+            }
+        }
         set x [expr {$x + $gap + $half}]
         lappend columns $x
         set x [expr {$x + $half}]
@@ -270,6 +306,9 @@ proc draw_stage {name injected} {
     set spans [dict create]
     set p_top 0
     foreach {n t w l f e o g} $stage_p cell $cells_p x $columns {
+        if {$cell eq ""} {
+            continue
+        }
         set pin [place_device $cell $x $y_p_edge -1]
         set p_top [expr {max($p_top, [dict get $pin outer])}]
         lappend terminals p $x $e $o $g $pin
@@ -327,7 +366,7 @@ proc draw_stage {name injected} {
     # Band bank at the west end: units stacked over the channel, bits and VSS on metal3 beside them.
     # A unit's plate stays 1.34 um clear of other metal3, and NODE passes between two units.
     set y_node [dict get $y_track NODE]
-    set y_first [expr {$y_node - 1.65 - 3.3 * 2}]
+    set y_first [expr {$y_node - 1.75 - 3.5 * 2}]
     set shape $geometry($switch)
     lassign [dict get $shape columns] c0 c1
     lassign [dict get $shape diff] dy0 dy1
@@ -338,7 +377,7 @@ proc draw_stage {name injected} {
     set xc [expr {$x_unit + 3.2}]
     set y_gates {}
     foreach bit $band_units k {0 1 2 3 4 5 6} {
-        set yc [expr {$y_first + 3.3 * $k}]
+        set yc [expr {$y_first + 3.5 * $k}]
         set ox [expr {$x_unit - ($c0 + $c1) / 2.0}]
         set oy [expr {$yc - 0.1 - ($dy0 + $dy1) / 2.0}]
         box values [i $ox] [i $oy] [i $ox] [i $oy]
@@ -404,6 +443,11 @@ proc draw_stage {name injected} {
     via 2 $x_exit $y_port
     dict lappend spans NODE $x_exit
     wire metal2 0.2 $x_exit $y_port $x_end $y_port
+
+    # Sense gate straight down onto the exit
+    lassign [dict get $gates nNODE] x_sense y_sense
+    wire metal3 0.3 $x_sense $y_sense $x_sense $y_port
+    via 2 $x_sense $y_port
     wire metal3 0.3 $x_in $y_port $x_in [lindex [dict get $gates nIN] 1]
     via 2 $x_in $y_port
     wire metal2 0.2 0 $y_port [expr {$x_in + 0.1}] $y_port
@@ -416,6 +460,9 @@ proc draw_stage {name injected} {
             continue
         }
         set xs [dict get $spans $net]
+        if {$net eq "SENSE"} {
+            lappend xs $x_end
+        }
         set width [expr {$net eq "NODE" ? 0.2 : 0.3}]
         wire metal2 $width [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $y [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $y
     }
@@ -433,7 +480,7 @@ draw_stage amalock_stage_inj 1
 draw_stage amalock_stage_odd 0
 
 # Pair: stage s above the midline, stage s+4 mirrored below it, the core bus at the east end
-proc draw_pair {name stage_cell} {
+proc draw_pair {name stage_cell sense} {
     global stage bus_nets bus y_port
     load $name -silent
     getcell $stage_cell child 0 0 parent 0 0
@@ -468,9 +515,11 @@ proc draw_pair {name stage_cell} {
     set bus_end $x
 
     # Stage lines and rails onto the bus; the reset lines differ between the two slots
-    set map_a {PGRP VDD NGRN EN_B}
-    set map_b {PGRP EN NGRN VSS}
-    set lines [dict merge [dict get $stage lines] [dict create TVDD [dict get $stage tracks VDD] TVSS [dict get $stage tracks VSS]]]
+    set map_a [list PGRP VDD NGRN RST TSENSE $sense]
+    set map_b [list PGRP EN NGRN VSS TSENSE $sense]
+    set tracks [dict get $stage tracks]
+    set lines [dict merge [dict get $stage lines] \
+        [dict create TVDD [dict get $tracks VDD] TVSS [dict get $tracks VSS] TSENSE [dict get $tracks SENSE]]]
     dict for {line y} $lines {
         foreach sign {1 -1} map [list $map_a $map_b] {
             if {[dict exists $map $line]} {
@@ -495,8 +544,8 @@ proc draw_pair {name stage_cell} {
     save $name
     dict set stage bus_end $bus_end
 }
-draw_pair amalock_pair_inj amalock_stage_inj
-draw_pair amalock_pair_odd amalock_stage_odd
+draw_pair amalock_pair_inj amalock_stage_inj SENSE_EVEN
+draw_pair amalock_pair_odd amalock_stage_odd SENSE_ODD
 
 # Injection driver: devices over their channel, then the feedback resistor and the coupling cap
 proc draw_row {parent devices tracks} {
@@ -644,6 +693,13 @@ set driver_width [expr {$x_cap + 5.5}]
 set driver_feeds {VDD VSS EN EN_B EN_LATE EN_LATE_B}
 draw_tracks $driver_tracks $driver_spans [concat INJ $driver_feeds] [concat Q $driver_feeds] $driver_width
 save amalock_drv
+
+# Latch breaker: one row, its feeds at the west end
+lassign [draw_row amalock_breaker $breaker_devices $breaker_tracks] breaker_width breaker_spans
+draw_tracks $breaker_tracks $breaker_spans $breaker_feeds {} $breaker_width
+save amalock_breaker
+select top cell
+set breaker_top [expr {[lindex [box values] 3] / 200.0}]
 
 # Core: four pairs round the centre, each turned a quarter from the last, the bus of each
 # pair on rings of metal4 and metal2 at the centre, the drivers of pairs 0 and 2 west of their pairs
@@ -795,6 +851,25 @@ foreach quarter {0 2} stages {{0 4} {2 6}} inputs {{Q180 Q0} {Q270 Q90}} {
             qlabel $quarter $net metal3 [expr {$x_far + 0.3}] $y_bus
         }
     }
+}
+
+# Latch breaker in the spare corner east of pair 0, fed from that pair's bus on metal4
+set x_breaker [expr {$x_start + 1.5 + 0.9 * [llength $breaker_feeds]}]
+set y_breaker [expr {$ty - 4.0 - $breaker_top}]
+box values [i $x_breaker] [i $y_breaker] [i $x_breaker] [i $y_breaker]
+getcell amalock_breaker child 0 0 parent [i $x_breaker] [i $y_breaker]
+set k 0
+foreach net $breaker_feeds {
+    set y [expr {$y_breaker + $track0 - [dict get $breaker_tracks $net] * $pitch}]
+    set x_feed [expr {$x_breaker - 0.9 * ($k + 1)}]
+    wire metal2 0.3 [expr {$x_feed - 0.2}] $y $x_breaker $y
+    via 2 $x_feed $y
+    via 3 $x_feed $y
+    rect metal3 [expr {$x_feed - 0.3}] [expr {$y - 0.3}] [expr {$x_feed + 0.3}] [expr {$y + 0.3}]
+    set x_bus [expr {[dict get $bus $net] + $tx}]
+    wire metal4 0.4 $x_bus $y $x_feed $y
+    via 3 $x_bus $y
+    incr k
 }
 
 # Ring nodes on their exits
