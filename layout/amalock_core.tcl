@@ -472,7 +472,7 @@ proc draw_stage {name injected} {
     }
     save $name
 
-    set stage [dict create end $x_end top [expr {$y_bar + 0.5}] x_in $x_in x_x $x_x x_inj $x_inj \
+    set stage [dict create end $x_end top [expr {$y_bar + 0.5}] x_in $x_in x_x $x_x x_inj $x_inj x_exit $x_exit \
         y_node $y_node y_gx [lindex [dict get $gates nX] 1] y_bar $y_bar lines $y_line tracks $y_track]
 }
 
@@ -489,15 +489,15 @@ proc draw_pair {name stage_cell sense} {
     set y_node [dict get $stage y_node]
     set y_gate [dict get $stage y_gx]
 
-    # Cross the pair: each node reaches its partner's cross gate through a lane beside the gate,
-    # one lane on each side, so that both routes have the same length
-    foreach sign {1 -1} {
-        set x_lane [expr {$x_x + 1.7 * $sign}]
+    # Cross the pair from the exits: the upper node continues its exit riser across the midline,
+    # the lower one rises beside it, and both jogs run to the same end so that the routes match
+    set x_exit [dict get $stage x_exit]
+    foreach sign {1 -1} x_lane [list $x_exit [expr {$x_exit + 0.8}]] {
         set y_jog [expr {-0.5 * $sign}]
-        wire metal3 0.3 $x_lane [expr {$y_node * $sign}] $x_lane $y_jog
-        via 2 $x_lane [expr {$y_node * $sign}]
+        wire metal3 0.3 $x_lane [expr {$y_port * $sign}] $x_lane $y_jog
+        via 2 $x_lane [expr {$y_port * $sign}]
         via 2 $x_lane $y_jog
-        wire metal2 0.2 $x_x $y_jog $x_lane $y_jog
+        wire metal2 0.2 $x_x $y_jog [expr {$x_exit + 0.9}] $y_jog
         via 2 $x_x $y_jog
         wire metal3 0.3 $x_x $y_jog $x_x [expr {-$y_gate * $sign}]
     }
