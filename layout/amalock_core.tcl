@@ -38,29 +38,31 @@ set p_lines {GRP PBIAS_RING PBIAS_INJ}
 set band_lines {VSS B0 B1 B2}
 set n_lines {GRN NBIAS_RING NBIAS_INJ}
 
-# Driver and latch breaker rows, pfets first so that one well covers them
+# Driver row from the INJ end to the first stage, so that A, B, X and Y stay short
 set driver_devices {
-    M3   pfet_01v8      9    0.15 1   VDD  PH1  EN_B
-    M2   pfet_01v8_lvt  4.5  0.35 1   B    PH1  A
-    M6   pfet_01v8_lvt  2    0.35 1   A    B    EN_LATE
-    M9   pfet_01v8      6.75 0.15 1   VDD  PH2  EN_LATE_B
-    M8   pfet_01v8_lvt  4.25 0.35 1   X    PH2  B
-    M13  pfet_01v8      1.5  0.15 1   Y    VDD  X
-    M15  pfet_01v8      3.2  0.15 1   INJ  VDD  Y
     M14  nfet_01v8      12   0.15 1   INJ  VSS  Y
+    M15  pfet_01v8      3.2  0.15 1   INJ  VDD  Y
     M12  nfet_01v8      1    0.15 1   Y    VSS  X
+    M13  pfet_01v8      1.5  0.15 1   Y    VDD  X
     M11  nfet_01v8      0.42 0.15 1   X    VSS  EN_LATE_B
-    M7   nfet_01v8_lvt  1.125 0.15 1  X    NF2  B
+    M9   pfet_01v8      6.75 0.15 1   VDD  PH2  EN_LATE_B
     M10  nfet_01v8      2.25 0.15 1   VSS  NF2  EN_LATE
-    M5   nfet_01v8_lvt  2    0.15 1   A    B    EN_LATE_B
-    M1   nfet_01v8_lvt  1.5  0.15 1   B    NF1  A
+    M3   pfet_01v8      9    0.15 1   VDD  PH1  EN_B
     M4   nfet_01v8      3    0.15 1   VSS  NF1  EN
+    M7   nfet_01v8_lvt  1.125 0.15 1  X    NF2  B
+    M8   pfet_01v8_lvt  4.25 0.35 1   X    PH2  B
+    M5   nfet_01v8_lvt  2    0.15 1   A    B    EN_LATE_B
+    M6   pfet_01v8_lvt  2    0.35 1   A    B    EN_LATE
+    M1   nfet_01v8_lvt  1.5  0.15 1   B    NF1  A
+    M2   pfet_01v8_lvt  4.5  0.35 1   B    PH1  A
 }
+# Signal nets nearest the row, two to a track where their spans are apart
 set driver_tracks {
-    PH1 0 NF1 1 PH2 2 NF2 3 A 4 B 5 X 6 Y 7 INJ 8
-    VDD 9 EN 10 EN_B 11 EN_LATE 12 EN_LATE_B 13 VSS 14 Q 15
+    Y 0 B 0 X 1 INJ 2 A 2 PH1 3 NF1 4 PH2 5 NF2 6
+    VDD 7 EN 8 EN_B 9 EN_LATE 10 EN_LATE_B 11 VSS 12 Q 13
 }
 
+# Breaker row, pfets first so that one well covers them
 set breaker_devices {
     MBEP  pfet_01v8 0.42 6    1 SENSE_EVEN VDD     EN_B
     MBOP  pfet_01v8 0.42 6    1 SENSE_ODD  VDD     EN_B
@@ -557,6 +559,7 @@ proc draw_row {parent devices tracks} {
     set x 0.6
     set spans [dict create]
     set wells {}
+    set run_open 0
     foreach {name type width length fingers even odd gate} $devices {
         set cell [device_cell $type [expr {$width / double($fingers)}] $length $fingers]
         set shape $geometry($cell)
@@ -571,8 +574,15 @@ proc draw_row {parent devices tracks} {
         box values [i $origin_x] [i $origin_y] [i $origin_x] [i $origin_y]
         getcell $cell child 0 0 parent [i $origin_x] [i $origin_y]
         if {[string match pfet* $type]} {
-            lappend wells [expr {$origin_x + $bx0}] [expr {$origin_x + $bx1}] [expr {$origin_y + $by1}]
+            set well [list [expr {$origin_x + $bx0}] [expr {$origin_x + $bx1}] [expr {$origin_y + $by1}]]
+            if {$run_open} {
+                lassign [lindex $wells end] left right top
+                lset wells end [list $left [lindex $well 1] [expr {max($top, [lindex $well 2])}]]
+            } else {
+                lappend wells $well
+            }
         }
+        set run_open [string match pfet* $type]
 
         # Straps under the columns
         set xs_even [expr {$origin_x + $first - 0.5}]
@@ -619,11 +629,11 @@ proc draw_row {parent devices tracks} {
         set x [expr {$origin_x + $bx1 + 0.9}]
     }
 
-    # One well over all pfets
-    set left [lindex $wells 0]
-    set right [lindex $wells end-1]
-    set top [tcl::mathfunc::max {*}[lmap {a b c} $wells {set c}]]
-    rect nwell [expr {$left - 0.2}] [expr {$row_y - 1.2}] [expr {$right + 0.2}] [expr {$top + 0.2}]
+    # One well over each run of pfets
+    foreach well $wells {
+        lassign $well left right top
+        rect nwell [expr {$left - 0.2}] [expr {$row_y - 1.2}] [expr {$right + 0.2}] [expr {$top + 0.2}]
+    }
     return [list $x $spans]
 }
 
@@ -653,12 +663,12 @@ lassign [res_cell] cell_res res_ends
 set cell_cap [cap_cell 7]
 load amalock_drv -silent
 
-# Resistor ends: A on the left, B on the right
+# Resistor ends: B on the left beside the first stage, A on the right beside the cap
 set x_res [expr {$driver_end + 4.5}]
 set y_res [expr {$row_y + 9.5}]
 getcell $cell_res child 0 0 parent [i $x_res] [i $y_res]
 lassign $res_ends ex0 ey0 ex1 ey1
-foreach {net dx} [list A [expr {$ex0 + 0.175}] B [expr {$ex1 - 0.175}]] {
+foreach {net dx} [list B [expr {$ex0 + 0.175}] A [expr {$ex1 - 0.175}]] {
     set x [expr {$x_res + $dx}]
     set y [expr {$y_res + ($ey0 + $ey1) / 2.0}]
     box values [i [expr {$x - 0.085}]] [i [expr {$y - 0.085}]] [i [expr {$x + 0.085}]] [i [expr {$y + 0.085}]]
