@@ -90,7 +90,11 @@ set breaker_feeds {VDD VSS EN EN_B RST SENSE_EVEN SENSE_ODD}
 # Core nets on the bus at each pair's end and on the rings at the centre, widest first
 set bus_nets {VDD 1.0 VSS 1.0 PBIAS_RING 0.38 NBIAS_RING 0.38 PBIAS_INJ 0.38 NBIAS_INJ 0.38
     EN 0.38 EN_B 0.38 EN_LATE 0.38 EN_LATE_B 0.38 B0 0.38 B1 0.38 B2 0.38
-    RST 0.38 SENSE_EVEN 0.38 SENSE_ODD 0.38}
+    RST 0.38 SENSE 0.38}
+
+# Bus nets that run only as far as their lowest tap; SENSE is SENSE_EVEN in the injected pairs
+# and SENSE_ODD in the others, each on its own ring
+set short_nets {RST SENSE}
 
 # Drawing units and rules used below; the nodes leave and the inputs arrive at y_port beside the midline
 set y_port 1.6
@@ -482,8 +486,8 @@ draw_stage amalock_stage_inj 1
 draw_stage amalock_stage_odd 0
 
 # Pair: stage s above the midline, stage s+4 mirrored below it, the core bus at the east end
-proc draw_pair {name stage_cell sense} {
-    global stage bus_nets bus y_port
+proc draw_pair {name stage_cell} {
+    global stage bus_nets bus y_port short_nets
     load $name -silent
     getcell $stage_cell child 0 0 parent 0 0
     getcell $stage_cell v child 0 0 parent 0 0
@@ -508,17 +512,18 @@ proc draw_pair {name stage_cell sense} {
     set top [dict get $stage top]
     set x [expr {[dict get $stage end] + 0.6}]
     set bus [dict create]
+    set low [dict create]
     foreach {net width} $bus_nets {
         set x [expr {$x + $width / 2.0}]
         dict set bus $net $x
-        wire metal3 $width $x [expr {-$top}] $x $top
+        dict set low $net [expr {$net in $short_nets ? $top : -$top}]
         set x [expr {$x + $width / 2.0 + 0.4}]
     }
     set bus_end $x
 
     # Stage lines and rails onto the bus; the reset lines differ between the two slots
-    set map_a [list PGRP VDD NGRN RST TSENSE $sense]
-    set map_b [list PGRP EN NGRN VSS TSENSE $sense]
+    set map_a [list PGRP VDD NGRN RST]
+    set map_b [list PGRP EN NGRN VSS]
     set tracks [dict get $stage tracks]
     set lines [dict merge [dict get $stage lines] \
         [dict create TVDD [dict get $tracks VDD] TVSS [dict get $tracks VSS] TSENSE [dict get $tracks SENSE]]]
@@ -532,7 +537,12 @@ proc draw_pair {name stage_cell sense} {
             set xb [dict get $bus $net]
             wire metal2 0.3 [dict get $stage end] [expr {$y * $sign}] [expr {$xb + 0.2}] [expr {$y * $sign}]
             via 2 $xb [expr {$y * $sign}]
+            dict set low $net [expr {min([dict get $low $net], $y * $sign - 0.2)}]
         }
+    }
+    foreach {net width} $bus_nets {
+        set xb [dict get $bus $net]
+        wire metal3 $width $xb [dict get $low $net] $xb $top
     }
 
     # Node exits across the bus
@@ -546,8 +556,8 @@ proc draw_pair {name stage_cell sense} {
     save $name
     dict set stage bus_end $bus_end
 }
-draw_pair amalock_pair_inj amalock_stage_inj SENSE_EVEN
-draw_pair amalock_pair_odd amalock_stage_odd SENSE_ODD
+draw_pair amalock_pair_inj amalock_stage_inj
+draw_pair amalock_pair_odd amalock_stage_odd
 
 # Injection driver: devices over their channel, then the feedback resistor and the coupling cap
 proc draw_row {parent devices tracks} {
@@ -720,8 +730,12 @@ set tx [expr {-($bus_start + $bus_end) / 2.0}]
 set inner [expr {($bus_end - $bus_start) / 2.0 + 1.0}]
 set radius [dict create metal4 $inner metal2 $inner]
 set rings [dict create]
-foreach {net width} $bus_nets {
+set ring_nets [string map {"SENSE 0.38" "SENSE_EVEN 0.38 SENSE_ODD 0.38"} $bus_nets]
+foreach {net width} $ring_nets {
     set layer [lindex {metal4 metal2} [expr {[dict size $rings] % 2}]]
+    if {$net in {RST SENSE_EVEN SENSE_ODD}} {
+        set layer metal2
+    }
     set r [expr {[dict get $radius $layer] + $width / 2.0}]
     dict set rings $net [list $r $width $layer]
     dict set radius $layer [expr {$r + $width / 2.0 + 0.45}]
@@ -757,9 +771,21 @@ proc qlabel {quarter net layer x y} {
 
 load amalock_core -silent
 
-# Rings at the centre
+# Rings at the centre; each sense net takes only the half ring from its pairs past the breaker's corner
+set u_sense [expr {[dict get $bus SENSE] + $tx}]
+set sense_sides [dict create \
+    SENSE_EVEN [list 0 $u_sense + 1 - + 2 - $u_sense] \
+    SENSE_ODD [list 1 - $u_sense 0 - + 3 $u_sense +]]
 dict for {net ring} $rings {
     lassign $ring r w layer
+    if {[dict exists $sense_sides $net]} {
+        foreach {quarter from to} [dict get $sense_sides $net] {
+            set a [string map [list + [expr {$r + $w / 2.0}] - [expr {-$r - $w / 2.0}]] $from]
+            set b [string map [list + [expr {$r + $w / 2.0}] - [expr {-$r - $w / 2.0}]] $to]
+            qwire $quarter $layer $w $a [expr {-$r}] $b [expr {-$r}]
+        }
+        continue
+    }
     foreach quarter {0 1 2 3} {
         qwire $quarter $layer $w [expr {-$r - $w / 2.0}] [expr {-$r}] [expr {$r + $w / 2.0}] [expr {-$r}]
     }
@@ -772,6 +798,9 @@ foreach quarter {0 1 2 3} {
     getcell $cell [lindex {0 270 180 90} $quarter] child 0 0 parent [i $x] [i $y]
     foreach {net width} $bus_nets {
         set u [expr {[dict get $bus $net] + $tx}]
+        if {$net eq "SENSE"} {
+            set net [lindex {SENSE_EVEN SENSE_ODD} [expr {$quarter % 2}]]
+        }
         lassign [dict get $rings $net] r w layer
         qwire $quarter metal3 $width $u [expr {$ty + $top}] $u [expr {-$r + 0.3}]
         foreach du [expr {$width > 0.5 ? {-0.3 0.3} : {0}}] {
@@ -851,6 +880,9 @@ foreach quarter {0 2} stages {{0 4} {2 6}} inputs {{Q180 Q0} {Q270 Q90}} {
     # Bus of the previous pair carried out to the feeds, ports at its end
     set x_far [expr {$feeds_x - 0.9 * [llength $driver_feeds] - 0.5}]
     foreach {net width} $bus_nets {
+        if {$net in $short_nets} {
+            continue
+        }
         set y_bus [expr {-([dict get $bus $net] + $tx)}]
         qwire $quarter metal3 $width $x_far $y_bus [expr {$ty - $top + 0.5}] $y_bus
         set k [lsearch $driver_feeds $net]
@@ -863,8 +895,10 @@ foreach quarter {0 2} stages {{0 4} {2 6}} inputs {{Q180 Q0} {Q270 Q90}} {
     }
 }
 
-# Latch breaker in the spare corner east of pair 0, fed from that pair's bus on metal4
-set x_breaker [expr {$x_start + 1.5 + 0.9 * [llength $breaker_feeds]}]
+# Latch breaker in the spare corner east of pair 0. Supplies and enables come from that pair's
+# bus on metal4; the reset and sense nets drop on metal3 from their rings, inside the ring's corner.
+set r_max [tcl::mathfunc::max {*}[lmap {net ring} $rings {lindex $ring 0}]]
+set x_breaker [expr {max($x_start, $r_max) + 1.5 + 0.9 * [llength $breaker_feeds]}]
 set y_breaker [expr {$ty - 4.0 - $breaker_top}]
 box values [i $x_breaker] [i $y_breaker] [i $x_breaker] [i $y_breaker]
 getcell amalock_breaker child 0 0 parent [i $x_breaker] [i $y_breaker]
@@ -876,7 +910,14 @@ foreach net $breaker_feeds {
     via 2 $x_feed $y
     via 3 $x_feed $y
     rect metal3 [expr {$x_feed - 0.3}] [expr {$y - 0.3}] [expr {$x_feed + 0.3}] [expr {$y + 0.3}]
-    set x_bus [expr {[dict get $bus $net] + $tx}]
+    if {[dict exists $bus $net] && $net ni $short_nets} {
+        set x_bus [expr {[dict get $bus $net] + $tx}]
+    } else {
+        lassign [dict get $rings $net] r w layer
+        set x_bus [expr {$r - 1.0}]
+        wire metal3 0.3 $x_bus [expr {-$r}] $x_bus $y
+        via 2 $x_bus [expr {-$r}]
+    }
     wire metal4 0.4 $x_bus $y $x_feed $y
     via 3 $x_bus $y
     incr k
