@@ -24,8 +24,8 @@ set stage_n {
     MSN  nfet_01v8     0.42 0.15 1 SENSE VSS NODE
 }
 
-# Space before each column; the wide ones hold the cross-pair lanes and the node exit
-set stage_gaps {0.4 0.4 0.4 1.2 1.2 1.2 0.4 0.4}
+# Space before each column; the wide one holds the node exit
+set stage_gaps {0.4 0.4 0.4 0.4 0.4 1.2 0.4 0.4}
 
 # Band bank: one switch and one unit cap per bit unit, with the bit on its gate
 set band_units {B0 B1 B1 B2 B2 B2 B2}
