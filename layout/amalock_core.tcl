@@ -38,28 +38,39 @@ set p_lines {GRP PBIAS_RING PBIAS_INJ}
 set band_lines {VSS B0 B1 B2}
 set n_lines {GRN NBIAS_RING NBIAS_INJ}
 
-# Driver row from the INJ end to the first stage, so that A, B, X and Y stay short
+# Driver row from the INJ end to the first stage, each stage's resistor and cap beside it, so that
+# A, B, X, Y and D stay short. A resistor row gives segment length and count with the nets at its
+# left and right ends; a cap row gives its side with the top and bottom plate nets.
 set driver_devices {
-    M14  nfet_01v8      12   0.15 1   INJ  VSS  Y
-    M15  pfet_01v8      3.2  0.15 1   INJ  VDD  Y
-    M12  nfet_01v8      1    0.15 1   Y    VSS  X
-    M13  pfet_01v8      1.5  0.15 1   Y    VDD  X
-    M11  nfet_01v8      0.42 0.15 1   X    VSS  EN_LATE_B
-    M9   pfet_01v8      6.75 0.15 1   VDD  PH2  EN_LATE_B
-    M10  nfet_01v8      2.25 0.15 1   VSS  NF2  EN_LATE
-    M3   pfet_01v8      9    0.15 1   VDD  PH1  EN_B
+    R2   res            8.94 4    0   INJ  D    -
+    M19  nfet_01v8      0.42 0.15 1   INJ  VSS  EN_LATE_B
+    M17  nfet_01v8_lvt  1.5  0.15 1   INJ  NF4  D
+    M18  nfet_01v8      3    0.15 1   VSS  NF4  EN_LATE
+    M16  pfet_01v8_lvt  4.5  0.35 1   INJ  PH4  D
+    M15  pfet_01v8      9    0.15 1   VDD  PH4  EN_LATE_B
+    C2   cap            7    0    0   D    Y    -
+    M14  nfet_01v8      1.5  0.15 1   VSS  NF3  EN
+    M11  pfet_01v8      4.5  0.15 1   VDD  PH3  EN_B
+    M13  nfet_01v8_lvt  0.75 0.15 1   Y    NF3  X
+    M12  pfet_01v8_lvt  2.25 0.35 1   Y    PH3  X
+    M7   nfet_01v8_lvt  0.75 0.15 1   X    NF2  B
+    M8   pfet_01v8_lvt  2.25 0.35 1   X    PH2  B
+    M10  nfet_01v8      1.5  0.15 1   VSS  NF2  EN
+    M9   pfet_01v8      4.5  0.15 1   VDD  PH2  EN_B
     M4   nfet_01v8      3    0.15 1   VSS  NF1  EN
-    M7   nfet_01v8_lvt  1.125 0.15 1  X    NF2  B
-    M8   pfet_01v8_lvt  4.25 0.35 1   X    PH2  B
+    M3   pfet_01v8      9    0.15 1   VDD  PH1  EN_B
     M5   nfet_01v8_lvt  2    0.15 1   A    B    EN_LATE_B
     M6   pfet_01v8_lvt  2    0.35 1   A    B    EN_LATE
     M1   nfet_01v8_lvt  1.5  0.15 1   B    NF1  A
     M2   pfet_01v8_lvt  4.5  0.35 1   B    PH1  A
+    R1   res            16.335 8  0   B    A    -
+    C1   cap            7    0    0   A    Q    -
 }
-# Signal nets nearest the row, two to a track where their spans are apart
+
+# Signal nets nearest the row, several to a track where their spans are apart
 set driver_tracks {
-    Y 0 B 0 X 1 INJ 2 A 2 PH1 3 NF1 4 PH2 5 NF2 6
-    VDD 7 EN 8 EN_B 9 EN_LATE 10 EN_LATE_B 11 VSS 12 Q 13
+    D 0 Y 0 B 0 Q 0 INJ 1 X 1 A 1 NF4 2 NF3 2 NF2 2 NF1 2 PH4 3 PH3 3 PH2 3 PH1 3
+    VDD 4 EN 5 EN_B 6 EN_LATE 7 EN_LATE_B 8 VSS 9
 }
 
 # Breaker row, pfets first so that one well covers them
@@ -199,13 +210,19 @@ proc cap_cell {side} {
     return $name
 }
 
-proc res_cell {} {
-    load res_high_po_0p35_l16_nx8 -silent
+proc res_cell {length segments} {
+    global geometry
+    set name [format "res_high_po_0p35_l%s_nx%d" [string map {. p} $length] $segments]
+    if {[info exists geometry($name)]} {
+        return $name
+    }
+    load $name -silent
     box values 0 0 0 0
     sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-        {w 0.35 l 16.335 nx 8 snake 1}]
-    save res_high_po_0p35_l16_nx8
-    return [list res_high_po_0p35_l16_nx8 [bbox_of xpolycontact]]
+        [list w 0.35 l $length nx $segments snake 1]]
+    save $name
+    set geometry($name) [dict create ends [bbox_of xpolycontact] box [bbox_of *]]
+    return $name
 }
 
 # Place a device centred on x with the channel side of its diffusion at y_edge.
@@ -559,11 +576,65 @@ proc draw_pair {name stage_cell} {
 draw_pair amalock_pair_inj amalock_stage_inj
 draw_pair amalock_pair_odd amalock_stage_odd
 
-# Injection driver: devices over their channel, then the feedback resistor and the coupling cap
+# Resistor in a row: both ends at its foot, each on metal3 down to its track
+proc place_res {cell x left right tracks spans_name} {
+    global geometry row_y track0 pitch
+    upvar $spans_name spans
+    lassign [dict get $geometry($cell) box] bx0 by0 bx1 by1
+    lassign [dict get $geometry($cell) ends] ex0 ey0 ex1 ey1
+    set xc [expr {$x + 0.3 - $bx0}]
+    set yc [expr {$row_y + 0.5 - $by0}]
+    getcell $cell child 0 0 parent [i $xc] [i $yc]
+    foreach {net dx} [list $left [expr {$ex0 + 0.175}] $right [expr {$ex1 - 0.175}]] {
+        set xe [expr {$xc + $dx}]
+        set ye [expr {$yc + ($ey0 + $ey1) / 2.0}]
+        box values [i [expr {$xe - 0.085}]] [i [expr {$ye - 0.085}]] [i [expr {$xe + 0.085}]] [i [expr {$ye + 0.085}]]
+        sky130::mcon_draw
+        via 1 $xe $ye
+        via 2 $xe $ye
+        set yt [expr {$track0 - [dict get $tracks $net] * $pitch}]
+        wire metal3 0.38 $xe $ye $xe $yt
+        via 2 $xe $yt
+        dict lappend spans $net $xe
+    }
+    return [expr {$xc + $bx1 + 0.9}]
+}
+
+# Cap in a row: bottom plate straight down to its track, top plate over the cap's west edge and down.
+# Other metal3 keeps 1.4 um from the plate.
+proc place_cap {cell side x top bottom tracks spans_name} {
+    global row_y track0 pitch
+    upvar $spans_name spans
+    set half [expr {$side / 2.0}]
+    set xc [expr {$x + 2.5 + $half + 0.93}]
+    set yc [expr {$row_y + 0.5 + $half + 0.2}]
+    getcell $cell child 0 0 parent [i $xc] [i $yc]
+    set xb [expr {$xc + 1.5}]
+    set yt [expr {$track0 - [dict get $tracks $bottom] * $pitch}]
+    wire metal3 0.38 $xb [expr {$yc - $half}] $xb $yt
+    via 2 $xb $yt
+    dict lappend spans $bottom $xb
+    set x_top [expr {$xc - $half - 2.33}]
+    set y_top [expr {$yc + $half + 0.8}]
+    wire metal4 0.6 [expr {$xc - 2.0}] $yc [expr {$xc - 2.0}] $y_top
+    wire metal4 0.6 [expr {$xc - 1.7}] $y_top $x_top $y_top
+    via 3 $x_top $y_top
+    set yt [expr {$track0 - [dict get $tracks $top] * $pitch}]
+    wire metal3 0.38 $x_top $y_top $x_top $yt
+    via 2 $x_top $yt
+    dict lappend spans $top $x_top
+    return [expr {$xc + $half + 0.93 + 1.5}]
+}
+
+# Device row: devices over their tracks, resistors and caps in line with them
 proc draw_row {parent devices tracks} {
     global geometry pitch track0 row_y strap_even strap_odd
     foreach {name type width length fingers even odd gate} $devices {
-        device_cell $type [expr {$width / double($fingers)}] $length $fingers
+        switch $type {
+            res {res_cell $width $length}
+            cap {cap_cell $width}
+            default {device_cell $type [expr {$width / double($fingers)}] $length $fingers}
+        }
     }
     load $parent -silent
     set x 0.6
@@ -571,6 +642,16 @@ proc draw_row {parent devices tracks} {
     set wells {}
     set run_open 0
     foreach {name type width length fingers even odd gate} $devices {
+        if {$type eq "res"} {
+            set x [place_res [res_cell $width $length] $x $even $odd $tracks spans]
+            set run_open 0
+            continue
+        }
+        if {$type eq "cap"} {
+            set x [place_cap [cap_cell $width] $width $x $even $odd $tracks spans]
+            set run_open 0
+            continue
+        }
         set cell [device_cell $type [expr {$width / double($fingers)}] $length $fingers]
         set shape $geometry($cell)
         lassign [dict get $shape box] bx0 by0 bx1 by1
@@ -668,48 +749,7 @@ proc draw_tracks {tracks spans west east width} {
     }
 }
 
-lassign [draw_row amalock_drv $driver_devices $driver_tracks] driver_end driver_spans
-lassign [res_cell] cell_res res_ends
-set cell_cap [cap_cell 7]
-load amalock_drv -silent
-
-# Resistor ends: B on the left beside the first stage, A on the right beside the cap
-set x_res [expr {$driver_end + 4.5}]
-set y_res [expr {$row_y + 9.5}]
-getcell $cell_res child 0 0 parent [i $x_res] [i $y_res]
-lassign $res_ends ex0 ey0 ex1 ey1
-foreach {net dx} [list B [expr {$ex0 + 0.175}] A [expr {$ex1 - 0.175}]] {
-    set x [expr {$x_res + $dx}]
-    set y [expr {$y_res + ($ey0 + $ey1) / 2.0}]
-    box values [i [expr {$x - 0.085}]] [i [expr {$y - 0.085}]] [i [expr {$x + 0.085}]] [i [expr {$y + 0.085}]]
-    sky130::mcon_draw
-    via 1 $x $y
-    via 2 $x $y
-    set yt [expr {$track0 - [dict get $driver_tracks $net] * $pitch}]
-    wire metal3 0.38 $x $y $x $yt
-    via 2 $x $yt
-    dict lappend driver_spans $net $x
-}
-
-# Coupling cap: bottom plate to Q, top plate round to A
-set x_cap [expr {$x_res + 11.0}]
-set y_cap [expr {$row_y + 5.5}]
-getcell $cell_cap child 0 0 parent [i $x_cap] [i $y_cap]
-set yq [expr {$track0 - [dict get $driver_tracks Q] * $pitch}]
-set x [expr {$x_cap + 1.5}]
-wire metal3 0.38 $x [expr {$y_cap - 3.5}] $x $yq
-via 2 $x $yq
-dict lappend driver_spans Q $x
-set x_top [expr {$x_cap - 6.2}]
-set y_top [expr {$y_cap + 4.3}]
-wire metal4 0.6 [expr {$x_cap - 2.0}] $y_cap [expr {$x_cap - 2.0}] $y_top
-wire metal4 0.6 [expr {$x_cap - 1.7}] $y_top $x_top $y_top
-via 3 $x_top $y_top
-set ya [expr {$track0 - [dict get $driver_tracks A] * $pitch}]
-wire metal3 0.38 $x_top $y_top $x_top $ya
-via 2 $x_top $ya
-dict lappend driver_spans A $x_top
-set driver_width [expr {$x_cap + 5.5}]
+lassign [draw_row amalock_drv $driver_devices $driver_tracks] driver_width driver_spans
 set driver_feeds {VDD VSS EN EN_B EN_LATE EN_LATE_B}
 draw_tracks $driver_tracks $driver_spans [concat INJ $driver_feeds] [concat Q $driver_feeds] $driver_width
 save amalock_drv
