@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/amalock_core.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -18,6 +18,13 @@ build/netlist/%.spice: xschem/%.sch
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is incomplete"; exit 1; }
+
+# Reference netlist of the drawn core: the core without its estimated wiring
+build/netlist/amalock_core.spice: spice/amalock_core.spice
+	@mkdir -p $(@D)
+	@echo "netlist amalock_core"
+	@sed '/^xwires /d' $< >$@
+	@! grep -q 'amalock_wires_core' $@ || { echo "amalock_core still holds its wiring estimate"; exit 1; }
 
 # Core layout from the kit's device generators, as .mag and GDS
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -22,4 +22,7 @@ xband4 VSS R4 B0 B1 B2 amalock_bandcap
 xband5 VSS R5 B0 B1 B2 amalock_bandcap
 xband6 VSS R6 B0 B1 B2 amalock_bandcap
 xband7 VSS R7 B0 B1 B2 amalock_bandcap
+
+* Estimated wiring inside the core; the layout's reference netlist leaves it out (make netlist)
+xwires VSS R0 R1 R2 R3 R4 R5 R6 R7 INJ0 INJ2 INJ4 INJ6 amalock_wires_core
 .ends
