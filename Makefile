@@ -46,7 +46,7 @@ layout-plot: layout
 sim: netlist
 	signoff sim signoff/amalock.toml phase --corner tt --samples 0
 
-# Ring-alone band sweep at seven conditions (not part of CI)
+# Ring-alone band sweep at eleven conditions (not part of CI)
 band: netlist
 	tclsh scripts/band_sweep.tcl
 

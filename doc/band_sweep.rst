@@ -113,28 +113,40 @@ Choosing the code
 
 The chip picks the code once for each condition. Take the code from
 
-    code = round(P + 8.6 (VDD - 1.8 V) / 1 V - 0.019 (T - 27 C) / 1 C)
+    code = round(P + 8.6 dV - 0.019 dT - 0.025 dV dT)
 
-limited to 0 to 7, with P = 1.9 at typical process, 0.2 at the slow corner and 4.1 at the
-fast corner. spice/band_table.spice applies the same rule to the benches' corner parameter
-(skew), supply and temperature. It gives these codes:
+limited to 0 to 7, where dV is VDD - 1.8 V in volts, dT is the temperature less 27 C in
+kelvin, and P is 1.9 at typical process, 0.5 at the slow corner and 4.4 at the fast corner.
+spice/band_table.spice applies the same rule to the benches' corner parameter (skew),
+supply and temperature. The supply term comes from tt_1v62 and tt_1v98, the temperature
+term from tt_m40c and tt_85c, the product term from the four corners of supply and
+temperature at typical process, and P from each corner's own run. The rule gives these
+codes:
 
-========== ==== ========== =========
-Condition  Code Frequency  Detuning
-========== ==== ========== =========
-tt         2    0.9870 GHz -1.3%
-ss_cold    0    0.9939 GHz -0.6%
-ff_hot     5    0.9721 GHz -2.8%
-tt_1v62    0    1.0189 GHz +1.9%
-tt_1v98    3    1.0222 GHz +2.2%
-tt_m40c    3    1.0145 GHz +1.5%
-tt_85c     1    0.9855 GHz -1.4%
-========== ==== ========== =========
+============= ==== ========== =========
+Condition     Code Frequency  Detuning
+============= ==== ========== =========
+tt            2    0.9870 GHz -1.3%
+ss_cold       0    0.9939 GHz -0.6%
+ff_hot        5    0.9721 GHz -2.8%
+tt_1v62       0    1.0189 GHz +1.9%
+tt_1v98       3    1.0222 GHz +2.2%
+tt_m40c       3    1.0145 GHz +1.5%
+tt_85c        1    0.9855 GHz -1.4%
+tt_1v62_m40c  1    1.0272 GHz +2.7%
+tt_1v62_85c   0    0.9364 GHz -6.4%
+tt_1v98_m40c  5    0.9869 GHz -1.3%
+tt_1v98_85c   2    1.0124 GHz +1.2%
+============= ==== ========== =========
 
-Every condition lies within 4% of 1.0 GHz, and each takes the code whose frequency is
-closest. The rule was fitted to these runs: the supply term from tt_1v62 and tt_1v98, the
-temperature term from tt_m40c and tt_85c, and P from each corner's own run. The four corners
-of supply and temperature at typical process (phase_error_conditions in signoff/amalock.toml)
-take codes 2 (1.62 V, -40 C), 0 (1.62 V, 85 C), 5 (1.98 V, -40 C) and 2 (1.98 V, 85 C); they
-were not swept here, and the phase bench is their check. At 1.62 V and 85 C even code 0 ran
-6.2% slow in the sweep with the 1.7 um units, so that condition sits at the edge of the band.
+Each condition takes the code whose frequency is closest to 1.0 GHz. At ff_hot codes 4
+(+2.8%) and 5 (-2.8%) are equally close, and the rule takes 5. Every condition lies within
+4% of 1.0 GHz except tt_1v62_85c, where even code 0 runs 6.4% slow: at 1.62 V and 85 C the
+band does not reach f_set. That condition is one of the four that the row
+phase_error_conditions checks in signoff/amalock.toml.
+
+The four corners of supply and temperature were run after the seven conditions above, with
+the same script limited to those four conditions and codes 0 to 5 (a hand run in a separate
+folder, 24 runs). ``make band`` now covers all eleven. Over the eleven conditions the code-0
+spread is 1.590:1 (tt_1v98_m40c over tt_1v62_85c), for which C(7)/C(0) would have to reach
+1.75; the band was sized for the seven conditions above.

@@ -14,6 +14,10 @@ namespace eval band {
         tt_1v98      {section tt res nom  cap nom  temp 27  vdd 1.98}
         tt_m40c      {section tt res nom  cap nom  temp -40 vdd 1.8}
         tt_85c       {section tt res nom  cap nom  temp 85  vdd 1.8}
+        tt_1v62_m40c {section tt res nom  cap nom  temp -40 vdd 1.62}
+        tt_1v62_85c  {section tt res nom  cap nom  temp 85  vdd 1.62}
+        tt_1v98_m40c {section tt res nom  cap nom  temp -40 vdd 1.98}
+        tt_1v98_85c  {section tt res nom  cap nom  temp 85  vdd 1.98}
     }
     variable target_ghz 1.0
     variable window {15e-9 30e-9}

@@ -29,7 +29,7 @@ proc band::write_deck {folder corner code} {
     foreach cell $cells {
         lappend header ".include [file join $root build netlist $cell.spice]"
     }
-    set forced [list ".param band_base=$code" ".param band_per_volt=0" ".param band_per_kelvin=0" ".end"]
+    set forced [list ".param band_base=$code" ".param band_per_volt=0" ".param band_per_kelvin=0" ".param band_per_volt_kelvin=0" ".end"]
     set channel [open [file join $folder deck.sp] w]
     puts $channel [join [list [lindex $lines 0] {*}$header $body {*}$forced] \n]
     close $channel
