@@ -53,7 +53,7 @@ Build the netlists and run the sweep with::
 
     make band
 
-This runs ``tclsh scripts/band_sweep.tcl``. The 56 decks run in ``build/band/CORNER_codeN/``,
+This runs ``tclsh scripts/band_sweep.tcl``. The 88 decks run in ``build/band/CORNER_codeN/``,
 each folder with a ``.spiceinit`` that sets one thread, and at most six run at once
 (``-jobs N`` sets fewer). The script prints each run as it finishes, writes
 ``build/band/table.csv``, and prints the table and the figures below. It exits with status 1
@@ -66,7 +66,7 @@ three corners with 1.7 um units).
 Results
 -------
 
-The results below come from ``make band`` on the ring with the latch breaker and band units
+The results below come from ``make band``, then over the first seven conditions only, on the ring with the latch breaker and band units
 of 1.9 um (six runs at once, 7.9 min for the 56 runs, with other simulations sharing the
 machine). Free-running frequency of PH0 and ring supply current, schematic:
 

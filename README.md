@@ -45,10 +45,11 @@ Further figures from the same run: phase error 2.08 degrees (tt), 4.02 degrees (
 
 These are open in signoff/pending and in doc/failures.rst, with the runs behind them.
 
-- Both latch states of the ring (even nodes all high or all low) are stable with the present cross-coupled pairs, because cross pairs strong enough to remove them cannot reach 1.0 GHz at ss_cold. A latch breaker in the ring cell resets a ring that has sat latched for about 2 ns (tt) to 4 ns (ss_cold), so the ring starts from either state within 10 ns of EN. The wake-up bench has not been rerun since the breaker was added.
-- At ss_cold the duty cycle of the outputs reaches 46.8% (phase bench, code 0, schematic).
-- Hold EN low for at least 20 ns before raising it again. Shorter pulses were seen to leave the ring latched before the enables were made to fall with EN, and the pulse case has not been rerun since.
-- At typical process and 27 C the phase error reaches 6 degrees at 1.62 V and at 1.98 V (review runs, not a locked corner), because the ring bias follows VDD.
+- The core is drawn and passes DRC, LVS and the capacitance-match rows (signoff/core.toml), but every chain row still runs on the schematic core with the estimated wiring of spice/wires_core.spice. Each drawn ring node carries about 48 fF of wiring against the 6 fF estimate, and in a hand run of the phase bench on the extracted core at tt the chain locked far off frequency (error 10.3 degrees, split -20 degrees). The phase bench's plate and breaker probes also do not resolve in the flat extracted netlist.
+- The drivers' INJ duty cycle is 46.8 to 47.6% at ss_cold, against 50 +- 1%.
+- The even/odd split is +3.1 degrees at tt and +2.4 degrees at ff_hot, against 1 degree. The phase error still meets 3 degrees at the three corners, but at tt, 1.98 V and 85 C it reaches 3.18 degrees.
+- At 1.62 V and 85 C the band does not reach 1.0 GHz: code 0 runs 6.4% slow (doc/band_sweep.rst).
+- The latch breaker rescued the ring once during the lock transient at tt, 1.62 V, -40 C (breaker_fires = 1 in that phase run). It never fired in the locked state.
 
 ## Ports
 
@@ -57,7 +58,7 @@ These are open in signoff/pending and in doc/failures.rst, with the runs behind 
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
 | CKP, CKN | input | 1.0 GHz clock, common mode VDD - 0.3 V, 0.4 V peak-to-peak per side, from a 100-ohm differential source |
 | EN | input | high runs the macro; low powers it down and holds the ring in reset |
-| BAND[2:0] | input | static band code; spice/band_table.spice gives the code for each corner |
+| BAND[2:0] | input | static band code, chosen for each process, supply and temperature by the rule in doc/band_sweep.rst |
 | PH0..PH7 | output | PHk lags PH0 by 45k degrees, each loaded by 20 fF |
 
 ## Design
@@ -67,18 +68,18 @@ These are open in signoff/pending and in doc/failures.rst, with the runs behind 
 | amalock_bias | xschem/amalock_bias.sch | EN_B, EN_LATE (EN delayed by an RC of about 2 ns), the buffer's tail bias from a resistor-fed diode, the ring bias, and the injection bias, which follows the ring bias only after a second delay of about 2 to 8 ns; both enables fall with EN |
 | amalock_inbuf | xschem/amalock_inbuf.sch | nfet pair with res_high_po loads and a 1 mA tail |
 | amalock_ppf | xschem/amalock_ppf.sch | three RC stages of res_high_po and cap_mim_m3_1, poles at 0.70, 1.00 and 1.45 GHz |
-| amalock_injdrv | xschem/amalock_injdrv.sch | coupling cap, self-biased low-Vt inverter with a res_high_po feedback resistor, a shorting gate until EN_LATE, and a NOR that restores a rail-to-rail INJ |
+| amalock_injdrv | xschem/amalock_injdrv.sch | coupling cap, self-biased low-Vt inverter with a res_high_po feedback resistor and a shorting gate until EN_LATE, two half-size copies of that inverter, and a full-size copy that is coupled and self-biased in the same way and drives INJ after EN_LATE; with the input quiet INJ sits at its trip point |
 | amalock_ring | xschem/amalock_ring.sch | eight starved main inverters (node Rs from R(s+3)), eight cross-coupled inverters, push-pull injection on R0, R2, R4, R6 with matching dummies on the odd nodes, the reset devices, and a latch breaker that pulls R0 to R3 low (FIRE) when all even or all odd nodes sit low for about 2 ns |
-| amalock_bandcap | xschem/amalock_bandcap.sch | seven cap_mim_m3_1 units on a ring node, in groups of 1, 2 and 4, each switched to VSS by an nfet |
+| amalock_bandcap | xschem/amalock_bandcap.sch | seven cap_mim_m3_1 units of 1.9 um on a ring node, in groups of 1, 2 and 4, each switched to VSS by an nfet |
 | amalock_outbuf | xschem/amalock_outbuf.sch | a first inverter of four times minimum area and a second one for the 20 fF load |
-| amalock_core | spice/amalock_core.spice, layout/amalock_core.tcl | drivers, ring and band banks, drawn in Magic from the kit's device generators (doc/amalock_core_layout.png); signoff/core.toml checks its DRC, LVS and the match of its node and INJ capacitances |
+| amalock_core | spice/amalock_core.spice, layout/amalock_core.tcl | drivers, ring and band banks with estimated core wiring (spice/wires_core.spice); drawn in Magic from the kit's device generators (doc/amalock_core_layout.png), and checked in signoff/core.toml against the core without the wiring estimate (DRC, LVS, and the match of its eight node and four INJ capacitances) |
 | amalock | spice/amalock.spice | the top, with estimated wiring between blocks (spice/wires_top.spice) |
 
 The schematics in xschem/ are the sources and are edited in xschem, each device with the reason for its size beside it. The ring-alone band sweep and the choice of codes are recorded in doc/band_sweep.rst, the design failures met so far in doc/failures.rst, and the review findings with the runs that cover them in doc/design_review.rst.
 
 ## Use
 
-You need the machine's ngspice, xschem, Tcl and the SKY130 kit under PDK_ROOT, and the `signoff` command, which judges every figure against the specification. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+You need the machine's ngspice, xschem, Magic, Netgen, KLayout, Tcl and the SKY130 kit under PDK_ROOT, and the `signoff` command, which judges every figure against the specification. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -86,6 +87,7 @@ You need the machine's ngspice, xschem, Tcl and the SKY130 kit under PDK_ROOT, a
 | `make test` | netlists, runs the measurement-script tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make layout` | draws the core with Magic into build/layout (.mag and GDS) |
 | `make layout-plot` | renders doc/amalock_core_layout.png from the core's GDS |
-| `make band` | the ring-alone band sweep at three corners (about 3 min on 8 cores, not part of CI), recorded in doc/band_sweep.rst |
+| `make band` | the ring-alone band sweep at eleven conditions (about 15 min on 8 cores, not part of CI), recorded in doc/band_sweep.rst |
+| `make split` | the full chain's even/odd split against the band code at the three corners (24 phase runs, not part of CI) |
 
 The benches in benches/ are plain ngspice decks. Figures of phase, drift, duty cycle, wake-up, start-up and current come from scripts/amalock_measure.tcl, which reads the waveforms each deck writes; its tests are in tests/ (`tclsh tests/all.tcl`).
