@@ -228,7 +228,7 @@ names another run.
        trapped in its latch state).
      - Row ring_startup at three corners; the cross-pair sweep; breaker_fires in the phase
        and lock benches; fault_circuit_startup.
-     - RESULT_20
+     - ring_startup 8.37 (tt), 9.93 (ss_cold) and 7.40 ns (ff_hot), limit 10. breaker_fires is 0 in every phase and lock run at the three corners; it was 1 during the lock transient at tt, 1.62 V, -40 C, where the breaker restarted a ring that had fallen into a latch state. fault_circuit_startup is caught.
    * - 21
      - ss_cold had to take code 1 (5.6% slow) and ff_hot code 7 because codes 0 and 6
        latched.
@@ -237,26 +237,26 @@ names another run.
        1.0 GHz; band units of 1.9 um so that C(7)/C(0) spans the spread at cap low.
      - doc/band_sweep.rst (seven conditions); rows lock_range and phase_error.
      - Every condition within 2.8% of 1.0 GHz; spread 1.346:1; C(7)/C(0) at least 1.13 times
-       the spread (ff_hot). RESULT_21
+       the spread (ff_hot). lock_range met at every corner (drift at most 0.05 degrees); phase_error 2.18 (tt), 0.72 (ss_cold) and 1.41 degrees (ff_hot).
    * - 22
      - The drivers' INJ duty cycle was 39% at ss_cold (44% in the kit's compatibility mode).
      - high
      - Restoring stages that are copies of the first stage, the INJ stage coupled and
        self-biased; inj_duty_pct printed for each driver.
      - Row inj_duty (the project's own); rows phase_error and duty_cycle.
-     - RESULT_22
+     - INJ duty 49.8 to 50.2% (tt) and 49.9% (ff_hot), but 46.8 to 47.6% at ss_cold: open, listed in signoff/pending. Output duty 47.2 to 49.4% at ss_cold, so duty_cycle is met.
    * - 23
      - At tt process the phase error reached 6 degrees at 1.62 V and 1.98 V with the tt code.
      - high
      - The band code follows supply and temperature by a fitted rule (spice/band_table.spice).
      - Row phase_error_conditions (tt at 1.62 and 1.98 V, -40 and 85 C).
-     - RESULT_23
+     - 2.76, 2.67 and 1.19 degrees at (1.62 V, -40 C), (1.98 V, -40 C) and (1.62 V, 85 C), but 3.18 degrees at 1.98 V, 85 C, where the split is +5.4 degrees with the ring 1.2% fast: open, listed in signoff/pending. At 1.62 V and 85 C code 0 runs 6.4% slow.
    * - 24
      - A 3 to 8 ns EN-low pulse left the ring latched.
      - medium
      - The latch breaker, and enables that fall with EN.
      - Row wakeup_pulse (3 ns and 10 ns pulses at every corner).
-     - RESULT_24
+     - wakeup_pulse 8.6 to 10.6 ns (tt), 13.7 to 16.2 ns (ss_cold) and 7.3 to 8.7 ns (ff_hot) after 3 ns and 10 ns pulses, limit 30. The README no longer states a minimum EN-low time.
    * - 25
      - Cross pairs strong enough to remove the latch cost speed that cannot be won back.
      - high
@@ -264,14 +264,14 @@ names another run.
      - doc/failures.rst (Ring trapped in its latch state); rows supply_current and
        ring_startup.
      - Confirmed by the sweep: the latch states vanish between 1/2 and 3/4 of the main
-       inverters, and 1/2 already runs at 0.88 GHz at ss_cold. RESULT_25
+       inverters, and 1/2 already runs at 0.88 GHz at ss_cold. supply_current 4.18 mA at tt.
    * - 26
      - A header or footer shared between inverters gives a DC path through the reset devices
        in power-down.
      - high
      - Every main and cross inverter keeps its own header and footer, also with the breaker.
      - Row powerdown_current at ff_hot with BAND = 7.
-     - RESULT_26
+     - 1.73 uA at ff_hot with BAND = 7 (limit 5 uA).
    * - 27
      - f_set was measured with half-on injection stacks, a state that never occurs.
      - high
@@ -279,7 +279,7 @@ names another run.
        nodes' stacks are; the split is recorded against the code.
      - split_deg at each corner's code (row even_odd_split), doc/band_sweep.rst; rows
        phase_error and lock_range.
-     - RESULT_27
+     - split_deg +3.06 (tt, code 2), -0.77 (ss_cold, code 0) and +2.42 degrees (ff_hot, code 5): tt and ff_hot are open, listed in signoff/pending. Three attempts are recorded in doc/failures.rst (Even/odd split at the centre frequency); make split records the split against the code.
    * - 28
      - A straight two-row floorplan gives unequal ring routes.
      - high
@@ -287,10 +287,10 @@ names another run.
        stacks, equal INJ routes.
      - signoff/core.toml rows node_cap_match and inj_cap_match on the extracted core;
        fault_layout.
-     - RESULT_28
+     - Drawn: node spread 0.50% and INJ spread 0.31% (signoff/core.toml), every hop with the same vias. Each node carries about 48 fF of wiring, so the chain still runs on the schematic core (signoff/pending, amalock_core_extracted).
    * - 29
      - A common INJ duty error of 1.5 points is a 1.2 degree split.
      - medium
      - INJ duty 50 +- 1% at every corner.
      - Row inj_duty; row phase_error.
-     - RESULT_29
+     - As finding 22.

@@ -180,8 +180,10 @@ the lock range does not allow. Injection that treats the odd nodes alike, or dri
 INJ duty cycle holds 50% into the real load, are the candidates.
 With the latch breaker, ss_cold can take code 0 (ring 1.2% fast). The phase bench then gives
 an error of 1.62 degrees with a split of -2.15 degrees at ss_cold (0.92 degrees at tt, code 3,
-and 2.08 degrees at ff_hot, code 6), but two outputs still have a duty cycle of 46.8% at
-ss_cold, so duty_cycle stays listed as unmet.
+and 2.08 degrees at ff_hot, code 6), but two outputs still had a duty cycle of 46.8% at
+ss_cold. With the drivers' new restoring chain and the band rule the outputs' duty cycle is
+47.2 to 49.4% at ss_cold and duty_cycle is met; the split that remains is taken up in
+Even/odd split at the centre frequency.
 
 Even/odd split at the centre frequency
 --------------------------------------
@@ -357,8 +359,9 @@ INJ fell at once while the injection bias stayed on for 6 ns, and the 0.42 um cl
 over 10 ns to pull 1.3 pF of starving gates off; the ring latched and stayed latched.
 Fix: EN_LATE and the injection enable are NOR gates of EN_B and their delayed signals, so
 they fall with EN, and the bias clamps are 4 um wide. The review's own trial of this fix
-recovered a 4 ns pulse but not a 6 ns one. The pulse case has not been rerun on the
-committed cell; a minimum EN-low time of 20 ns is stated in the README.
+recovered a 4 ns pulse but not a 6 ns one. With the latch breaker, the pulse bench (EN low
+for 3 ns and for 10 ns from 30 ns, row wakeup_pulse) wakes within 8.6 to 16.2 ns at the
+three corners, so no minimum EN-low time is needed.
 
 Band code at tt
 ---------------
