@@ -294,3 +294,69 @@ names another run.
      - INJ duty 50 +- 1% at every corner.
      - Row inj_duty; row phase_error.
      - As finding 22.
+
+Review of the changed cells
+---------------------------
+
+The latch breaker, the new driver, the band rule and the drawn core were read against the
+specification by a reviewer who had no part in them, with hand calculations and ring-alone
+and driver-alone runs of the reviewer's own on the schematic (copies of the band-sweep deck
+with the stated changes). No full-chain run was made in this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Present result
+   * - 30
+     - The drawn core puts 65.5, 60.3 and 97.4 fF of wiring on SENSE_EVEN, SENSE_ODD and RST,
+       against about 3.7 fF on the schematic sense node. With that load the 0.42/6 pull-up
+       fires after 31.4 ns at tt, and at ss_cold not within 40 ns (ring alone, preset latch).
+     - high
+     - One sense node and pull-up per pair, combined by logic at the breaker, or pull-ups
+       sized for the drawn nets; sense and RST estimates in spice/wires_core.spice.
+     - Row ring_startup once the chain runs on the extracted core.
+     - Open. The chain still runs on the schematic core, where the breaker fires in 2.0 to
+       3.7 ns (signoff/pending, amalock_core_extracted).
+   * - 31
+     - 48 fF of wiring per drawn ring node: with 42 fF added to every node, code 0 runs at
+       0.760 GHz (tt) and 0.618 GHz (ss_cold), far outside the lock range. Buying the speed
+       back with drive would take the supply current over 5 mA.
+     - high
+     - Cut the node wiring toward the plan (shorter exits and hops, node tracks on upper
+       metal away from rails and bias lines), then set the wiring estimate to the extracted
+       value.
+     - signoff/core.toml match rows; the chain on the extracted core.
+     - Open (signoff/pending, amalock_core_extracted).
+   * - 32
+     - The ring is faster cold than hot, so the process corners at the other temperature end
+       fall outside the band: ss, 1.62 V, 85 C runs 17.1% slow at code 0, and ff, 1.98 V,
+       -40 C 6.1% fast at code 7. The code-0 spread over these is 2.0:1.
+     - high
+     - A ring bias whose speed does not fall with temperature, then a resized band; these
+       conditions in the band sweep and in rows of the project's own.
+     - Not covered by a row yet; the reviewer's ring-alone runs.
+     - Open. The locked corners and the row phase_error_conditions do not include these two
+       conditions; the README states the covered range.
+   * - 33
+     - The INJ stage's input D has no shorting gate, so INJ starts skewed after EN_LATE
+       (77, 65, 59, 55, 53 and 51% in the first cycles at ss_cold, driver alone); at tt the
+       injection enable comes about 2 ns after EN_LATE, while INJ is still off 50%.
+     - medium
+     - A shorting gate from D to INJ until EN_LATE, with the INJ stage powered from EN.
+     - Rows wakeup and wakeup_pulse (a common skew would show as a latch or a slow lock).
+     - The wake-up rows are met at every corner (at most 21.5 ns); the shorting gate is not
+       added, and the settled INJ duty at ss_cold is still open (finding 22).
+   * - 34
+     - The plan's wiring estimate of 0.1 fF/um is off by about 8 times on the ring nodes and
+       20 times on the breaker nets, and the wake-up and start-up budgets assume the breaker
+       fires in 2 to 4 ns.
+     - high
+     - As findings 30 and 31.
+     - As findings 30 and 31.
+     - Open.
