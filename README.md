@@ -48,7 +48,8 @@ These are open in signoff/pending and in doc/failures.rst, with the runs behind 
 - The core is drawn and passes DRC, LVS and the capacitance-match rows (signoff/core.toml), but every chain row still runs on the schematic core with the estimated wiring of spice/wires_core.spice. Each drawn ring node carries about 48 fF of wiring against the 6 fF estimate, and in a hand run of the phase bench on the extracted core at tt the chain locked far off frequency (error 10.3 degrees, split -20 degrees). The phase bench's plate and breaker probes also do not resolve in the flat extracted netlist.
 - The drivers' INJ duty cycle is 46.8 to 47.6% at ss_cold, against 50 +- 1%.
 - The even/odd split is +3.1 degrees at tt and +2.4 degrees at ff_hot, against 1 degree. The phase error still meets 3 degrees at the three corners, but at tt, 1.98 V and 85 C it reaches 3.18 degrees.
-- At 1.62 V and 85 C the band does not reach 1.0 GHz: code 0 runs 6.4% slow (doc/band_sweep.rst).
+- The band covers the three corners and typical process over the supply and temperature range, except 1.62 V and 85 C, where code 0 runs 6.4% slow (doc/band_sweep.rst). The ring is faster cold than hot, so the slow process at 85 C and the fast process at -40 C fall outside the band (17.1% slow and 6.1% fast in ring-alone review runs). These two conditions are not checked by any row.
+- On the drawn core the latch breaker's sense and reset nets carry 60 to 97 fF of wiring, and the breaker would fire only after about 31 ns at tt (review runs). The schematic figures assume a few fF.
 - The latch breaker rescued the ring once during the lock transient at tt, 1.62 V, -40 C (breaker_fires = 1 in that phase run). It never fired in the locked state.
 
 ## Ports
