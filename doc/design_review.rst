@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given
 only the specification and the plan. Each finding below was worked as a concrete failing
 case. The table carries every finding forward with the fix taken and the test or run that
-covers it. Present results are from the CI run on commit 97ee4f0 (schematic: ngspice on the leaf-cell
-netlists with estimated wire loads) unless a row names another run; no layout exists yet.
+covers it. Present results are from the CI run on commit 2cdc30e (schematic: ngspice on the leaf-cell
+netlists with estimated wire loads) unless a row names another run. The core is drawn, but
+no chain figure comes from its extraction yet.
 
 Review of the plan
 ------------------
@@ -27,8 +28,10 @@ Review of the plan
      - Three corners, a starved ring with low-Vt pull-ups, units sized at the cap-low corner,
        codes from ring-alone runs.
      - doc/band_sweep.rst; startup free_ghz; rows lock_range and phase_error.
-     - Spread 1.33:1 at code 0. C(7)/C(0) is 1.08 times the spread at ff_hot, short of 1.1.
-       ss_cold lands 5.6% slow at its code.
+     - Spread 1.346:1 at code 0 over seven conditions; C(7)/C(0) at least 1.13 times the
+       spread; every condition within 2.8% of 1.0 GHz except tt at 1.62 V and 85 C (6.4%
+       slow). The process corners at the other temperature end are outside the band
+       (finding 32).
    * - 2
      - A pull-up resistor on an off band plate leaks through every on unit (280 to 475 uA at
        ff_hot) and lifts the plate to 2.8 V.
@@ -36,27 +39,27 @@ Review of the plan
      - No resistor. An off plate self-biases through its switch junction.
      - Row powerdown_current at ff_hot with BAND = 7; plate peak and trough from the phase
        bench.
-     - 0.75 uA at ff_hot with BAND = 7 (limit 5 uA). The lowest off plate on R0 swings from -0.005 to 1.67 V at tt and to 1.54 V at ss_cold.
+     - 1.73 uA at ff_hot with BAND = 7 (limit 5 uA). The lowest off plate on R0 swings from -0.004 to 1.70 V at tt.
    * - 3
      - With INJ held low in power-down the driver input charges through R_f C_in for 9 to
        16 ns, with INJ railed.
      - high
      - Shorting gate until EN_LATE, INJ low until EN_LATE, high-pass corner at most 150 MHz.
      - Rows driver_startup, ring_startup, wakeup.
-     - driver_startup 3.4 to 7.0 ns (limit 10). ring_startup not met (finding 6).
+     - driver_startup 1.9 to 7.7 ns, ring_startup 7.4 to 9.9 ns (limit 10 each).
    * - 4
      - Single-sided nfet injection skews the even nodes by 4 to 6 degrees.
      - high
      - Push-pull injection ratioed like the ring inverters, matched dummies on the odd nodes.
      - Rows phase_error, duty_cycle; split_deg from the phase bench.
-     - Split 3.3 (tt), -7.3 (ss_cold), 3.0 degrees (ff_hot); phase error 2.1, 4.0 and 1.7 degrees. ss_cold is not met (finding 15).
+     - Split +3.06 (tt), -0.77 (ss_cold), +2.42 degrees (ff_hot); phase error 2.18, 0.72 and 1.41 degrees, all met; the split row is open (finding 27).
    * - 5
      - Injection strength falls to 0.42 of typical at ss_cold.
      - high
      - A second driver inverter restores rail-to-rail INJ; the injection stacks are starved
        from the ring bias, so their strength tracks the ring's.
      - Row lock_range at ss_cold.
-     - Locked within 0.05 degrees at 1.08 GHz at ss_cold; at 0.92 GHz the ring latched (finding 6).
+     - Locked within 0.05 degrees at 0.92 and 1.08 GHz at every corner.
    * - 6
      - The latch state (even nodes low, odd high) satisfies all eight main inverters and can
        be stable.
@@ -64,15 +67,14 @@ Review of the plan
      - Cross pairs strong enough to make it unstable; INJ held low until the drivers are
        biased.
      - Row ring_startup, which presets the latch state.
-     - Not met. The cross pairs are a sixth of the main inverters and both latch states are
-       stable (doc/failures.rst).
+     - Met with a latch breaker (finding 20): ring_startup 7.4 to 9.9 ns.
    * - 7
      - Lock time depends on EN's phase against the input; one EN time can read 26 ns where
        the worst takes 32 ns.
      - medium
      - The wake-up rows run EN at eight offsets across one input period.
      - Rows wakeup and wakeup_stretch.
-     - 8.8 to 23.0 ns in 23 of 24 runs; one run at ss_cold latched.
+     - 9.1 to 21.5 ns in all 24 runs (limit 30); the 15 ns stretch is missed at ss_cold.
    * - 8
      - Two READY cycles can raise READY just after a 30 ns wake-up.
      - medium
@@ -92,13 +94,14 @@ Review of the plan
      - medium
      - First buffer inverter of at least four times minimum area; sigma budget 0.8 degrees.
      - Row phase_error_mismatch.
-     - 4.22 degrees, the worst of 10 samples at tt (limit 6).
+     - 3.96 degrees, the worst of 10 samples at tt (limit 6). The sigma per output is 0.67
+       to 1.31 degrees, over the 0.8 degree budget at six outputs (README).
    * - 11
      - Five corners at 3 min a run take 42 to 52 min of CI.
      - medium
      - Three corners, at most 1.5 min per run, an 80 ns phase bench.
      - CI time and longest run, recorded in each closing note.
-     - CI 12.3 min on 8 cores (commit 97ee4f0). Alone with signoff sim: lock 91 s; phase 82 s, wake-up 83 s and start-up 74 s, three at once; jitter 82 s after its DC sweeps were made coarser (281 s under CI load before).
+     - CI 21.4 min on 8 cores (commit 2cdc30e, with one review simulation sharing the machine). A schematic phase run took 66 s alone at tt; one extracted phase run took 2 min 19 s of CPU (hand run).
 
 Second review of the plan
 -------------------------
@@ -121,7 +124,7 @@ Second review of the plan
        NBIAS_INJ, which are off until the injection enable (about 2 ns after EN_LATE).
        EN still releases the ring directly.
      - Rows powerdown_current, wakeup, ring_startup.
-     - Fixed in the circuit. The ring can still latch for other reasons (finding 6).
+     - Fixed in the circuit. Latch states from other causes are caught by the breaker (finding 20).
    * - 13
      - The phase deck started with EN high, so it never saw the plate levels that sleep
        leaves on the band units.
@@ -137,7 +140,7 @@ Second review of the plan
      - The bench presets both latch states with EN already high, times each start from the
        release plus the EN-to-release delay of the wake case, and prints the slowest.
      - Row ring_startup.
-     - Fixed in the bench, which now shows the ring staying latched (finding 6).
+     - Fixed in the bench; the ring now starts from both states (finding 20).
 
 Review of the changed design
 ----------------------------
@@ -165,21 +168,21 @@ their own on the schematic.
      - Drivers that hold 50% into the real load, then a new band centring. A buffered driver
        and quarter-size injection were tried (doc/failures.rst).
      - Rows phase_error, duty_cycle at ss_cold.
-     - Open, listed in signoff/pending.
+     - phase_error and duty_cycle are met at ss_cold (0.72 degrees, 47.2%); the INJ duty at ss_cold is still 46.8 to 47.6% (finding 22).
    * - 16
      - The wake-up at ss_cold latched at three of eight EN offsets.
      - high
      - Injection enabled about 8 ns after EN_LATE at ss_cold (a 400 fF delay capacitor).
      - Row wakeup.
-     - Seven of eight offsets wake at ss_cold (22.3 to 23.0 ns); offset 0.625 ns still latches.
+     - All eight offsets wake at ss_cold, in 20.4 to 21.5 ns.
    * - 17
      - An EN-low pulse of 3 to 8 ns leaves the ring latched: INJ falls at once while the
        injection bias and the weak clamps hold the ring bias for 6 to 10 ns.
      - high
      - EN_LATE and the injection enable fall with EN; 4 um clamps; a minimum EN-low time of
        20 ns in the README.
-     - No bench yet; the review's pulse runs.
-     - Fix in the cell; the pulse case is not rerun on it.
+     - Row wakeup_pulse (benches/pulse.sp).
+     - Met at every corner, 7.3 to 16.2 ns after 3 ns and 10 ns pulses; no minimum EN-low time is stated.
    * - 18
      - At tt process, 27 C, code 3, the phase error is 6.0 degrees at 1.62 V and at 1.98 V,
        because the reference current and the railed starving devices let VDD set the ring's
@@ -187,8 +190,8 @@ their own on the schematic.
      - medium
      - A supply-independent reference with starving devices in saturation. The locked
        corners do not include these points.
-     - Not covered by a locked row; the review's runs.
-     - Open. Stated in the README.
+     - Row phase_error_conditions (the project's own).
+     - The band code now follows supply and temperature (finding 23); 1.19 to 2.76 degrees at three of the four conditions, 3.18 degrees at 1.98 V and 85 C (open).
    * - 19
      - The bias cell draws 0.5 mA at tt and releases the ring 6 to 7 ns after EN against a
        2 ns budget, with the ring bias railed.
@@ -196,7 +199,7 @@ their own on the schematic.
      - Mirror ratios that put the starving devices in saturation, or EN-switched rails with
        a strong driver.
      - Row wakeup; startup prints the release time.
-     - Open. The total supply current still meets 5 mA.
+     - Open. The release takes 5.8 ns (tt) and 7.1 ns (ss_cold) in the start-up bench, which leaves ring_startup 0.07 ns of margin at ss_cold; the supply current still meets 5 mA (4.18 mA).
 
 Review of the first cut
 -----------------------
@@ -204,8 +207,8 @@ Review of the first cut
 The first cut's CI run was repeated on a clean clone, its netlists and waveforms were read,
 and the changed plan was read by a reviewer who had only the specification, the plan and
 the first cut's results. The findings keep the numbers of that review. Present results are
-from the CI run named in the README (schematic core with estimated wiring) unless a row
-names another run.
+from the CI run named in the README (commit 2cdc30e, schematic core with estimated wiring)
+unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +231,7 @@ names another run.
        trapped in its latch state).
      - Row ring_startup at three corners; the cross-pair sweep; breaker_fires in the phase
        and lock benches; fault_circuit_startup.
-     - ring_startup 8.37 (tt), 9.93 (ss_cold) and 7.40 ns (ff_hot), limit 10. breaker_fires is 0 in every phase and lock run at the three corners; it was 1 during the lock transient at tt, 1.62 V, -40 C, where the breaker restarted a ring that had fallen into a latch state. fault_circuit_startup is caught.
+     - ring_startup 8.37 (tt), 9.93 (ss_cold) and 7.40 ns (ff_hot), limit 10. breaker_fires is 0 in all 17 phase runs and 6 lock runs of the CI run; in an earlier phase run at tt, 1.62 V, -40 C with code 2 it was 1, when the breaker restarted a ring that had fallen into a latch state during the lock transient. fault_circuit_startup is caught.
    * - 21
      - ss_cold had to take code 1 (5.6% slow) and ff_hot code 7 because codes 0 and 6
        latched.

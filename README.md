@@ -12,24 +12,24 @@ EN -------> bias ----(EN_B, EN_LATE, ring and injection bias)------------+  band
 
 ## Results
 
-The table is signoff's spec/table.md from the CI run (`make test`) on a clean clone of commit 97ee4f0, on 8 cores in 12.3 min. Every figure comes from the schematic: the leaf-cell netlists with junction areas and the estimated wire loads of spice/wires_core.spice and spice/wires_top.spice. The core is not drawn yet, so no figure is from an extracted layout, although some rows name the extracted core as their final form. A row marked not measured gave no figure, and the reason is in signoff/pending.
+The table is signoff's spec/table.md from the CI run (`bash .ci/run`, which calls `make test`) on a clean clone of commit 2cdc30e, with an empty HOME, on 8 cores in 21.4 min. Every chain figure comes from the schematic: the leaf-cell netlists with junction areas and the estimated wire loads of spice/wires_core.spice and spice/wires_top.spice. No chain figure comes from the extracted layout, although some rows name the extracted core as their final form (see Known limitations). A row marked not measured gave no figure, and the reason is in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Locked: drift of every output against the input, last 32 cycles, typical corner | at most 1 | 0.035857 | deg | tt | 0.035857 | 0.035857 | met on the schematic |
-| Locked: drift of every output against the input, last 32 cycles | at most 1 | 0.093653 | deg | ss_cold | 0.0032373 | 0.093653 | met on the schematic |
-| Phase error of every output against a fitted 45-degree grid at 1.0 GHz, corner's band code, extracted core | at most 3 | 4.0173 | deg | ss_cold | 1.7116 | 4.0173 | missed on the schematic |
-| Phase error of every output with mismatch, 10 fixed-seed samples, extracted core | at most 6 | 4.2222 | deg | tt sample 8 | 1.702 | 4.2222 | met on the schematic |
-| Duty cycle of each output | at least 47, at most 53 | 46.263 | % | ss_cold | 46.263 | 51.044 | missed on the schematic |
-| Locked at 0.92 and 1.08 GHz with the corner's band code: drift against the input, last 32 cycles | at most 1 |  | deg |  |  |  | not measured |
-| Wake-up from EN to all phases within 5 degrees of final, EN at eight offsets within one input period, extracted core | at most 30 |  | ns |  |  |  | not measured |
-| Wake-up from EN to all phases within 5 degrees of final, EN at eight offsets within one input period, stretch | at most 15 |  | ns |  |  |  | not measured (stretch) |
-| Supply current at 1.0 GHz, locked, typical, 1.8 V, 27 C | at most 5 | 4.0983 | mA | tt | 4.0983 | 4.0983 | met on the schematic |
-| Analog supply current with EN low, fast, 1.98 V, 85 C | at most 5 | 0.74898 | uA | ff_hot | 0.74898 | 0.74898 | met on the schematic |
-| Period jitter, an estimate from .noise of buffer and ring-node noise divided by the slew | at most 1 | 0.71763 | ps | ss_cold | 0.5674 | 0.71763 | met on the schematic (stretch) |
-| Phase margin of the self-bias feedback loop of an injection driver | at least 45 | 73.792 | deg | ss_cold | 73.792 | 91.766 | met on the schematic |
-| Start-up of the ring from its even-low latch state (R0, R2, R4, R6 low), input quiet: EN to the third full-swing rising edge of PH0 | at most 10 |  | ns |  |  |  | not measured |
-| Start-up of the self-biased injection drivers: EN to every driver input within 10 mV of its final bias, input clock quiet | at most 10 | 7.0189 | ns | ss_cold | 3.4025 | 7.0189 | met on the schematic |
+| Locked: drift of every output against the input, last 32 cycles, typical corner | at most 1 | 0.038774 | deg | tt | 0.038774 | 0.038774 | met on the schematic |
+| Locked: drift of every output against the input, last 32 cycles | at most 1 | 0.09034 | deg | ss_cold | 0.011447 | 0.09034 | met on the schematic |
+| Phase error of every output against a fitted 45-degree grid at 1.0 GHz, corner's band code, extracted core | at most 3 | 2.1831 | deg | tt | 0.72281 | 2.1831 | met on the schematic |
+| Phase error of every output with mismatch, 10 fixed-seed samples, extracted core | at most 6 | 3.9646 | deg | tt sample 6 | 1.406 | 3.9646 | met on the schematic |
+| Duty cycle of each output | at least 47, at most 53 | 47.235 | % | ss_cold | 47.235 | 49.392 | met on the schematic |
+| Locked at 0.92 and 1.08 GHz with the corner's band code: drift against the input, last 32 cycles | at most 1 | 0.048671 | deg | ss_cold fin=920000000.0 | 0.0095598 | 0.048671 | met on the schematic |
+| Wake-up from EN to all phases within 5 degrees of final, EN at eight offsets within one input period, extracted core | at most 30 | 21.484 | ns | ss_cold en_offset=8.75e-10 | 9.1415 | 21.484 | met on the schematic |
+| Wake-up from EN to all phases within 5 degrees of final, EN at eight offsets within one input period, stretch | at most 15 | 21.484 | ns | ss_cold en_offset=8.75e-10 | 9.1415 | 21.484 | missed on the schematic (stretch) |
+| Supply current at 1.0 GHz, locked, typical, 1.8 V, 27 C | at most 5 | 4.1821 | mA | tt | 4.1821 | 4.1821 | met on the schematic |
+| Analog supply current with EN low, fast, 1.98 V, 85 C | at most 5 | 1.7307 | uA | ff_hot | 1.7307 | 1.7307 | met on the schematic |
+| Period jitter, an estimate from .noise of buffer and ring-node noise divided by the slew | at most 1 | 0.58319 | ps | tt | 0.38877 | 0.58319 | met on the schematic (stretch) |
+| Phase margin of the self-bias feedback loop of an injection driver | at least 45 | 67.625 | deg | tt | 67.625 | 108.94 | met on the schematic |
+| Start-up of the ring from its even-low latch state (R0, R2, R4, R6 low), input quiet: EN to the third full-swing rising edge of PH0 | at most 10 | 9.9338 | ns | ss_cold | 7.3974 | 9.9338 | met on the schematic |
+| Start-up of the self-biased injection drivers: EN to every driver input within 10 mV of its final bias, input clock quiet | at most 10 | 7.6798 | ns | ss_cold | 1.8659 | 7.6798 | met on the schematic |
 | Model against transistors: largest difference of any output's fitted phase error | at most 1 |  | deg |  |  |  | not measured |
 | EN to READY, whole chain with the sequencer, sysclk edge 0.5 ns and 9.5 ns after EN | at most 60 |  | ns |  |  |  | not measured |
 | READY time less wake-up time, whole chain with the sequencer, sysclk edge 0.5 ns and 9.5 ns after EN | at least 0 |  | ns |  |  |  | not measured |
@@ -38,8 +38,42 @@ The table is signoff's spec/table.md from the CI run (`make test`) on a clean cl
 | Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the sequencer after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Phase error at typical process at both supply ends and both temperature ends, each condition's own band code | at most 3 | 3.1794 | deg | tt temp=85 vdd=1.98 | 1.1907 | 3.1794 | missed on the schematic |
+| Wake-up after EN is held low for 3 ns and for 10 ns while locked: all phases within 5 degrees of final | at most 30 | 16.2 | ns | ss_cold pulse_width=1e-08 | 7.2671 | 16.2 | met on the schematic |
+| Duty cycle of each injection driver's INJ into its injection stack, full chain | at least 49, at most 51 | 46.814 | % | ss_cold | 46.814 | 50.16 | missed on the schematic |
+| Even outputs' mean deviation from the fitted grid less the odd outputs', corner's band code | at least -1, at most 1 | 3.0623 | deg | tt | -0.77455 | 3.0623 | missed on the schematic |
 
-Further figures from the same run: phase error 2.08 degrees (tt), 4.02 degrees (ss_cold) and 1.71 degrees (ff_hot), with even/odd splits of 3.3, -7.3 and 3.0 degrees; drift at 0.92 and 1.08 GHz 0.005 to 0.05 degrees in five of six runs, the sixth (ss_cold, 0.92 GHz) latched; wake-up 8.8 to 11.2 ns (ff_hot), 11.2 to 14.3 ns (tt) and 22.3 to 23.0 ns (ss_cold) in 23 of 24 runs, the 24th (ss_cold, offset 0.625 ns) latched; free-running frequency with the input quiet 1.09 GHz (tt), 1.01 GHz (ss_cold) and 1.11 GHz (ff_hot).
+The drawn core's own configuration (signoff/core.toml) passed in the same run: DRC in KLayout and Magic, LVS against the core without its wiring estimate, extraction, the planted layout fault, and these rows on the extracted layout:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Spread of the eight ring nodes' extracted capacitance, largest deviation from their mean | at most 1 | 0.4959 | % | tt | 0.4959 | 0.4959 | met |
+| Spread of the four INJ nets' extracted capacitance, largest deviation from their mean | at most 1 | 0.3116 | % | tt | 0.3116 | 0.3116 | met |
+
+Further figures from the same run, all schematic:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Band code | 2 | 0 | 5 |
+| Phase error (deg) | 2.18 | 0.72 | 1.41 |
+| Even/odd split (deg) | +3.06 | -0.77 | +2.42 |
+| INJ duty cycle (%) | 49.8 to 50.2 | 46.8 to 47.6 | 49.9 |
+| Latch breaker firings in the phase and lock runs | 0 | 0 | 0 |
+| Start-up from a latch state (ns) | 8.37 | 9.93 | 7.40 |
+| Wake-up over eight EN offsets (ns) | 11.1 to 13.7 | 20.4 to 21.5 | 9.1 to 10.9 |
+| Wake-up after 3 ns and 10 ns EN-low pulses (ns) | 8.6, 10.6 | 13.7, 16.2 | 7.3, 8.7 |
+| Driver loop phase margin, first and INJ stage (deg) | 94.7, 67.6 | 87.1, 108.9 | 99.1, 98.1 |
+
+At typical process the phase error is 2.76 degrees at 1.62 V and -40 C (code 1), 1.19 degrees at 1.62 V and 85 C (code 0), 2.67 degrees at 1.98 V and -40 C (code 5) and 3.18 degrees at 1.98 V and 85 C (code 2). The latch breaker fired in none of the run's 17 phase runs and 6 lock runs.
+
+The mismatch row's ten samples at tt give each output's deviation from the fitted grid as below, computed from the phases that the same run printed for each sample. The sigma per output is over its 0.8 degree budget at six of the eight outputs.
+
+| Output | PH0 | PH1 | PH2 | PH3 | PH4 | PH5 | PH6 | PH7 |
+|---|---|---|---|---|---|---|---|---|
+| Mean deviation (deg) | 1.11 | -1.80 | 1.87 | -1.23 | 1.06 | -1.74 | 2.11 | -1.38 |
+| Sigma (deg) | 1.09 | 0.86 | 1.31 | 1.20 | 0.67 | 0.87 | 1.03 | 0.98 |
+
+The core layout (doc/amalock_core_layout.png, 69,761 um2) holds the four stage pairs round a square with the band banks beside each stage and a driver by each injected pair. One extracted phase run at tt took 2 min 19 s of CPU in a hand run of the deck that signoff wrote; it locked with an error of 10.3 degrees, because the drawn nodes are slow (Known limitations).
 
 ## Known limitations
 
@@ -50,7 +84,7 @@ These are open in signoff/pending and in doc/failures.rst, with the runs behind 
 - The even/odd split is +3.1 degrees at tt and +2.4 degrees at ff_hot, against 1 degree. The phase error still meets 3 degrees at the three corners, but at tt, 1.98 V and 85 C it reaches 3.18 degrees.
 - The band covers the three corners and typical process over the supply and temperature range, except 1.62 V and 85 C, where code 0 runs 6.4% slow (doc/band_sweep.rst). The ring is faster cold than hot, so the slow process at 85 C and the fast process at -40 C fall outside the band (17.1% slow and 6.1% fast in ring-alone review runs). These two conditions are not checked by any row.
 - On the drawn core the latch breaker's sense and reset nets carry 60 to 97 fF of wiring, and the breaker would fire only after about 31 ns at tt (review runs). The schematic figures assume a few fF.
-- The latch breaker rescued the ring once during the lock transient at tt, 1.62 V, -40 C (breaker_fires = 1 in that phase run). It never fired in the locked state.
+- In a phase run at tt, 1.62 V, -40 C with code 2, made before the band rule had its supply-temperature term, the ring fell into a latch state during the lock transient and the breaker restarted it (breaker_fires = 1). The injection can therefore still push the ring toward a latch state while it locks.
 
 ## Ports
 
