@@ -66,22 +66,22 @@ three corners with 1.7 um units).
 Results
 -------
 
-The results below come from ``make band``, then over the first seven conditions only, on the ring with the latch breaker and band units
-of 1.9 um (six runs at once, 7.9 min for the 56 runs, with other simulations sharing the
-machine). Free-running frequency of PH0 and ring supply current, schematic:
+The results below come from ``make band`` (88 runs, six at once, 11.9 min) on the ring with
+the latch breaker and band units of 1.9 um. Free-running frequency of PH0 and ring supply
+current, schematic, for the seven conditions:
 
 ==== ============ ============ ============ ============ ============ ============ ============
 Code tt           ss_cold      ff_hot       tt_1v62      tt_1v98      tt_m40c      tt_85c
 ==== ============ ============ ============ ============ ============ ============ ============
-0    1.1827 GHz   0.9939 GHz   1.3374 GHz   1.0189 GHz   1.3214 GHz   1.3306 GHz   1.0795 GHz
-1    1.0760       0.8773       1.2436       0.9253       1.2039       1.2052       0.9855
-2    0.9870       0.7851       1.1622       0.8476       1.1056       1.1016       0.9066
-3    0.9117       0.7105       1.0909       0.7821       1.0222       1.0145       0.8395
-4    0.8472       0.6490       1.0280       0.7261       0.9506       0.9403       0.7818
-5    0.7913       0.5972       0.9721       0.6776       0.8884       0.8763       0.7315
-6    0.7423       0.5532       0.9219       0.6353       0.8340       0.8205       0.6873
-7    0.6991       0.5152       0.8768       0.5980       0.7858       0.7714       0.6483
-mA   1.49-1.51    1.00-1.02    2.06-2.08    1.12-1.14    1.88-1.90    1.58-1.61    1.43-1.45
+0    1.1827 GHz   0.9923 GHz   1.3391 GHz   1.0189 GHz   1.3214 GHz   1.3306 GHz   1.0795 GHz
+1    1.0760       0.8758       1.2452       0.9253       1.2039       1.2052       0.9855
+2    0.9870       0.7838       1.1637       0.8476       1.1056       1.1016       0.9066
+3    0.9117       0.7094       1.0923       0.7821       1.0222       1.0145       0.8395
+4    0.8472       0.6479       1.0293       0.7261       0.9506       0.9403       0.7818
+5    0.7913       0.5963       0.9733       0.6776       0.8884       0.8763       0.7315
+6    0.7423       0.5523       0.9231       0.6353       0.8340       0.8205       0.6873
+7    0.6991       0.5144       0.8779       0.5980       0.7858       0.7714       0.6483
+mA   1.49-1.51    0.99-1.02    2.07-2.09    1.12-1.14    1.88-1.90    1.58-1.60    1.43-1.45
 ==== ============ ============ ============ ============ ============ ============ ============
 
 Every run oscillated.
@@ -89,20 +89,20 @@ Every run oscillated.
 Spread and range
 ----------------
 
-The spread of the code-0 frequency over the seven conditions is 1.346:1 (ff_hot over
+The spread of the code-0 frequency over the seven conditions is 1.350:1 (ff_hot over
 ss_cold), within the 1.6:1 that the band allows. The band range C(7)/C(0), taken as
-f(0)/f(7), must be at least 1.1 times that spread, which is 1.480:
+f(0)/f(7), must be at least 1.1 times that spread, which is 1.485:
 
 ========== ========= ====================
 Condition  C(7)/C(0) Ratio to the spread
 ========== ========= ====================
-tt         1.692     1.257
-ss_cold    1.929     1.433
-ff_hot     1.525     1.133
-tt_1v62    1.704     1.266
-tt_1v98    1.682     1.250
-tt_m40c    1.725     1.282
-tt_85c     1.665     1.237
+tt         1.692     1.254
+ss_cold    1.929     1.429
+ff_hot     1.525     1.130
+tt_1v62    1.704     1.263
+tt_1v98    1.682     1.246
+tt_m40c    1.725     1.278
+tt_85c     1.665     1.234
 ========== ========= ====================
 
 ff_hot, the cap-low corner, has the least range. With units of 1.7 um it fell short
@@ -127,8 +127,8 @@ codes:
 Condition     Code Frequency  Detuning
 ============= ==== ========== =========
 tt            2    0.9870 GHz -1.3%
-ss_cold       0    0.9939 GHz -0.6%
-ff_hot        5    0.9721 GHz -2.8%
+ss_cold       0    0.9923 GHz -0.8%
+ff_hot        5    0.9733 GHz -2.7%
 tt_1v62       0    1.0189 GHz +1.9%
 tt_1v98       3    1.0222 GHz +2.2%
 tt_m40c       3    1.0145 GHz +1.5%
@@ -140,13 +140,13 @@ tt_1v98_85c   2    1.0124 GHz +1.2%
 ============= ==== ========== =========
 
 Each condition takes the code whose frequency is closest to 1.0 GHz. At ff_hot codes 4
-(+2.8%) and 5 (-2.8%) are equally close, and the rule takes 5. Every condition lies within
+(+2.9%) and 5 (-2.7%) are nearly equally close, and the rule takes 5. Every condition lies within
 4% of 1.0 GHz except tt_1v62_85c, where even code 0 runs 6.4% slow: at 1.62 V and 85 C the
 band does not reach f_set. That condition is one of the four that the row
 phase_error_conditions checks in signoff/amalock.toml.
 
-The four corners of supply and temperature were run after the seven conditions above, with
-the same script limited to those four conditions and codes 0 to 5 (a hand run in a separate
-folder, 24 runs). ``make band`` now covers all eleven. Over the eleven conditions the code-0
-spread is 1.590:1 (tt_1v98_m40c over tt_1v62_85c), for which C(7)/C(0) would have to reach
-1.75; the band was sized for the seven conditions above.
+The table of the four corners of supply and temperature is in build/band/table.csv after
+``make band``. Over all eleven conditions the code-0 spread is 1.590:1 (tt_1v98_m40c over
+tt_1v62_85c), for which C(7)/C(0) would have to reach 1.75; the band was sized for the seven
+conditions above. An earlier sweep without the kit's compatibility mode (doc/failures.rst)
+gave the same codes, with frequencies within 0.2%.

@@ -28,8 +28,8 @@ Review of the plan
      - Three corners, a starved ring with low-Vt pull-ups, units sized at the cap-low corner,
        codes from ring-alone runs.
      - doc/band_sweep.rst; startup free_ghz; rows lock_range and phase_error.
-     - Spread 1.346:1 at code 0 over seven conditions; C(7)/C(0) at least 1.13 times the
-       spread; every condition within 2.8% of 1.0 GHz except tt at 1.62 V and 85 C (6.4%
+     - Spread 1.350:1 at code 0 over seven conditions; C(7)/C(0) at least 1.13 times the
+       spread; every condition within 2.7% of 1.0 GHz except tt at 1.62 V and 85 C (6.4%
        slow). The process corners at the other temperature end are outside the band
        (finding 32).
    * - 2
@@ -239,7 +239,7 @@ unless a row names another run.
      - A latch-free ring and a band rule that gives each condition the code closest to
        1.0 GHz; band units of 1.9 um so that C(7)/C(0) spans the spread at cap low.
      - doc/band_sweep.rst (seven conditions); rows lock_range and phase_error.
-     - Every condition within 2.8% of 1.0 GHz; spread 1.346:1; C(7)/C(0) at least 1.13 times
+     - Every condition within 2.7% of 1.0 GHz except tt at 1.62 V and 85 C; spread 1.350:1; C(7)/C(0) at least 1.13 times
        the spread (ff_hot). lock_range met at every corner (drift at most 0.05 degrees); phase_error 2.18 (tt), 0.72 (ss_cold) and 1.41 degrees (ff_hot).
    * - 22
      - The drivers' INJ duty cycle was 39% at ss_cold (44% in the kit's compatibility mode).

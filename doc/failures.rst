@@ -352,6 +352,15 @@ nets in the top cell did not help.
 Status: open. The phase bench needs a plate net that both the schematic and the extracted
 netlist name before it can run on the drawn core.
 
+Hand-run sweeps without the kit's compatibility mode
+----------------------------------------------------
+Seen when the split sweep's first runs disagreed with the phase bench under signoff at the
+same code: +6.69 against +3.06 degrees of split at tt, code 2. The band and split sweeps
+write their own decks and .spiceinit, and that file set only one thread, while signoff runs
+every deck with ngspice's compatibility mode for the kit (ngbehavior=hsa). The driver's INJ
+duty of 39% in the first review came from the same cause (44% with the mode set).
+Fix: both sweeps set ngbehavior=hsa. The band sweep and the band rule were redone with it.
+
 Ring left dead by a short EN-low pulse
 --------------------------------------
 Found in the review of the changed design: with EN low for 3 to 8 ns at tt, the drivers'

@@ -35,6 +35,9 @@ proc band::write_deck {folder corner code} {
     close $channel
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1"
+
+    # Run in the kit's compatibility mode, as the benches under signoff do
+    puts $channel "set ngbehavior=hsa"
     close $channel
 }
 
