@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout layout-plot sim test unit signoff band split clean
+.PHONY: all netlist layout layout-plot sim test unit signoff band clean
 
 all: netlist
 
@@ -49,10 +49,6 @@ sim: netlist
 # Ring-alone band sweep at eleven conditions (not part of CI)
 band: netlist
 	tclsh scripts/band_sweep.tcl
-
-# Even/odd split of the full chain against the band code at the three corners (not part of CI)
-split: netlist
-	tclsh scripts/split_sweep.tcl
 
 unit:
 	tclsh tests/all.tcl

@@ -148,5 +148,5 @@ phase_error_conditions checks in signoff/amalock.toml.
 The table of the four corners of supply and temperature is in build/band/table.csv after
 ``make band``. Over all eleven conditions the code-0 spread is 1.590:1 (tt_1v98_m40c over
 tt_1v62_85c), for which C(7)/C(0) would have to reach 1.75; the band was sized for the seven
-conditions above. An earlier sweep without the kit's compatibility mode (doc/failures.rst)
+conditions above. An earlier sweep without the kit's compatibility mode (doc/failures.rst, Split sweep outside signoff disagrees with the phase bench)
 gave the same codes, with frequencies within 0.2%.

@@ -282,7 +282,7 @@ unless a row names another run.
        nodes' stacks are; the split is recorded against the code.
      - split_deg at each corner's code (row even_odd_split), doc/band_sweep.rst; rows
        phase_error and lock_range.
-     - split_deg +3.06 (tt, code 2), -0.77 (ss_cold, code 0) and +2.42 degrees (ff_hot, code 5): tt and ff_hot are open, listed in signoff/pending. Three attempts are recorded in doc/failures.rst (Even/odd split at the centre frequency); make split records the split against the code.
+     - split_deg +3.06 (tt, code 2), -0.77 (ss_cold, code 0) and +2.42 degrees (ff_hot, code 5): tt and ff_hot are open, listed in signoff/pending. Three attempts are recorded in doc/failures.rst (Even/odd split at the centre frequency). The split against the code is not recorded (doc/failures.rst, Split sweep outside signoff).
    * - 28
      - A straight two-row floorplan gives unequal ring routes.
      - high

@@ -352,14 +352,21 @@ nets in the top cell did not help.
 Status: open. The phase bench needs a plate net that both the schematic and the extracted
 netlist name before it can run on the drawn core.
 
-Hand-run sweeps without the kit's compatibility mode
-----------------------------------------------------
-Seen when the split sweep's first runs disagreed with the phase bench under signoff at the
-same code: +6.69 against +3.06 degrees of split at tt, code 2. The band and split sweeps
-write their own decks and .spiceinit, and that file set only one thread, while signoff runs
-every deck with ngspice's compatibility mode for the kit (ngbehavior=hsa). The driver's INJ
-duty of 39% in the first review came from the same cause (44% with the mode set).
-Fix: both sweeps set ngbehavior=hsa. The band sweep and the band rule were redone with it.
+Split sweep outside signoff disagrees with the phase bench
+---------------------------------------------------------
+Seen when a sweep of the full chain's even/odd split against the band code, written like
+the band sweep (its own model header, the phase deck, the code forced by .param), gave
++6.69 degrees of split at tt, code 2, against +3.06 degrees from the phase bench under
+signoff at the same code. The sweep's .spiceinit set only one thread, while signoff runs
+every deck in ngspice's compatibility mode for the kit (ngbehavior=hsa); the driver's INJ
+duty of 39% in the first review came from the same omission (44% with the mode set). With
+the mode set the sweep still gave +8.13 against +3.06 degrees (error 4.75 against 2.18), with
+the same supply current (4.18 mA), the same model files and the same code. The cause was
+not found in the time available.
+Fix: the band sweep now sets the mode too, and its rerun gave the same codes, with
+frequencies within 0.2% of the earlier run. The split sweep was withdrawn, so the split
+against the code is not recorded; the split at each corner's code comes from the phase
+bench (row even_odd_split).
 
 Ring left dead by a short EN-low pulse
 --------------------------------------
