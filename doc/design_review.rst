@@ -101,7 +101,7 @@ Review of the plan
      - medium
      - Three corners, at most 1.5 min per run, an 80 ns phase bench.
      - CI time and longest run, recorded in each closing note.
-     - CI 21.4 min on 8 cores (commit 2cdc30e, with one review simulation sharing the machine). A schematic phase run took 66 s alone at tt; one extracted phase run took 2 min 19 s of CPU (hand run).
+     - CI 21.4 min on 8 cores (commit 2cdc30e, with one review simulation sharing the machine) and 24.4 min (commit 4ab1de2). A schematic phase run took 66 s alone at tt; one extracted phase run took 2 min 19 s of CPU (hand run).
 
 Second review of the plan
 -------------------------

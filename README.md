@@ -12,7 +12,7 @@ EN -------> bias ----(EN_B, EN_LATE, ring and injection bias)------------+  band
 
 ## Results
 
-The table is signoff's spec/table.md from the CI run (`bash .ci/run`, which calls `make test`) on a clean clone of commit 2cdc30e, with an empty HOME, on 8 cores in 21.4 min. Every chain figure comes from the schematic: the leaf-cell netlists with junction areas and the estimated wire loads of spice/wires_core.spice and spice/wires_top.spice. No chain figure comes from the extracted layout, although some rows name the extracted core as their final form (see Known limitations). A row marked not measured gave no figure, and the reason is in signoff/pending.
+The table is signoff's spec/table.md from the CI run (`bash .ci/run`, which calls `make test`) on a clean clone of commit 2cdc30e, with an empty HOME, on 8 cores in 21.4 min. The same procedure on commit 4ab1de2, which changed only documents and the sweep scripts, took 24.4 min and gave the identical table. Every chain figure comes from the schematic: the leaf-cell netlists with junction areas and the estimated wire loads of spice/wires_core.spice and spice/wires_top.spice. No chain figure comes from the extracted layout, although some rows name the extracted core as their final form (see Known limitations). A row marked not measured gave no figure, and the reason is in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
