@@ -19,12 +19,12 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is incomplete"; exit 1; }
 
-# Reference netlist of the drawn core: the core without its estimated wiring
+# Reference netlist of the drawn core, whose wiring comes from its extraction
 build/netlist/amalock_core.spice: spice/amalock_core.spice
 	@mkdir -p $(@D)
 	@echo "netlist amalock_core"
-	@sed '/^xwires /d' $< >$@
-	@! grep -q 'amalock_wires_core' $@ || { echo "amalock_core still holds its wiring estimate"; exit 1; }
+	@cp $< $@
+	@! grep -q 'amalock_wires_core' $@ || { echo "amalock_core holds a wiring estimate"; exit 1; }
 
 # Core layout from the kit's device generators, as .mag and GDS
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -25,17 +25,17 @@ ren en_source en 1k
 xbias vdd 0 en en_b en_late en_late_b nbias pbias_ring nbias_ring pbias_inj nbias_inj amalock_bias
 
 * Ring with its injection stacks held off
-xring vdd_ring 0 r0 r1 r2 r3 r4 r5 r6 r7 0 0 0 0 en en_b pbias_ring nbias_ring vdd_ring 0 amalock_ring
+xring vdd_ring 0 r0 r1 r2 r3 r4 r5 r6 r7 0 0 0 0 en en_b pbias_ring nbias_ring vdd_ring 0 fire amalock_ring
 
 * Band capacitors
-xband0 0 r0 band0 band1 band2 amalock_bandcap
-xband1 0 r1 band0 band1 band2 amalock_bandcap
-xband2 0 r2 band0 band1 band2 amalock_bandcap
-xband3 0 r3 band0 band1 band2 amalock_bandcap
-xband4 0 r4 band0 band1 band2 amalock_bandcap
-xband5 0 r5 band0 band1 band2 amalock_bandcap
-xband6 0 r6 band0 band1 band2 amalock_bandcap
-xband7 0 r7 band0 band1 band2 amalock_bandcap
+xband0 0 r0 band0 band1 band2 plate0 amalock_bandcap
+xband1 0 r1 band0 band1 band2 plate1 amalock_bandcap
+xband2 0 r2 band0 band1 band2 plate2 amalock_bandcap
+xband3 0 r3 band0 band1 band2 plate3 amalock_bandcap
+xband4 0 r4 band0 band1 band2 plate4 amalock_bandcap
+xband5 0 r5 band0 band1 band2 plate5 amalock_bandcap
+xband6 0 r6 band0 band1 band2 plate6 amalock_bandcap
+xband7 0 r7 band0 band1 band2 plate7 amalock_bandcap
 
 * Output buffers
 xout0 vdd 0 r0 ph0 amalock_outbuf

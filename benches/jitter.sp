@@ -34,8 +34,8 @@ xbias_even vdd 0 en_hold en_b_even en_late_even en_late_b_even nbias_even
 + pbias_ring_even nbias_ring_even pbias_inj_even nbias_inj_even amalock_bias
 xring_even vdd 0 even hold_even hold_even hold_even hold_even hold_even hold_even hold_even
 + hold_even hold_even hold_even hold_even en_hold en_b_even
-+ pbias_ring_even nbias_ring_even pbias_inj_even nbias_inj_even amalock_ring
-xband_even 0 even band0 band1 band2 amalock_bandcap
++ pbias_ring_even nbias_ring_even pbias_inj_even nbias_inj_even fire_even amalock_ring
+xband_even 0 even band0 band1 band2 plate_even amalock_bandcap
 xout_even vdd 0 even out_even amalock_outbuf
 xsampler_even out_even 0 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
 xwires_core_even 0 even hold_even hold_even hold_even hold_even hold_even hold_even hold_even
@@ -50,8 +50,8 @@ xbias_odd vdd 0 en_hold en_b_odd en_late_odd en_late_b_odd nbias_odd
 + pbias_ring_odd nbias_ring_odd pbias_inj_odd nbias_inj_odd amalock_bias
 xring_odd vdd 0 hold_odd odd hold_odd hold_odd hold_odd hold_odd hold_odd hold_odd
 + hold_odd hold_odd hold_odd hold_odd en_hold en_b_odd
-+ pbias_ring_odd nbias_ring_odd pbias_inj_odd nbias_inj_odd amalock_ring
-xband_odd 0 odd band0 band1 band2 amalock_bandcap
++ pbias_ring_odd nbias_ring_odd pbias_inj_odd nbias_inj_odd fire_odd amalock_ring
+xband_odd 0 odd band0 band1 band2 plate_odd amalock_bandcap
 xout_odd vdd 0 odd out_odd amalock_outbuf
 xsampler_odd out_odd 0 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
 xwires_core_odd 0 hold_odd odd hold_odd hold_odd hold_odd hold_odd hold_odd hold_odd

@@ -34,7 +34,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-let fire = v(xdut.xcore.xring.fire)
+let fire = v(xdut.xcore.fire)
 wrdata lock.txt v(ckp) v(ckn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) fire
 .endc
 .end

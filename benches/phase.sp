@@ -16,8 +16,6 @@ rckn ckn_source ckn 50
 ven en_source 0 pwl(0 0 5n 0 5.1n {vdd})
 ren en_source en 1k
 
-* Plate of the lowest off band unit on R0 (at code 7 every unit is on, and bit 2's plate is shown)
-bplate plate 0 v = v(band0) < {vdd/2} ? v(xdut.xcore.xband0.p0) : v(band1) < {vdd/2} ? v(xdut.xcore.xband0.p1a) : v(xdut.xcore.xband0.p2a)
 
 xdut vdd 0 ckp ckn en band0 band1 band2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 amalock
 
@@ -44,7 +42,10 @@ let inj0 = v(xdut.xcore.inj0)
 let inj2 = v(xdut.xcore.inj2)
 let inj4 = v(xdut.xcore.inj4)
 let inj6 = v(xdut.xcore.inj6)
-let fire = v(xdut.xcore.xring.fire)
-wrdata phase.txt v(ckp) v(ckn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) idd v(plate) inj0 inj2 inj4 inj6 fire
+let fire = v(xdut.xcore.fire)
+
+* Plate of bit 0's band unit on R0, off at even codes
+let plate = v(xdut.xcore.plate0)
+wrdata phase.txt v(ckp) v(ckn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) idd plate inj0 inj2 inj4 inj6 fire
 .endc
 .end

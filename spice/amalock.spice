@@ -1,7 +1,6 @@
 * Amalock top level
 
 .include amalock_core.spice
-.include wires_core.spice
 .include wires_top.spice
 
 .subckt amalock VDD VSS CKP CKN EN BAND0 BAND1 BAND2 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7

@@ -9,6 +9,7 @@ C {iopin.sym} -700 -480 0 0 {name=p2 lab=NODE}
 C {ipin.sym} -700 -460 0 0 {name=p3 lab=B0}
 C {ipin.sym} -700 -440 0 0 {name=p4 lab=B1}
 C {ipin.sym} -700 -420 0 0 {name=p5 lab=B2}
+C {opin.sym} -700 -400 0 0 {name=p6 lab=P0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=1.9 L=1.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=NODE}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=P0}
