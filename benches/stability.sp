@@ -14,16 +14,16 @@ rppf_forward ppf in_forward 2k
 rppf_return ppf in_return 2k
 
 * Load two identical drivers with their injection pairs
-xforward vdd 0 in_forward inj_forward en en_b en_late en_late_b amalock_injdrv
-xreturn vdd 0 in_return inj_return en en_b en_late en_late_b amalock_injdrv
+xforward vdd 0 in_forward inj_forward en en_b en_late en_late_b a_forward amalock_injdrv
+xreturn vdd 0 in_return inj_return en en_b en_late en_late_b a_return amalock_injdrv
 cload_forward inj_forward 0 10f
 cload_return inj_return 0 10f
 
 * Two more copies for the INJ stage's own loop, from D to INJ through R2
 rppf_forward_inj ppf in_forward_inj 2k
 rppf_return_inj ppf in_return_inj 2k
-xforward_inj vdd 0 in_forward_inj inj_forward_inj en en_b en_late en_late_b amalock_injdrv
-xreturn_inj vdd 0 in_return_inj inj_return_inj en en_b en_late en_late_b amalock_injdrv
+xforward_inj vdd 0 in_forward_inj inj_forward_inj en en_b en_late en_late_b a_forward_inj amalock_injdrv
+xreturn_inj vdd 0 in_return_inj inj_return_inj en en_b en_late en_late_b a_return_inj amalock_injdrv
 cload_forward_inj inj_forward_inj 0 10f
 cload_return_inj inj_return_inj 0 10f
 
@@ -31,7 +31,7 @@ cload_return_inj inj_return_inj 0 10f
 * Instead the inverter input (a) of one copy and its output (b) of the other are
 * driven through 1 F, which is open at DC and leaves the bias untouched.
 vtest_a test_a 0 dc 0 ac 1
-ctest_a test_a xforward.a 1
+ctest_a test_a a_forward 1
 vtest_b test_b 0 dc 0 ac 1
 ctest_b test_b xreturn.b 1
 vtest_d test_d 0 dc 0 ac 1
@@ -42,15 +42,15 @@ ctest_inj test_inj inj_return_inj 1
 .control
 echo "stability: operating point and ac sweep"
 op
-print v(xforward.a) v(xforward.b) v(xreturn.a) v(xreturn.b)
+print v(a_forward) v(xforward.b) v(a_return) v(xreturn.b)
 ac dec 40 1e3 1e11
 
 * Build the two-node admittance matrix of a and b from the two driven copies.
 * The return ratio of the inverter follows from it, with R_f and the gate-drain
 * capacitance as the feedback network.
-let gain_forward = v(xforward.b)/v(xforward.a)
-let admittance_a = -i(vtest_a)/v(xforward.a)
-let gain_return = v(xreturn.a)/v(xreturn.b)
+let gain_forward = v(xforward.b)/v(a_forward)
+let admittance_a = -i(vtest_a)/v(a_forward)
+let gain_return = v(a_return)/v(xreturn.b)
 let admittance_b = -i(vtest_b)/v(xreturn.b)
 let loop = -gain_return*(gain_forward*admittance_b - gain_return*admittance_a)/(admittance_b - gain_return*gain_return*admittance_a)
 let loop_db = db(loop)

@@ -55,10 +55,10 @@ option numdgt=7
 run
 let en = v(en)
 let ph0 = v(ph0_wake)
-let drv0 = v(xwake.xcore.xdrv0.a)
-let drv1 = v(xwake.xcore.xdrv2.a)
-let drv2 = v(xwake.xcore.xdrv4.a)
-let drv3 = v(xwake.xcore.xdrv6.a)
+let drv0 = v(xwake.xcore.a0)
+let drv1 = v(xwake.xcore.a2)
+let drv2 = v(xwake.xcore.a4)
+let drv3 = v(xwake.xcore.a6)
 wrdata startup.txt en ph0 drv0 drv1 drv2 drv3
 
 * Ring release: EN at half supply to the ring bias at 90% of its final value
@@ -68,16 +68,16 @@ meas tran bias_up when v(xwake.nbias_ring)='0.9*bias_final' rise=1
 let release_delay = bias_up - en_half
 echo "$&release_delay" > release.txt
 let ph0 = v(ph0_low)
-let drv0 = v(xlow.xcore.xdrv0.a)
-let drv1 = v(xlow.xcore.xdrv2.a)
-let drv2 = v(xlow.xcore.xdrv4.a)
-let drv3 = v(xlow.xcore.xdrv6.a)
+let drv0 = v(xlow.xcore.a0)
+let drv1 = v(xlow.xcore.a2)
+let drv2 = v(xlow.xcore.a4)
+let drv3 = v(xlow.xcore.a6)
 wrdata latch_low.txt ph0 drv0 drv1 drv2 drv3
 let ph0 = v(ph0_high)
-let drv0 = v(xhigh.xcore.xdrv0.a)
-let drv1 = v(xhigh.xcore.xdrv2.a)
-let drv2 = v(xhigh.xcore.xdrv4.a)
-let drv3 = v(xhigh.xcore.xdrv6.a)
+let drv0 = v(xhigh.xcore.a0)
+let drv1 = v(xhigh.xcore.a2)
+let drv2 = v(xhigh.xcore.a4)
+let drv3 = v(xhigh.xcore.a6)
 wrdata latch_high.txt ph0 drv0 drv1 drv2 drv3
 .endc
 .end

@@ -4,10 +4,10 @@
 + PBIAS_RING NBIAS_RING PBIAS_INJ NBIAS_INJ B0 B1 B2 R0 R1 R2 R3 R4 R5 R6 R7
 
 * Drivers: each injected node takes the filter phase 180 degrees from it
-xdrv0 VDD VSS Q180 INJ0 EN EN_B EN_LATE EN_LATE_B amalock_injdrv
-xdrv2 VDD VSS Q270 INJ2 EN EN_B EN_LATE EN_LATE_B amalock_injdrv
-xdrv4 VDD VSS Q0 INJ4 EN EN_B EN_LATE EN_LATE_B amalock_injdrv
-xdrv6 VDD VSS Q90 INJ6 EN EN_B EN_LATE EN_LATE_B amalock_injdrv
+xdrv0 VDD VSS Q180 INJ0 EN EN_B EN_LATE EN_LATE_B A0 amalock_injdrv
+xdrv2 VDD VSS Q270 INJ2 EN EN_B EN_LATE EN_LATE_B A2 amalock_injdrv
+xdrv4 VDD VSS Q0 INJ4 EN EN_B EN_LATE EN_LATE_B A4 amalock_injdrv
+xdrv6 VDD VSS Q90 INJ6 EN EN_B EN_LATE EN_LATE_B A6 amalock_injdrv
 
 * Ring
 xring VDD VSS R0 R1 R2 R3 R4 R5 R6 R7 INJ0 INJ2 INJ4 INJ6 EN EN_B

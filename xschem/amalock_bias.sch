@@ -39,42 +39,30 @@ C {lab_pin.sym} 380 400 0 1 {name=l13 lab=EN_B}
 C {lab_pin.sym} 420 430 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 420 400 0 1 {name=l15 lab=VSS}
 T {tail off while EN is low} 460 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MN2 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MN2 L=0.15 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l16 lab=PBIAS_RING}
-C {lab_pin.sym} 880 400 0 1 {name=l17 lab=NBIAS}
+C {lab_pin.sym} 880 400 0 1 {name=l17 lab=EN}
 C {lab_pin.sym} 920 430 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 920 400 0 1 {name=l19 lab=VSS}
-T {ring reference, short to keep NBIAS fast} 960 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP2 L=0.25 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 30 0 1 {name=l20 lab=PBIAS_RING}
-C {lab_pin.sym} 880 0 0 1 {name=l21 lab=PBIAS_RING}
-C {lab_pin.sym} 920 -30 0 1 {name=l22 lab=VDD}
-C {lab_pin.sym} 920 0 0 1 {name=l23 lab=VDD}
-T {ring pfet diode, a 36th of a ring source} 960 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MP3 L=0.25 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ring headers on: 2.7 pF of gates down within about 1 ns at ss_cold} 960 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MP3 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 1 {name=l24 lab=NBIAS_RING}
-C {lab_pin.sym} 1280 0 0 1 {name=l25 lab=PBIAS_RING}
+C {lab_pin.sym} 1280 0 0 1 {name=l25 lab=EN_B}
 C {lab_pin.sym} 1320 -30 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 1320 0 0 1 {name=l27 lab=VDD}
-T {3x MP2: NBIAS_RING settles with PBIAS_RING} 1360 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MN3 L=0.25 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 370 0 1 {name=l28 lab=NBIAS_RING}
-C {lab_pin.sym} 1280 400 0 1 {name=l29 lab=NBIAS_RING}
-C {lab_pin.sym} 1320 430 0 1 {name=l30 lab=VSS}
-C {lab_pin.sym} 1320 400 0 1 {name=l31 lab=VSS}
-T {ring nfet diode, a 12th of a ring sink} 1360 355 0 0 0.2 0.2 {}
+T {ring footers on, to VDD} 1360 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 400 0 0 {name=MC2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 370 0 1 {name=l32 lab=NBIAS_RING}
 C {lab_pin.sym} 1680 400 0 1 {name=l33 lab=EN_B}
 C {lab_pin.sym} 1720 430 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 1720 400 0 1 {name=l35 lab=VSS}
-T {ring off fast: 1.3 pF of gates} 1760 355 0 0 0.2 0.2 {}
+T {ring off fast} 1760 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MC3 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 30 0 1 {name=l36 lab=PBIAS_RING}
 C {lab_pin.sym} 1680 0 0 1 {name=l37 lab=EN}
 C {lab_pin.sym} 1720 -30 0 1 {name=l38 lab=VDD}
 C {lab_pin.sym} 1720 0 0 1 {name=l39 lab=VDD}
-T {ring off fast: 1.3 pF of gates} 1760 -45 0 0 0.2 0.2 {}
+T {ring off fast} 1760 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=MG1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 370 0 1 {name=l40 lab=NBIAS_INJ}
 C {lab_pin.sym} 2180 400 0 1 {name=l41 lab=EN_INJ}

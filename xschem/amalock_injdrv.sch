@@ -12,6 +12,7 @@ C {ipin.sym} -700 -240 0 0 {name=p5 lab=EN}
 C {ipin.sym} -700 -200 0 0 {name=p6 lab=EN_B}
 C {ipin.sym} -700 -160 0 0 {name=p7 lab=EN_LATE}
 C {ipin.sym} -700 -120 0 0 {name=p8 lab=EN_LATE_B}
+C {opin.sym} -700 -80 0 0 {name=p9 lab=A}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 0 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 -30 0 1 {name=l1 lab=A}
 C {lab_pin.sym} -300 30 0 1 {name=l2 lab=IN}
