@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout layout-plot sim test unit signoff band clean
+.PHONY: all netlist layout layout-plot sim test unit signoff band crossed clean
 
 all: netlist
 
@@ -49,6 +49,10 @@ sim: netlist
 # Ring-alone band sweep at eleven conditions (not part of CI)
 band: netlist
 	tclsh scripts/band_sweep.tcl
+
+# Each block's shortest bench at the crossed corners (not part of CI)
+crossed: netlist
+	tclsh scripts/crossed_corners.tcl
 
 unit:
 	tclsh tests/all.tcl
