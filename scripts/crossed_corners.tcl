@@ -268,9 +268,13 @@ proc crossed::measure {bench folder condition} {
         }
         startup {
             set ::env(SIGNOFF_DIR) $folder
+            set ::env(SIGNOFF_VDD) $vdd
             set post [file join $root benches startup_post.tcl]
             if {[catch {exec tclsh $post 2>@1} output]} {
-                fail "startup_post.tcl: [lindex [split $output \n] end]"
+                write_file [file join $folder post.log] $output\n
+                set lines [split $output \n]
+                set first [lsearch -inline -regexp $lines {^(amalock_measure|startup): .*(not|no|fail)}]
+                fail "startup_post.tcl: [expr {$first ne "" ? $first : [lindex $lines end]}]"
             }
             write_file [file join $folder post.log] $output\n
             set figures [printed_figures $output]
