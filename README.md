@@ -123,5 +123,6 @@ You need the machine's ngspice, xschem, Magic, Netgen, KLayout, Tcl and the SKY1
 | `make layout` | draws the core with Magic into build/layout (.mag and GDS) |
 | `make layout-plot` | renders doc/amalock_core_layout.png from the core's GDS |
 | `make band` | the ring-alone band sweep at eleven conditions (about 15 min on 8 cores, not part of CI), recorded in doc/band_sweep.rst |
+| `make crossed` | each block's shortest bench at the crossed corners of process, supply, temperature and passives (about 14 min, three runs at once, not part of CI), recorded in doc/crossed_corners.rst |
 
 The benches in benches/ are plain ngspice decks. Figures of phase, drift, duty cycle, wake-up, start-up and current come from scripts/amalock_measure.tcl, which reads the waveforms each deck writes; its tests are in tests/ (`tclsh tests/all.tcl`).
