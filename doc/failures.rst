@@ -349,8 +349,10 @@ Seen in the phase bench at tt on the extracted core: ngspice stopped at the oper
 with a singular matrix at xdut.xcore.xband0.p2a. LVS names only the bit-0 plate (as
 xband0_p0), because the units within a bit group are interchangeable; labels on the plate
 nets in the top cell did not help.
-Status: open. The phase bench needs a plate net that both the schematic and the extracted
-netlist name before it can run on the drawn core.
+Fix: the bit-0 plate of every bank is a port of amalock_bandcap (P0), and the core names
+them PLATE0 to PLATE7, so the schematic and the extracted core share the name. The ring's
+FIRE and the drivers' self-bias node A are ports for the same reason (FIRE, A0 to A6). The
+phase bench shows bank 0's bit-0 plate, which is off at even codes.
 
 Split sweep outside signoff disagrees with the phase bench
 ---------------------------------------------------------
@@ -362,11 +364,15 @@ every deck in ngspice's compatibility mode for the kit (ngbehavior=hsa); the dri
 duty of 39% in the first review came from the same omission (44% with the mode set). With
 the mode set the sweep still gave +8.13 against +3.06 degrees (error 4.75 against 2.18), with
 the same supply current (4.18 mA), the same model files and the same code. The cause was
-not found in the time available.
+found later, while the crossed-corner runner was compared with signoff: the sweep's deck read
+a cell from build/netlist before spice/amalock.spice, so ngspice resolved the relative
+include of amalock_core.spice to build/netlist/amalock_core.spice, the core without its
+wiring estimate. Run that way, the runner reproduced the sweep's 4.75 degrees and +8.13
+degrees exactly.
 Fix: the band sweep now sets the mode too, and its rerun gave the same codes, with
 frequencies within 0.2% of the earlier run. The split sweep was withdrawn, so the split
 against the code is not recorded; the split at each corner's code comes from the phase
-bench (row even_odd_split).
+bench (row even_odd_split). The crossed-corner runner inlines every include.
 
 Ring left dead by a short EN-low pulse
 --------------------------------------
@@ -387,3 +393,17 @@ with an even/odd split of -3.2 degrees, because the extra buffer load slowed the
 Fix: tt took code 1. After the ring was made faster, the sweep and the full chain give tt
 code 3, ss_cold code 1 and ff_hot code 7 (doc/band_sweep.rst). With the latch breaker they
 are tt 3, ss_cold 0 and ff_hot 6.
+
+Ring bias mirrors held the headers at the rails
+-----------------------------------------------
+Seen in the start-up bench at ss_cold with the ring 1.35 times wider and 25 fF on the
+breaker's nets: EN to ring release took 8.6 ns (7.1 ns before the ring grew), and the latch
+states started after 11.9 ns against 10 ns. An operating point of the bias cell alone at tt
+showed why: the mirror from NBIAS (MN2) overpowered the ring's pfet diode (MP2) and held
+PBIAS_RING at 0.09 V, and the three-times mirror held NBIAS_RING at 1.43 V, so the ring's
+headers and footers were switches, while the two branches took 0.43 mA. Release was the
+time for MN2 to pull 2.7 pF of header gates down (3.5 ns at ss_cold).
+Fix: the headers and footers are switched by EN directly (MN2 with EN on its gate, W = 10,
+and MP3 with EN_B, W = 8), with MC2 and MC3 still turning the ring off. Release now takes
+1.7 ns and the latch states start after 5.0 ns at ss_cold, and the chain draws 4.39 mA at tt
+(schematic, hand runs with 20 fF of estimated wiring per node and 25 fF on the breaker's nets).
