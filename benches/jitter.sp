@@ -1,6 +1,7 @@
 Amalock period jitter estimate
 .include $ROOT/spice/amalock.spice
 .include $ROOT/spice/band_table.spice
+.include $ROOT/spice/wires_core.spice
 
 * Supply, band code and the enable of the held stages
 vdd vdd 0 {vdd}

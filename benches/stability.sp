@@ -13,19 +13,19 @@ vppf ppf 0 {vdd-0.35}
 rppf_forward ppf in_forward 2k
 rppf_return ppf in_return 2k
 
-* Load two identical drivers with their injection pairs
+* Load two identical drivers with their injection pair gates and route, about 30 fF
 xforward vdd 0 in_forward inj_forward en en_b en_late en_late_b a_forward amalock_injdrv
 xreturn vdd 0 in_return inj_return en en_b en_late en_late_b a_return amalock_injdrv
-cload_forward inj_forward 0 10f
-cload_return inj_return 0 10f
+cload_forward inj_forward 0 30f
+cload_return inj_return 0 30f
 
 * Two more copies for the INJ stage's own loop, from D to INJ through R2
 rppf_forward_inj ppf in_forward_inj 2k
 rppf_return_inj ppf in_return_inj 2k
 xforward_inj vdd 0 in_forward_inj inj_forward_inj en en_b en_late en_late_b a_forward_inj amalock_injdrv
 xreturn_inj vdd 0 in_return_inj inj_return_inj en en_b en_late en_late_b a_return_inj amalock_injdrv
-cload_forward_inj inj_forward_inj 0 10f
-cload_return_inj inj_return_inj 0 10f
+cload_forward_inj inj_forward_inj 0 30f
+cload_return_inj inj_return_inj 0 30f
 
 * The loop is internal to the cell, so it cannot be cut with a series element.
 * Instead the inverter input (a) of one copy and its output (b) of the other are

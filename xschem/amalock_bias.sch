@@ -57,12 +57,12 @@ C {lab_pin.sym} 1680 400 0 1 {name=l33 lab=EN_B}
 C {lab_pin.sym} 1720 430 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 1720 400 0 1 {name=l35 lab=VSS}
 T {ring off fast} 1760 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MC3 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MC3 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 30 0 1 {name=l36 lab=PBIAS_RING}
 C {lab_pin.sym} 1680 0 0 1 {name=l37 lab=EN}
 C {lab_pin.sym} 1720 -30 0 1 {name=l38 lab=VDD}
 C {lab_pin.sym} 1720 0 0 1 {name=l39 lab=VDD}
-T {ring off fast} 1760 -45 0 0 0.2 0.2 {}
+T {ring off fast: 2.7 pF of header gates up before RST pulls the nodes} 1760 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=MG1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 370 0 1 {name=l40 lab=NBIAS_INJ}
 C {lab_pin.sym} 2180 400 0 1 {name=l41 lab=EN_INJ}
