@@ -33,6 +33,9 @@ set starve_n {
 # Band bank: one switch and one unit cap per bit unit, with the bit on its gate
 set band_units {B2 B2 B2 B2 B1 B1 B0}
 
+# Share of a node device's drain covered by metal1, in percent
+set drain_cover 30
+
 proc i {value} {
     return [expr {round($value * 200)}]
 }
@@ -86,16 +89,19 @@ proc bbox_of {types} {
 }
 
 # Draw a kit device once, gate contact on top, and record where its terminals are
-proc device_cell {type w l nf} {
+proc device_cell {type w l nf {cover 100}} {
     global geometry
     set name [format "%s_w%s_l%s_nf%d" $type [string map {. p} $w] [string map {. p} $l] $nf]
+    if {$cover < 100} {
+        append name _m$cover
+    }
     if {[info exists geometry($name)]} {
         return $name
     }
     load $name -silent
     box values 0 0 0 0
     sky130::sky130_fd_pr__${type}_draw [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
-        [list w $w l $l nf $nf viagl 100 min_allc 0.2 topc 1 botc 0]]
+        [list w $w l $l nf $nf viagl 100 min_allc 0.2 topc 1 botc 0 viasrc $cover]]
     save $name
 
     # Diffusion columns, gate contacts and the left side of the guard ring
@@ -107,10 +113,19 @@ proc device_cell {type w l nf} {
     for {set k 0} {$k <= $nf} {incr k} {
         lappend columns [expr {$dx0 + 0.085 + $k * $step}]
     }
-    set geometry($name) [dict create columns $columns diff [list $dy0 $dy1] bottom [expr {$dy0 - 0.06}] \
+    set drain [expr {$cover < 100 ? ($dy1 - $dy0) / 2.0 + 0.06 : 0.25}]
+    set geometry($name) [dict create drain $drain columns $columns diff [list $dy0 $dy1] bottom [expr {$dy0 - 0.06}] \
         gate [list [expr {$gx0 - 0.06}] [expr {$gy0 - 0.03}] [expr {$gx1 + 0.06}] [expr {$gy1 + 0.03}]] \
         ring [list [expr {$rx0 + 0.085}] [expr {$ry0 - 0.03}] [expr {$ry1 + 0.03}]] box [bbox_of *]]
     return $name
+}
+
+# Node device: wide fingers keep metal1 on the middle part of the drain only, which trims the
+# node's metal without touching the diffusion contacts
+proc node_device {type w l f} {
+    global drain_cover
+    set finger [expr {$w / double($f)}]
+    return [device_cell $type $finger $l $f [expr {$finger >= 1.5 ? $drain_cover : 100}]]
 }
 
 proc cap_cell {side {contacts 100}} {
@@ -159,7 +174,7 @@ proc place {cell orient x_east edge y_edge} {
     getcell $cell $orient child 0 0 parent [i $ox] [i $oy]
     set stripes [lmap x [dict get $shape columns] {expr {$oy + $sign * $x}}]
     set gate_y [lmap x [list $gx0 $gx1] {expr {$oy + $sign * $x}}]
-    return [dict create stripes $stripes west [expr {$ox + $dy0 - 0.06}] east [expr {$ox + $dy1 + 0.06}] \
+    return [dict create drain [dict get $shape drain] stripes $stripes west [expr {$ox + $dy0 - 0.06}] east [expr {$ox + $dy1 + 0.06}] \
         gate [list [expr {$ox + $gy0}] [tcl::mathfunc::min {*}$gate_y] [expr {$ox + $gy1}] [tcl::mathfunc::max {*}$gate_y]] \
         gx [expr {$ox + ($gy0 + $gy1) / 2.0}] gy [expr {$oy + $sign * ($gx0 + $gx1) / 2.0}] \
         ring [expr {$oy + $sign * [lindex [dict get $shape ring] 0]}] \
@@ -227,6 +242,11 @@ proc draw_stage {name injected upper} {
     set p_height_s [row_height $starve_p]
     set p_near [expr {$n_near + $channel}]
     set y_strap [expr {$n_near + $channel / 2.0}]
+    foreach {n type w l f s g} [concat $cluster_p $cluster_n] {
+        if {$n ni {- MSN}} {
+            node_device $type $w $l $f
+        }
+    }
     load $name -silent
 
     # Columns: gates of both rows on one x, boxes box_gap apart
@@ -238,7 +258,7 @@ proc draw_stage {name injected upper} {
             if {$n eq "MSN"} {
                 lappend cells $n $sense
             } elseif {$n ne "-"} {
-                lappend cells $n [device_cell $type [expr {$w / double($f)}] $l $f]
+                lappend cells $n [node_device $type $w $l $f]
             }
         }
         set offset 0
@@ -291,7 +311,7 @@ proc draw_stage {name injected upper} {
             set pin [dict get $pins $n]
             set rail [expr {$n in {MN MXN MIN MRN} ? $y_vss : $y_vdd}]
             set ring [dict get $pin ring]
-            set terms [terminals $pin]
+            set terms [terminals $pin 1 [dict get $pin drain]]
             foreach drain [dict get $terms drains] {
                 lassign $drain x y
                 wire metal2 0.26 $x $y $x $y_strap
@@ -408,7 +428,7 @@ proc draw_stage {name injected upper} {
         dict lappend x_gates $bit $cx
     }
     set x_bank_end [expr {$x_unit - $unit_pitch * ([llength $band_units] - 1)}]
-    wire metal4 0.4 [expr {$x_bank_end}] $y_strap $x_comb $y_strap
+    wire metal4 0.3 $x_bank_end $y_strap $x_comb $y_strap
 
     # Bit lines out past the bank and down towards the pair's midline on metal3
     set x_drop [expr {$x_bank_end - 2.6}]
@@ -515,7 +535,7 @@ proc place_upright {cell x y_top} {
 # Heights of the pair's lines near the midline: the cross links, and the bit and bias lines
 # shared by both stages
 set y_link 0.9
-set y_en -0.7
+set y_en -2.0
 set shared_lines {B0 0.9 B1 0.45 B2 0 NBIAS_RING -0.45 NBIAS_INJ -0.9}
 
 # Pair: the upper stage, and the lower one mirrored below the midline. Each node crosses the
@@ -535,12 +555,12 @@ proc draw_pair {name stage_a stage_b} {
     lassign [dict get $stage gate_IN] x_in y_in
 
     # Cross links
-    foreach sign {1 -1} x_down [list [expr {$x_cross - 0.7}] [expr {$x_cross - 1.4}]] {
+    foreach sign {1 -1} x_down [list [expr {$x_cross - 1.4}] [expr {$x_cross - 2.5}]] {
         set y_turn [expr {-$sign * $y_link}]
         via 2 $x_down [expr {$sign * $strap}]
         wire metal3 0.3 $x_down [expr {$sign * $strap}] $x_down $y_turn
         via 2 $x_down $y_turn
-        wire metal2 0.2 [expr {$x_cross - 1.7}] $y_turn [expr {$x_cross + 0.14}] $y_turn
+        wire metal2 0.2 [expr {$x_down - 0.14}] $y_turn [expr {$x_cross + 0.14}] $y_turn
         via 2 $x_cross $y_turn
         wire metal3 0.3 $x_cross $y_turn $x_cross [expr {-$sign * $y_cross}]
     }
@@ -1019,9 +1039,9 @@ set strap [dict get $stage strap]
 foreach quarter {0 1 2 3} {
     if {$quarter < 3} {
         hop $quarter -$y_cross_p 0.8 1.6 [expr {$c + $y_in}]
-        hop $quarter -$strap 2.0 0.6 [expr {$c - $y_in}]
+        hop $quarter -$strap 2.0 0.3 [expr {$c - $y_in}]
     } else {
-        hop $quarter -$y_cross_p 0.8 0.6 [expr {$c - $y_in}]
+        hop $quarter -$y_cross_p 0.8 0.3 [expr {$c - $y_in}]
         hop $quarter -$strap 2.0 1.6 [expr {$c + $y_in}]
     }
     qlabel $quarter R$quarter metal2 [expr {-$c - 0.3}] -$y_cross_p
