@@ -1152,50 +1152,43 @@ save amalock_pullup
 
 load amalock_core -silent
 
-# Drivers: one above and one below each injected pair, INJ down to the stack gate on metal4 and
-# the filter phase out to the core's edge
-set x_driver -13.6
-set y_driver 26.2
-set x_riser [expr {$x_driver - 0.3}]
+# Drivers: one above and one below each injected pair, INJ straight down to the stack gate on
+# metal4 and the filter phase out to the core's edge
+lassign [dict get $stage gate_GI] x_gi y_gi_n y_gi_p
+set x_riser [expr {-$c + $x_gi}]
+set x_driver [expr {$x_riser + 0.3}]
+set y_driver 32.5
 set y_over [dict get $stage inj]
 set r_edge 96.5
-lassign [dict get $stage gate_GI] x_gi y_gi_n y_gi_p
 foreach quarter {0 2} phases {{Q180 Q0} {Q270 Q90}} {
     foreach side {1 -1} phase $phases {
         set orient [dict get {0,1 180 0,-1 h 2,1 0 2,-1 v} $quarter,$side]
         lassign [turn $quarter $x_driver [expr {$side * $y_driver}]] x y
         box values [i $x] [i $y] [i $x] [i $y]
         getcell amalock_drv $orient child 0 0 parent [i $x] [i $y]
-        set y_inj [expr {$side * ($y_driver - [dict get $driver inj])}]
-        qvia $quarter 2 $x_riser $y_inj
-        qvia $quarter 3 $x_riser $y_inj
-        qwire $quarter metal3 0.6 $x_riser [expr {$y_inj - 0.2}] $x_riser [expr {$y_inj + 0.2}]
-        qwire $quarter metal4 0.3 $x_riser $y_inj $x_riser [expr {$side * $y_over}]
-        qwire $quarter metal4 0.3 [expr {$x_riser + 0.15}] [expr {$side * $y_over}] [expr {-$c + $x_gi - 0.2}] [expr {$side * $y_over}]
-        set y_q [expr {$side * ($y_driver - [dict get $driver q])}]
-        qvia $quarter 2 $x_riser $y_q
-        qvia $quarter 3 $x_riser $y_q
-        qwire $quarter metal3 0.6 $x_riser [expr {$y_q - 0.2}] $x_riser [expr {$y_q + 0.2}]
-        qwire $quarter metal4 0.3 $x_riser $y_q $x_riser [expr {$side * $r_edge}]
+        foreach key {inj q} end [list $y_over $r_edge] {
+            set y [expr {$side * ($y_driver - [dict get $driver $key])}]
+            qvia $quarter 2 $x_riser $y
+            qvia $quarter 3 $x_riser $y
+            qwire $quarter metal3 0.6 $x_riser [expr {$y - 0.2}] $x_riser [expr {$y + 0.2}]
+            qwire $quarter metal4 0.3 $x_riser $y $x_riser [expr {$side * $end}]
+        }
         qlabel $quarter $phase metal4 $x_riser [expr {$side * ($r_edge - 0.15)}]
     }
 }
 
-# Sense pull-ups beside the ends of pairs 0 and 1, SENSE out along the midline on metal4
-set x_pullup -97.3
-set y_pullup 22.0
-set x_sense_turn -97.0
+# Sense pull-ups above the clusters of pairs 0 and 1, SENSE up from the sense devices on metal3
 lassign [dict get $stage sense] x_sense y_sense
+set x_pullup [expr {-$c + $x_sense - 13.5}]
+set y_pullup 15.5
+set y_track [expr {$y_pullup + $track0}]
 foreach quarter {0 1} {
     lassign [turn $quarter $x_pullup $y_pullup] x y
     box values [i $x] [i $y] [i $x] [i $y]
     getcell amalock_pullup [lindex {0 270} $quarter] child 0 0 parent [i $x] [i $y]
-    set y_track [expr {$y_pullup + $track0}]
-    qvia $quarter 3 [expr {-$c + $x_sense}] 0.7
-    qwire $quarter metal4 0.3 [expr {-$c + $x_sense}] 0.7 $x_sense_turn 0.7
-    qwire $quarter metal4 0.3 $x_sense_turn 0.55 $x_sense_turn $y_track
-    lassign [turn $quarter $x_sense_turn $y_track] x y
-    stack 2 4 $x $y
+    qwire $quarter metal3 0.3 [expr {-$c + $x_sense}] $y_sense [expr {-$c + $x_sense}] $y_track
+    qvia $quarter 2 [expr {-$c + $x_sense}] $y_track
+    qwire $quarter metal2 0.3 [expr {$x_pullup + 6.0}] $y_track [expr {-$c + $x_sense + 0.14}] $y_track
 }
 
 # Rings round the core: signals on metal3, then VSS and VDD on metal4
