@@ -501,6 +501,7 @@ proc draw_stage {name injected upper} {
     }
     set stage [dict merge $stage [dict create strap $y_strap tracks $tracks x_west $x_west lines $y_bias \
         vdd [list $y_vdd $y_vdd_s]]]
+    dict set stage comb_end $x_bank_end
     dict set stage_info $name $stage
     save $name
 }
@@ -1189,6 +1190,18 @@ foreach quarter {0 1} {
     qwire $quarter metal3 0.3 [expr {-$c + $x_sense}] $y_sense [expr {-$c + $x_sense}] $y_track
     qvia $quarter 2 [expr {-$c + $x_sense}] $y_track
     qwire $quarter metal2 0.3 [expr {$x_pullup + 6.0}] $y_track [expr {-$c + $x_sense + 0.14}] $y_track
+}
+
+# Node trims: the comb of each band bank runs on past its last unit, so that every node carries
+# the wiring of the longest hop
+set trims {R0 3.4 R1 4.5 R2 4.5 R3 16.2 R4 9.0 R5 9.3 R6 9.1 R7 0}
+set x_comb_end [expr {-$c + [dict get $stage comb_end]}]
+foreach {node length} $trims {
+    set index [string range $node 1 end]
+    set y [expr {$index < 4 ? $strap : -$strap}]
+    if {$length > 0} {
+        qwire [expr {$index % 4}] metal4 0.3 [expr {$x_comb_end - $length}] $y [expr {$x_comb_end + 0.3}] $y
+    }
 }
 
 # Rings round the core: signals on metal3, then VSS and VDD on metal4
