@@ -192,32 +192,26 @@ proc node_device {type w l f} {
     return [device_cell $type $finger $l $f [expr {$finger >= 1.5 ? $drain_cover : 100}]]
 }
 
-proc cap_cell {side {contacts 100}} {
+# Draw a kit cap or resistor once and record its box and resistor heads
+proc kit_cell {device values} {
     global geometry
-    set name [format "cap_mim_m3_1_%s_c%d" [string map {. p} $side] $contacts]
-    if {![info exists geometry($name)]} {
-        set geometry($name) {}
-        load $name -silent
-        box values 0 0 0 0
-        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-            [list w $side l $side bconnect 0 ccov $contacts]]
-        save $name
-    }
-    return $name
-}
-
-proc res_cell {length segments} {
-    global geometry
-    set name [format "res_high_po_0p35_l%s_nx%d" [string map {. p} $length] $segments]
+    set name [string map {. p} [join [concat $device [dict values $values]] _]]
     if {![info exists geometry($name)]} {
         load $name -silent
         box values 0 0 0 0
-        sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-            [list w 0.35 l $length nx $segments snake 1]]
+        sky130::sky130_fd_pr__${device}_draw [dict merge [sky130::sky130_fd_pr__${device}_defaults] $values]
         save $name
         set geometry($name) [dict create ends [bbox_of xpolycontact] box [bbox_of *]]
     }
     return $name
+}
+
+proc cap_cell {side {contacts 100}} {
+    return [kit_cell cap_mim_m3_1 [list w $side l $side bconnect 0 ccov $contacts]]
+}
+
+proc res_cell {length segments} {
+    return [kit_cell res_high_po_0p35 [list w 0.35 l $length nx $segments snake 1]]
 }
 
 # Place a device turned so that its fingers run along x, gate contact at the east end.
