@@ -1,7 +1,7 @@
 # Amalock core layout
 
-# Node devices of a stage, one column per line from the pair's inner end, the p row's device then
-# the n row's: name, kit device, total W, L, fingers, source net, gate net. The drain is the node.
+# Node devices, one column per line from the pair's inner end, p row then n row: name, kit
+# device, total W, L, fingers, source net, gate net. Every drain is the stage's node.
 set cluster {
     MXP pfet_01v8_lvt 1.35 0.35 1 PX  X     MXN nfet_01v8 0.5  0.15 1 NX  X
     MP  pfet_01v8_lvt 8    0.35 2 PM  IN    MN  nfet_01v8 3    0.15 1 NM  IN
@@ -10,7 +10,7 @@ set cluster {
     -   -             0    0    0 -   -     MSN nfet_01v8 0.42 0.15 1 VSS NODE
 }
 
-# Starving devices from the bank outwards: name, kit device, total W, L, fingers, drain net, gate net
+# Starving devices from the bank outwards: name, kit device, W, L, fingers, drain net, gate net
 set starve_p {
     MIPS pfet_01v8 36 0.25 3 PI PBIAS_INJ
     MPS  pfet_01v8 72 0.25 6 PM PBIAS_RING
@@ -22,14 +22,14 @@ set starve_n {
     MXNS nfet_01v8 1  0.25 1 NX NBIAS_RING
 }
 
-# Band bank: one switch and one unit cap per bit unit, with the bit on its gate
+# Band bank units, each a switch and a unit cap with the bit on the switch's gate
 set band_units {B2 B2 B2 B2 B1 B1 B0}
 
-# Metal1 over the middle 30% of a wide node drain only. The diffusion keeps its full row of
-# contacts, and the node sheds about 1.4 fF of metal.
+# Metal1 covers only the middle 30% of a wide node drain, which takes about 1.4 fF off each
+# node. The diffusion keeps its full row of contacts under local interconnect.
 set drain_cover 30
 
-# Latch breaker tiers: pfet over nfet in each column, sharing the gate net that ends the line.
+# Latch breaker tiers, one pfet-over-nfet column per line with the shared gate net last.
 # Each device: name, kit device, W, L, far net, near net.
 set breaker_a {
     {MBNP1 pfet_01v8 0.84 0.15 VDD NOR_MID} {MBNN1 nfet_01v8 0.42 0.15 VSS LATCH_B} SENSE_EVEN
@@ -44,9 +44,8 @@ set breaker_b {
 set tracks_a {LATCH_B FIRE SENSE_EVEN NOR_MID}
 set tracks_b {FIRE_B NAND_MID RST EN}
 
-# Injection driver in two rows, the INJ half and the input half. Each line: name, kit device,
-# W, L, fingers, then the nets on the even columns, the odd columns and the gate. A resistor
-# gives segment length and count with the nets at its ends; a cap its side and plate nets.
+# Injection driver halves: name, kit device, W, L, fingers, even-column net, odd-column net,
+# gate net. A resistor gives segment length and count, a cap its side and top and bottom plates.
 set driver_a {
     R2   res            8.94 4    0   INJ  D    -
     M19  nfet_01v8      0.42 0.15 1   INJ  VSS  EN_LATE_B
@@ -75,31 +74,31 @@ set driver_b {
     C1   cap            7    0    0   A    Q    -
 }
 
-# Track of each row net, several nets to a track where their spans are apart
+# Driver tracks, shared where spans are apart
 set driver_tracks_a {D 0 Y 0 INJ 1 X 1 NF4 2 NF3 2 PH4 3 PH3 3 VDD 4 EN 5 EN_B 6 EN_LATE 7 EN_LATE_B 8 VSS 9}
 set driver_tracks_b {B 0 Q 0 X 1 A 1 NF2 2 NF1 2 PH2 3 PH1 3 VDD 4 EN 5 EN_B 6 EN_LATE 7 EN_LATE_B 8 VSS 9}
 set driver_feeds {VDD EN EN_B EN_LATE EN_LATE_B VSS}
 
-# Sense pull-up and clamp, one pair for each sense net
+# Sense pull-up and clamp
 set pullup_devices {
     MBEP pfet_01v8 0.42 6    1 SENSE VDD EN_B
     MBEC nfet_01v8 0.42 0.15 1 VSS SENSE EN_B
 }
 set pullup_tracks {SENSE 0 EN_B 1 VDD 2 VSS 3}
 
-# Heights in a stage above the pair's midline, and gaps between device boxes
+# Stage heights and gaps
 set y_vss 2.6
 set channel 0.5
 set box_gap 0.4
 set track_pitch 0.4
 set unit_pitch 3.44
 
-# Heights of the pair's cross links, EN and the lines that the stages share
+# Pair midline heights
 set y_link 0.9
 set y_en -2.0
 set shared_lines {B0 0.9 B1 0.45 B2 0 NBIAS_RING -0.45 NBIAS_INJ -0.9}
 
-# Driver and pull-up rows: track k at track0 - k * pitch, devices over row_y
+# Row tracks and straps
 set pitch 0.75
 set track0 -0.45
 set row_y 1.6
@@ -115,7 +114,7 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Straight wire of a given width between two points on one axis
+# Straight wire on one axis
 proc wire {layer width x0 y0 x1 y1} {
     set half [expr {$width / 2.0}]
     if {$x0 == $x1} {
@@ -131,7 +130,7 @@ proc via {level x y} {
     sky130::via${level}_draw
 }
 
-# Vias from one metal up to another; a pad on metal3 keeps its minimum area
+# Via stack with a metal3 pad for minimum area
 proc stack {from to x y} {
     for {set level $from} {$level < $to} {incr level} {
         via $level $x $y
@@ -156,8 +155,8 @@ proc bbox_of {types} {
     return [lmap value $result {expr {$value / 200.0}}]
 }
 
-# Draw a kit device once, gate contact on top, and record its columns, gate contact and ring.
-# A partial cover leaves metal1 on the middle of the odd columns and puts the drain vias there.
+# Draw a kit device once and record its geometry. With a partial cover the generator's source
+# columns, which are our drains, keep metal1 only in the middle, so the drain vias go there.
 proc device_cell {type w l nf {cover 100}} {
     global geometry
     set name [format "%s_w%s_l%s_nf%d" $type [string map {. p} $w] [string map {. p} $l] $nf]
@@ -192,7 +191,7 @@ proc node_device {type w l f} {
     return [device_cell $type $finger $l $f [expr {$finger >= 1.5 ? $drain_cover : 100}]]
 }
 
-# Draw a kit cap or resistor once and record its box and resistor heads
+# Draw a kit cap or resistor once
 proc kit_cell {device values} {
     global geometry
     set name [string map {. p} [join [concat $device [dict values $values]] _]]
@@ -214,9 +213,8 @@ proc res_cell {length segments} {
     return [kit_cell res_high_po_0p35 [list w 0.35 l $length nx $segments snake 1]]
 }
 
-# Place a device turned so that its fingers run along x, gate contact at the east end.
-# Orientation 90 puts the first column and the ring's metal1 on top, 90v at the bottom.
-# The box's east edge lands on x_east and its top or bottom edge on y_edge.
+# Place a device turned so that its fingers run along x, gate contact east. Orientation 90 puts
+# the first column on top, 90v at the bottom.
 proc place {cell orient x_east edge y_edge} {
     global geometry
     set shape $geometry($cell)
@@ -238,7 +236,7 @@ proc place {cell orient x_east edge y_edge} {
         box [list [expr {$ox + $by0}] [expr {$oy + $low}] $x_east [expr {$oy + $high}]]]
 }
 
-# Place a device upright, gate contact on top at y_top
+# Place a device upright
 proc place_upright {cell x y_top} {
     global geometry
     set shape $geometry($cell)
@@ -252,8 +250,7 @@ proc place_upright {cell x y_top} {
         box [list [expr {$x + $bx0}] [expr {$oy + $by0}] [expr {$x + $bx1}] [expr {$oy + $by1}]]]
 }
 
-# Join the even stripes by a metal1 bar past the west end and put a via on each odd stripe
-# at offset from the west end; returns the bar's point on the first stripe and the vias
+# Join even stripes by a west bar, put a via on each odd stripe
 proc terminals {pin {offset 0.25}} {
     set x_bar [expr {[dict get $pin west] - 0.255}]
     foreach y [dict get $pin stripes] k [lsearch -all [dict get $pin stripes] *] {
@@ -271,18 +268,18 @@ proc terminals {pin {offset 0.25}} {
     return [dict create source [list $x_bar [lindex $even 0]] drains $odd]
 }
 
-# Gate via point clear of the stripe ends by a pad's half width
+# Gate via point clear of the stripes
 proc gate_x {pin half} {
     return [expr {max([dict get $pin gx], [dict get $pin east] + 0.14 + $half)}]
 }
 
-# Tie a gate to the guard ring's metal1 side
+# Tie a gate to the ring
 proc tie {pin} {
     set x [gate_x $pin 0.115]
     wire metal1 0.23 $x [dict get $pin gy] $x [dict get $pin ring]
 }
 
-# Tallest turned box among the devices of some tables
+# Tallest turned device box
 proc row_height {args} {
     global geometry
     set height 0
@@ -297,12 +294,13 @@ proc row_height {args} {
     return $height
 }
 
-# Stage above the pair's midline with its inner end at x = 0: the node devices in columns, the
-# band bank west of them and the starving devices beyond. Injected stages bring the stack gates
-# up to INJ on metal4; the others tie them to the rails. The upper stage of a pair lifts its
-# reset nfet's gate for RST and ties the pfet; the lower one lifts the pfet's for EN.
+# Stage above the pair's midline, inner end at x = 0. The upper stage of a pair lifts its reset
+# nfet's gate for RST, the lower one its reset pfet's gate for EN.
 proc draw_stage {name injected upper} {
     global cluster starve_p starve_n band_units geometry y_vss channel box_gap track_pitch unit_pitch
+
+    # Draw every device cell before the stage is loaded, because drawing one changes the edit
+    # cell. Unit caps keep a quarter of their top-plate vias, which takes a little off the node.
     set sense [device_cell nfet_01v8 0.42 0.15 1]
     set switch [device_cell nfet_01v8 1 0.15 1]
     set cap [cap_cell 1.9 25]
@@ -324,7 +322,7 @@ proc draw_stage {name injected upper} {
     set p_top_s [expr {$p_near_s + [row_height $starve_p]}]
     load $name -silent
 
-    # Place the columns, gates of both rows on one x
+    # Place node device columns
     set x_limit -0.25
     foreach {np tp wp lp fp sp gp nn tn wn ln fn sn gn} $cluster {
         set cells {}
@@ -358,7 +356,7 @@ proc draw_stage {name injected upper} {
     }
     set x_cluster_end [expr {$x_limit + $box_gap}]
 
-    # Well, VDD rail and source tracks over the p row
+    # Set well and track heights
     set p_top 0
     foreach n {MP MXP MIP MRP} {
         set p_top [expr {max($p_top, [lindex [dict get $pins $n box] 3])}]
@@ -370,8 +368,8 @@ proc draw_stage {name injected upper} {
         dict set tracks $n_net [expr {$y_vss - ($k + 1) * $track_pitch}]
     }
 
-    # Connect drains to the strap, sources to their tracks or rails, rings to the rails. The
-    # pfets' source tracks are on metal4, clear of the starving drains that they pass.
+    # Connect drains, sources and rings. The pfets' source tracks are on metal4 because they
+    # pass over the starving pfets, whose drains gather on metal3.
     foreach {np tp wp lp fp sp gp nn tn wn ln fn sn gn} $cluster {
         foreach n [list $np $nn] source [list $sp $sn] rail [list $y_vdd $y_vss] {
             if {$n in {- MSN}} {
@@ -401,7 +399,7 @@ proc draw_stage {name injected upper} {
         }
     }
 
-    # Sense device: gate on the strap, source to the ring, drain down past the VSS rail
+    # Connect the sense device
     set pin [dict get $pins MSN]
     lassign [dict get $pin gate] gx0 gy0 gx1 gy1
     lassign [dict get $pin columns] c0 c1
@@ -421,7 +419,7 @@ proc draw_stage {name injected upper} {
     via 2 $c1 [expr {$by0 - 0.2}]
     dict set stage sense [list $c1 [expr {$by0 - 0.2}]]
 
-    # Join shared gates on metal3 across the channel
+    # Join shared gates
     set y_inj [expr {[dict get $tracks PX] + 0.7}]
     foreach {np tp wp lp fp sp gp nn tn wn ln fn sn gn} $cluster {
         if {$gp ne $gn} {
@@ -448,20 +446,18 @@ proc draw_stage {name injected upper} {
         dict set stage gate_$gp [list $x $y_bottom $y_top]
     }
 
-    # Lift one reset gate, tie the other
+    # Lift one reset gate
     set lifted [dict get $pins [expr {$upper ? "MRN" : "MRP"}]]
     tie [dict get $pins [expr {$upper ? "MRP" : "MRN"}]]
     set x_reset [expr {max([gate_x $lifted 0.18], [dict get $lifted west] + 0.8)}]
     stack 1 4 $x_reset [dict get $lifted gy]
 
-    # Strap over every drain, lifted to the bank's comb at its west end
+    # Draw the node strap
     set x_comb [expr {$x_cluster_end - 0.6}]
     wire metal2 0.2 $x_comb $y_strap [tcl::mathfunc::max {*}$ends] $y_strap
     stack 2 4 $x_comb $y_strap
 
-    # Band bank: units in a row on the strap's line, top plates joined by the comb on metal4,
-    # each switch under its own unit and its gate on a bit line below. Metal3 keeps 1.34 um
-    # from every MIM cap but its own.
+    # Draw the band bank. Metal3 keeps 1.34 um from every MIM cap but its own.
     set cy [expr {$y_strap - 0.73}]
     set x_unit [expr {$x_comb - 2.6}]
     set shape $geometry($switch)
@@ -488,7 +484,7 @@ proc draw_stage {name injected upper} {
     set x_bank_end [expr {$x_unit - $unit_pitch * ([llength $band_units] - 1)}]
     wire metal4 0.3 $x_bank_end $y_strap $x_comb $y_strap
 
-    # Run the bit lines out past the bank and down towards the midline on metal3
+    # Drop the bit lines
     set x_drop [expr {$x_bank_end - 2.6}]
     foreach bit {B0 B1 B2} {
         set y_line [dict get $line_y $bit]
@@ -499,8 +495,7 @@ proc draw_stage {name injected upper} {
         set x_drop [expr {$x_drop - 0.7}]
     }
 
-    # Starving devices in their own rows. The pfets' drains gather on metal3 under their metal4
-    # tracks, and their gates go up to the bias lines; the nfets' gates go down to the midline.
+    # Place starving devices
     set y_vdd_s [expr {$p_top_s + 0.2}]
     set y_bias [dict create PBIAS_RING [expr {$y_vdd_s + 0.4}] PBIAS_INJ [expr {$y_vdd_s + 0.9}]]
     set x_start [expr {$x_drop - 0.3}]
@@ -529,7 +524,7 @@ proc draw_stage {name injected upper} {
             set ring [dict get $pin ring]
             wire metal1 0.23 $xs $ys $xs $ring
 
-            # Tie the ring to the rail by a strap at each end, clear of the large-metal rule
+            # Strap the ring to the rail at both ends only, to stay clear of the wide-metal spacing rule
             lassign [dict get $pin box] bx0 by0 bx1 by1
             foreach x [list [expr {$bx0 + 0.3}] [expr {$bx1 - 1.3}]] {
                 rect metal1 $x $ring [expr {$x + 1.0}] $rail
@@ -549,7 +544,7 @@ proc draw_stage {name injected upper} {
     }
     rect nwell $x_west $p_near_s $x_start $p_top_s
 
-    # Run the rails and bias lines to the arm's end; the VDD rail steps up at the starving rows
+    # Run rails and bias lines
     wire metal1 0.3 $x_west $y_vss -0.25 $y_vss
     wire metal1 0.3 $x_start $y_vdd -0.25 $y_vdd
     wire metal1 0.3 $x_start $y_vdd $x_start $y_vdd_s
@@ -563,11 +558,8 @@ proc draw_stage {name injected upper} {
         vdd [list $y_vdd $y_vdd_s]]]
 }
 
-# Pair: stage s above the midline and stage s+4 mirrored below it. Each node crosses the
-# midline to its partner's cross gates, and the two links cross each other twice so that both
-# nodes see the same crossings. At the inner end the upper node leaves from its partner's cross
-# gate and the lower one along its own strap, both below the midline, and each main inverter
-# takes its input on metal4.
+# Pair: stage s above the midline, stage s+4 mirrored below. The two cross links cross each
+# other twice so that both nodes see the same crossings.
 proc draw_pair {name upper lower} {
     global stage y_link y_en shared_lines
     load $name -silent
@@ -588,7 +580,7 @@ proc draw_pair {name upper lower} {
         wire metal3 0.3 $x_cross $y_turn $x_cross [expr {-$sign * $y_cross}]
     }
 
-    # Exits and inputs
+    # Draw exits and inputs
     wire metal2 0.2 $x_cross -$y_cross_p 0 -$y_cross_p
     wire metal2 0.2 [dict get $stage strap_east] -$strap 0 -$strap
     foreach sign {1 -1} {
@@ -596,8 +588,7 @@ proc draw_pair {name upper lower} {
         wire metal4 0.3 $x_in [expr {$sign * $y_in}] 0 [expr {$sign * $y_in}]
     }
 
-    # SENSE on metal2 and RST on metal4 along the midline, EN on metal4 below it from the
-    # arm's end; RST and EN drop to metal3 at the inner end
+    # Run SENSE, RST and EN
     lassign [dict get $stage sense] x_sense y_sense
     wire metal2 0.2 $x_sense 0 0 0
     stack 2 3 $x_sense 0
@@ -613,7 +604,7 @@ proc draw_pair {name upper lower} {
     via 3 -0.2 $y_en
     wire metal3 0.3 -0.2 $y_en 0 $y_en
 
-    # Bit and nfet bias lines shared by the stages, each joined to both stages' drops
+    # Join shared lines
     set drops [dict create B0 drop_B0 B1 drop_B1 B2 drop_B2 NBIAS_RING {drop_MNS drop_MXNS} NBIAS_INJ drop_MINS]
     foreach {net y} $shared_lines {
         set xs [lmap key [dict get $drops $net] {dict get $stage $key}]
@@ -626,9 +617,7 @@ proc draw_pair {name upper lower} {
     save $name
 }
 
-# Breaker tier: VSS rail on y = 0, the n row, the tracks, the p row and the VDD rail. A column's
-# drains share a metal3 jumper when they share a net; otherwise the pfet's drops on metal4 to its
-# track. Far stripes that are not rails rise on metal3.
+# Breaker tier: VSS rail at y = 0, n row, tracks, p row, VDD rail
 proc draw_tier {name columns tracks} {
     global geometry box_gap
     set track_pitch 0.45
@@ -672,7 +661,7 @@ proc draw_tier {name columns tracks} {
         lassign $pins pin_p pin_n
         set x [expr {max([lindex [dict get $pin_p box] 2], [lindex [dict get $pin_n box] 2]) + $box_gap}]
 
-        # Drains, then far stripes; a shared drain net sits where both stripes reach
+        # Connect drains and far stripes
         set near_p [lindex $p 5]
         set near_n [lindex $n 5]
         set x_shared [expr {max([dict get $pin_p west], [dict get $pin_n west]) + ([lindex $n 4] eq "VSS" ? 0.18 : 0.47)}]
@@ -712,7 +701,7 @@ proc draw_tier {name columns tracks} {
             via 2 $xd [dict get $y_track $near_p]
         }
 
-        # Shared gate on metal3, clear of the drain jumpers
+        # Join the gates
         set xg [expr {max([gate_x $pin_p 0.18], [gate_x $pin_n 0.18], [tcl::mathfunc::max {*}$x_drains] + 0.7)}]
         foreach pin $pins {
             lassign [dict get $pin gate] gx0 gy0 gx1 gy1
@@ -739,7 +728,7 @@ proc draw_tier {name columns tracks} {
     return [dict merge $tier [dict create spans $spans width $width top [expr {$y_vdd + 0.15}] tracks $y_track]]
 }
 
-# Resistor in a row: both ends at its foot, each on metal3 down to its track
+# Resistor in a row
 proc place_res {cell x left right tracks spans_name} {
     global geometry row_y track0 pitch
     upvar $spans_name spans
@@ -763,8 +752,7 @@ proc place_res {cell x left right tracks spans_name} {
     return [expr {$xc + $bx1 + 0.9}]
 }
 
-# Cap in a row: bottom plate straight down to its track, top plate over the cap's west edge and
-# down; other metal3 keeps 1.4 um from the plate
+# Cap in a row; other metal3 keeps 1.4 um from the plate
 proc place_cap {cell side x top bottom tracks spans_name} {
     global row_y track0 pitch
     upvar $spans_name spans
@@ -789,7 +777,7 @@ proc place_cap {cell side x top bottom tracks spans_name} {
     return [expr {$xc + $half + 0.93 + 1.5}]
 }
 
-# Device row: devices over their tracks, resistors and caps in line with them
+# Device row over its tracks
 proc draw_row {parent devices tracks} {
     global geometry pitch track0 row_y strap_even strap_odd
     foreach {name type width length fingers even odd gate} $devices {
@@ -818,7 +806,7 @@ proc draw_row {parent devices tracks} {
         set first [lindex $columns 0]
         set last [lindex $columns end]
 
-        # Place the device with its left edge at the cursor and its columns ending at the row line
+        # Place the device
         set origin_x [expr {$x - $bx0 + 0.3}]
         set origin_y [expr {$row_y - [dict get $shape bottom]}]
         put $cell 0 $origin_x $origin_y
@@ -833,7 +821,7 @@ proc draw_row {parent devices tracks} {
         }
         set run_open [string match pfet* $type]
 
-        # Straps under the columns
+        # Strap the columns
         set xs_even [expr {$origin_x + $first - 0.5}]
         set xs_odd [expr {$origin_x + $last + 0.5}]
         foreach column $columns k [lsearch -all $columns *] {
@@ -848,7 +836,7 @@ proc draw_row {parent devices tracks} {
         via 2 $xs_even $strap_even
         via 2 $xs_odd $strap_odd
 
-        # Gate contacts joined on metal1, lifted to metal3
+        # Lift the gate
         lassign [dict get $shape gate] gx0 gy0 gx1 gy1
         rect metal1 [expr {$origin_x + $gx0}] [expr {$origin_y + $gy0}] [expr {$origin_x + $gx1}] [expr {$origin_y + $gy1}]
         set xg [expr {$origin_x + ($first + $last) / 2.0}]
@@ -856,7 +844,7 @@ proc draw_row {parent devices tracks} {
         via 1 $xg $yg
         via 2 $xg $yg
 
-        # Body tie from the left of the guard ring
+        # Tie the body
         lassign [dict get $shape ring] rx ry0 ry1
         set body [expr {[string match pfet* $type] ? "VDD" : "VSS"}]
         set xb [expr {$origin_x + $rx}]
@@ -865,7 +853,7 @@ proc draw_row {parent devices tracks} {
         via 1 $xb $yb
         dict lappend spans $body $xb
 
-        # Verticals to the tracks
+        # Drop to the tracks
         foreach {net xv ystart} [list $even $xs_even $strap_even $odd $xs_odd $strap_odd $gate $xg $yg] {
             set yt [expr {$track0 - [dict get $tracks $net] * $pitch}]
             wire metal3 0.38 $xv $ystart $xv $yt
@@ -875,7 +863,7 @@ proc draw_row {parent devices tracks} {
         set x [expr {$origin_x + $bx1 + 0.9}]
     }
 
-    # One well over each run of pfets
+    # Draw pfet wells
     foreach well $wells {
         lassign $well left right top
         rect nwell [expr {$left - 0.2}] [expr {$row_y - 1.2}] [expr {$right + 0.2}] [expr {$top + 0.2}]
@@ -883,7 +871,7 @@ proc draw_row {parent devices tracks} {
     return [list $x $spans]
 }
 
-# Tracks, each from its first to its last vertical, or out to the given ends
+# Row tracks
 proc draw_tracks {tracks spans west east width} {
     global pitch track0
     foreach {net track} $tracks {
@@ -895,8 +883,8 @@ proc draw_tracks {tracks spans west east width} {
     }
 }
 
-# Driver: the INJ half as drawn and the input half turned about below it, so that the track
-# bands meet; X and the feeds are joined past the far end on metal3
+# Driver folded in two: the input half is turned about under the INJ half so that the track
+# bands meet, and X and the feeds cross between them past the far end
 proc draw_driver {} {
     global driver_a driver_b driver_tracks_a driver_tracks_b driver_feeds pitch track0
     set shared [concat X $driver_feeds]
@@ -929,7 +917,7 @@ proc draw_driver {} {
         q [expr {$y_turn - ($track0 - [dict get $driver_tracks_b Q] * $pitch)}]]]
 }
 
-# Quarter turns about the core's centre: quarter q holds pair q, west of the centre when q = 0
+# Quarter turns about the centre
 proc turn {quarter x y} {
     for {set k 0} {$k < $quarter % 4} {incr k} {
         lassign [list [expr {-$y}] $x] x y
@@ -956,7 +944,7 @@ proc qlabel {quarter net layer x y} {
     label $net FreeSans 0.2um 0 0 0 c $layer
 }
 
-# Stages, pairs and the cells placed round them
+# Draw the cells
 foreach kind {inj odd} injected {1 0} {
     foreach half {a b} upper {1 0} {
         set stages($kind$half) [dict merge [draw_stage amalock_stage_${kind}_$half $injected $upper] \
@@ -974,8 +962,8 @@ lassign [draw_row amalock_pullup $pullup_devices $pullup_tracks] pullup_width pu
 draw_tracks $pullup_tracks $pullup_spans {SENSE EN_B VDD VSS} {} $pullup_width
 save amalock_pullup
 
-# Breaker: the tiers share the VSS rail on the centre line, the lower one mirrored. The lower
-# tier sits 0.3 um west of centre so that FIRE rises on metal3 clear of the upper tier.
+# Assemble the breaker. The lower tier sits 0.3 um west of centre so that FIRE can rise on
+# metal3 clear of the upper tier's first column.
 set xa [expr {-[dict get $tier_a width] / 2.0}]
 set xb [expr {-[dict get $tier_b width] / 2.0 - 0.3}]
 load amalock_breaker -silent
@@ -988,8 +976,7 @@ via 2 $x_fire $y_fire
 wire metal2 0.2 [expr {$x_fire - 0.14}] $y_fire [expr {$xa + [tcl::mathfunc::max {*}[dict get $tier_a spans FIRE]]}] $y_fire
 save amalock_breaker
 
-# Core: the four pairs turned a quarter each about the centre, their inner ends c from it, and
-# the breaker in the middle
+# Place pairs and breaker
 set c 9.9
 load amalock_core -silent
 foreach quarter {0 1 2 3} {
@@ -997,8 +984,7 @@ foreach quarter {0 1 2 3} {
 }
 put amalock_breaker 0 0 0
 
-# Hops round each corner of the centre: out of pair q on metal2, along its face on metal3 and
-# along the next pair's face on metal4 to that pair's input
+# Hop from pair q's face to pair q+1's input
 proc hop {quarter y_exit out in x_input} {
     global c
     set x [expr {-$c + $out}]
@@ -1011,9 +997,8 @@ proc hop {quarter y_exit out in x_input} {
     qwire $quarter metal4 0.3 $x_input $y $x_input -$c
 }
 
-# Each pair's upper node feeds the next pair's lower stage, which lies across that pair's
-# midline, so it takes the hop further from the face; from pair 3 back to pair 0 the lower node
-# crosses instead. The near hops run 0.3 um inside the face.
+# Draw the hops. The hop to the far side of the next pair's midline runs further inside the
+# face; it comes from the upper node, but from the lower one between pairs 3 and 0.
 lassign [dict get $stage gate_X] x_cross y_cross y_cross_p
 lassign [dict get $stage gate_IN] x_in y_in
 set strap [dict get $stage strap]
@@ -1025,7 +1010,7 @@ foreach quarter {0 1 2 3} {
     qlabel $quarter R[expr {$quarter + 4}] metal2 [expr {-$c - 0.3}] -$strap
 }
 
-# Breaker supplies from the rails at the faces of pairs 0 and 2
+# Connect breaker supplies
 set y_rail [lindex [dict get $stage vdd] 0]
 set y_top [expr {[dict get $tier_a top] - 0.15}]
 set y_bottom [expr {0.15 - [dict get $tier_b top]}]
@@ -1045,8 +1030,7 @@ foreach side {-1 1} {
     wire metal1 0.3 $x_vss 0 0 0
 }
 
-# Breaker signals: SENSE_EVEN and RST from pairs 0 and 2, EN from pair 0, SENSE_ODD and RST
-# from pairs 1 and 3
+# Connect breaker signals
 set y_se [dict get $tier_a tracks SENSE_EVEN]
 set y_rst [expr {-[dict get $tier_b tracks RST]}]
 set y_enable [expr {-[dict get $tier_b tracks EN]}]
@@ -1084,8 +1068,7 @@ foreach side {-1 1} {
 wire metal4 0.3 1.55 -7.6 1.55 7.6
 stack 2 4 1.55 $y_rst
 
-# Drivers above and below the injected pairs, INJ straight down onto the stack gates and the
-# filter phase up to the core's edge on metal4
+# Place drivers over the stack gates
 lassign [dict get $stage gate_GI] x_gi
 set x_riser [expr {$x_gi - $c}]
 set y_driver 32.5
@@ -1104,7 +1087,7 @@ foreach quarter {0 2} phases {{Q180 Q0} {Q270 Q90}} {
     }
 }
 
-# Sense pull-ups over the clusters of pairs 0 and 1, SENSE up from the sense devices on metal3
+# Place sense pull-ups
 lassign [dict get $stage sense] x_sense y_sense
 set x_sense [expr {$x_sense - $c}]
 set x_pullup [expr {$x_sense - 13.5}]
@@ -1117,8 +1100,8 @@ foreach quarter {0 1} {
     qwire $quarter metal2 0.3 [expr {$x_pullup + 6.0}] $y_track [expr {$x_sense + 0.14}] $y_track
 }
 
-# Trim the nodes: each bank's comb runs on past its last unit by the length that brings its
-# node up to the one with the longest hop (R7)
+# Each bank's comb runs on past its last unit by a length set from the flat extraction, so
+# that every node carries as much wiring as R7, which has the longest hop
 set x_comb_end [expr {[dict get $stage comb_end] - $c}]
 foreach {node length} {R0 3.4 R1 4.5 R2 4.5 R3 16.2 R4 9.0 R5 9.3 R6 9.1} {
     set index [string index $node 1]
@@ -1126,7 +1109,7 @@ foreach {node length} {R0 3.4 R1 4.5 R2 4.5 R3 16.2 R4 9.0 R5 9.3 R6 9.1} {
         [expr {$x_comb_end + 0.3}] [expr {$index < 4 ? $strap : -$strap}]
 }
 
-# Rings round the core: signals on metal3, then VSS and VDD on metal4, each with its port
+# Draw rings and ports
 set ring_nets {B0 B1 B2 NBIAS_RING NBIAS_INJ PBIAS_RING PBIAS_INJ EN EN_B EN_LATE EN_LATE_B}
 foreach net $ring_nets k [lsearch -all $ring_nets *] {
     dict set radius $net [expr {98.5 + 0.75 * $k}]
@@ -1139,10 +1122,10 @@ dict for {net r} $radius {
     foreach quarter {0 1 2 3} {
         qwire $quarter $layer [expr {2 * $half}] -$r [expr {-$r - $half}] -$r [expr {$r + $half}]
     }
-    qlabel 0 $net $layer -$r -50
+    qlabel 0 $net $layer -$r [expr {-50.0 - 3 * [lsearch [dict keys $radius] $net]}]
 }
 
-# Run a line out from x_from to its net's ring and drop or lift it there
+# Tap a radial line onto its ring
 proc tap {quarter net layer y x_from} {
     global radius
     set r [dict get $radius $net]
@@ -1157,7 +1140,7 @@ proc tap {quarter net layer y x_from} {
     }
 }
 
-# Pair ends, driver feeds and pull-up feeds to the rings
+# Tap pairs, drivers and pull-ups
 set x_end [expr {[dict get $stage x_west] - $c}]
 foreach quarter {0 1 2 3} {
     foreach {net y} $shared_lines {
