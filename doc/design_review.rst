@@ -290,7 +290,7 @@ unless a row names another run.
        stacks, equal INJ routes.
      - signoff/core.toml rows node_cap_match and inj_cap_match on the extracted core;
        fault_layout.
-     - Drawn: node spread 0.50% and INJ spread 0.31% (signoff/core.toml), every hop with the same vias. Each node carries about 48 fF of wiring, so the chain still runs on the schematic core (signoff/pending, amalock_core_extracted).
+     - Drawn: node spread 0.16% and INJ spread 0.07% in a run of signoff/core.toml on the compact layout, every hop with the same vias. Each node carries about 19 fF of wiring, and the chain still runs on the schematic core (signoff/pending, amalock_core_extracted).
    * - 29
      - A common INJ duty error of 1.5 points is a 1.2 degree split.
      - medium
@@ -335,7 +335,7 @@ with the stated changes). No full-chain run was made in this review.
        metal away from rails and bias lines), then set the wiring estimate to the extracted
        value.
      - signoff/core.toml match rows; the chain on the extracted core.
-     - Open (signoff/pending, amalock_core_extracted).
+     - Wiring cut to about 19 fF per node (doc/failures.rst, Ring nodes carry 48 fF of wiring in the drawn core). The wiring estimate and the chain on the extracted core are still open (signoff/pending, amalock_core_extracted).
    * - 32
      - The ring is faster cold than hot, so the process corners at the other temperature end
        fall outside the band: ss, 1.62 V, 85 C runs 17.1% slow at code 0, and ff, 1.98 V,

@@ -294,6 +294,27 @@ about 7 fF, the band bank about 5 fF, and about 19 fF inside the stage.
 Status: open. The hop length is set by the pair's size, so the stages must become much
 smaller. The chain is simulated with the schematic core and the estimated wiring until then.
 
+Ring nodes carry 48 fF of wiring in the drawn core
+--------------------------------------------------
+Seen in the flat extraction that ``signoff run signoff/core.toml`` writes, with a net's
+wiring taken as the sum of all capacitors on it. Every ring node carried 47.5 to 47.9 fF,
+SENSE_EVEN 65.5 fF, SENSE_ODD 60.3 fF and RST 97.4 fF. Removing pieces of the layout showed about
+13.5 fF per node in the hop and the next stage's input run, 5.9 fF in the band-bank link,
+3.9 fF in the cross-gate jog and 24.6 fF inside the stage. With that load the ring cannot
+reach 1.0 GHz at ss_cold within the 5 mA supply limit.
+Fix: the core is redrawn compactly. The node devices of each stage stand in columns at the
+pair's inner end and the pairs are turned a quarter each about the centre, so the eight
+clusters form a small ring and every hop turns one corner. The starving devices lie outboard
+on their own nets, each band bank is a row of units beside its cluster, and the breaker sits
+at the centre with the sense pull-ups over two of the clusters. Wide node drains keep metal1
+over the middle 30% of their contacts only, which takes about 1.4 fF off each node. Each
+bank's comb runs on past its last unit by a trimmed length, so that all nodes carry as much
+as R7, which has the longest hop. In the same extraction every node now carries 19.01 to
+19.06 fF, the INJ nets 11.68 to 11.69 fF, SENSE_EVEN 17.4 fF, SENSE_ODD 16.5 fF and RST
+20.1 fF, and the core covers 49,551 um2 instead of 69,761 um2. The extraction holds
+capacitance only, so the longer local-interconnect path to the drain contacts (a few ohms
+per device) does not show in it. The chain has not been rerun on the new extracted core.
+
 Finger count sets the extracted run's CPU time
 ----------------------------------------------
 Seen: the first layout's extracted phase run (392 MOSFETs, 1338 capacitors) took

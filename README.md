@@ -73,17 +73,17 @@ The mismatch row's ten samples at tt give each output's deviation from the fitte
 | Mean deviation (deg) | 1.11 | -1.80 | 1.87 | -1.23 | 1.06 | -1.74 | 2.11 | -1.38 |
 | Sigma (deg) | 1.09 | 0.86 | 1.31 | 1.20 | 0.67 | 0.87 | 1.03 | 0.98 |
 
-The core layout (doc/amalock_core_layout.png, 69,761 um2) holds the four stage pairs round a square with the band banks beside each stage and a driver by each injected pair. One extracted phase run at tt took 2 min 19 s of CPU in a hand run of the deck that signoff wrote; it locked with an error of 10.3 degrees, because the drawn nodes are slow (Known limitations).
+The core layout (doc/amalock_core_layout.png, 49,551 um2) turns the four stage pairs a quarter each about the centre and gathers the node devices of every stage at its pair's inner end, so the eight node clusters form a small ring round the latch breaker. Each band bank sits beside its cluster, the starving devices lie outboard, and a driver sits over each injected stage. In the flat extraction of signoff/core.toml each ring node carries 19.0 to 19.1 fF of wiring, and the breaker's sense and reset nets 16.5 to 20.1 fF. The one extracted phase run at tt (2 min 19 s of CPU, error 10.3 degrees) was made on the previous layout, whose nodes carried about 48 fF, and has not been repeated (Known limitations).
 
 ## Known limitations
 
 These are open in signoff/pending and in doc/failures.rst, with the runs behind them.
 
-- The core is drawn and passes DRC, LVS and the capacitance-match rows (signoff/core.toml), but every chain row still runs on the schematic core with the estimated wiring of spice/wires_core.spice. Each drawn ring node carries about 48 fF of wiring against the 6 fF estimate, and in a hand run of the phase bench on the extracted core at tt the chain locked far off frequency (error 10.3 degrees, split -20 degrees). The phase bench's plate and breaker probes also do not resolve in the flat extracted netlist.
+- The core is drawn and passes DRC, LVS and the capacitance-match rows (signoff/core.toml), but every chain row still runs on the schematic core with the estimated wiring of spice/wires_core.spice. Each drawn ring node now carries about 19 fF of wiring against the 6 fF estimate. A hand run of the phase bench on the previous layout's extracted core, with about 48 fF per node, locked far off frequency at tt (error 10.3 degrees, split -20 degrees), and the present layout has not been run. The phase bench's plate and breaker probes also do not resolve in the flat extracted netlist.
 - The drivers' INJ duty cycle is 46.8 to 47.6% at ss_cold, against 50 +- 1%.
 - The even/odd split is +3.1 degrees at tt and +2.4 degrees at ff_hot, against 1 degree. The phase error still meets 3 degrees at the three corners, but at tt, 1.98 V and 85 C it reaches 3.18 degrees.
 - The band covers the three corners and typical process over the supply and temperature range, except 1.62 V and 85 C, where code 0 runs 6.4% slow (doc/band_sweep.rst). The ring is faster cold than hot, so the slow process at 85 C and the fast process at -40 C fall outside the band (17.1% slow and 6.1% fast in ring-alone review runs). These two conditions are not checked by any row.
-- On the drawn core the latch breaker's sense and reset nets carry 60 to 97 fF of wiring, and the breaker would fire only after about 31 ns at tt (review runs). The schematic figures assume a few fF.
+- On the drawn core the latch breaker's sense and reset nets carry 16.5 to 20.1 fF of wiring, against a few fF in the schematic figures. The firing delay of about 31 ns at tt came from review runs on the previous layout, whose nets carried 60 to 97 fF, and has not been measured again.
 - In a phase run at tt, 1.62 V, -40 C with code 2, made before the band rule had its supply-temperature term, the ring fell into a latch state during the lock transient and the breaker restarted it (breaker_fires = 1). The injection can therefore still push the ring toward a latch state while it locks.
 
 ## Ports
