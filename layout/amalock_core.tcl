@@ -945,6 +945,7 @@ proc qlabel {quarter net layer x y} {
 }
 
 # Draw the cells
+puts "amalock_core: stages, pairs, breaker, driver and pull-up"
 foreach kind {inj odd} injected {1 0} {
     foreach half {a b} upper {1 0} {
         set stages($kind$half) [dict merge [draw_stage amalock_stage_${kind}_$half $injected $upper] \
@@ -977,6 +978,7 @@ wire metal2 0.2 [expr {$x_fire - 0.14}] $y_fire [expr {$xa + [tcl::mathfunc::max
 save amalock_breaker
 
 # Place pairs and breaker
+puts "amalock_core: pairs, hops and breaker wiring"
 set c 9.9
 load amalock_core -silent
 foreach quarter {0 1 2 3} {
@@ -1069,6 +1071,7 @@ wire metal4 0.3 1.55 -7.6 1.55 7.6
 stack 2 4 1.55 $y_rst
 
 # Place drivers over the stack gates
+puts "amalock_core: drivers, pull-ups, trims and rings"
 lassign [dict get $stage gate_GI] x_gi
 set x_riser [expr {$x_gi - $c}]
 set y_driver 32.5
@@ -1169,3 +1172,4 @@ foreach quarter {0 1} {
     }
 }
 save amalock_core
+puts "amalock_core: done"
