@@ -3,10 +3,10 @@
 # Node devices, one column per line from the pair's inner end, p row then n row: name, kit
 # device, total W, L, fingers, source net, gate net. Every drain is the stage's node.
 set cluster {
-    MXP pfet_01v8_lvt 1.35 0.35 1 PX  X     MXN nfet_01v8 0.5  0.15 1 NX  X
-    MP  pfet_01v8_lvt 8    0.35 2 PM  IN    MN  nfet_01v8 3    0.15 1 NM  IN
-    MIP pfet_01v8_lvt 4    0.35 2 PI  GI    MIN nfet_01v8 1.5  0.15 1 NI  GI
-    MRP pfet_01v8     0.42 0.15 1 VDD GRP   MRN nfet_01v8 4.5  0.15 1 VSS GRN
+    MXP pfet_01v8_lvt 1.8  0.35 1 PX  X     MXN nfet_01v8 0.68 0.15 1 NX  X
+    MP  pfet_01v8_lvt 10.8 0.35 2 PM  IN    MN  nfet_01v8 4.05 0.15 1 NM  IN
+    MIP pfet_01v8_lvt 5.4  0.35 2 PI  GI    MIN nfet_01v8 2    0.15 1 NI  GI
+    MRP pfet_01v8     0.42 0.15 1 VDD GRP   MRN nfet_01v8 6    0.15 1 VSS GRN
     -   -             0    0    0 -   -     MSN nfet_01v8 0.42 0.15 1 VSS NODE
 }
 
@@ -49,9 +49,9 @@ set tracks_b {FIRE_B NAND_MID RST EN}
 set driver_a {
     R2   res            8.94 4    0   INJ  D    -
     M19  nfet_01v8      0.42 0.15 1   INJ  VSS  EN_LATE_B
-    M17  nfet_01v8_lvt  1.5  0.15 1   INJ  NF4  D
+    M17  nfet_01v8_lvt  2    0.15 1   INJ  NF4  D
     M18  nfet_01v8      3    0.15 1   VSS  NF4  EN_LATE
-    M16  pfet_01v8_lvt  4.5  0.35 1   INJ  PH4  D
+    M16  pfet_01v8_lvt  6    0.35 1   INJ  PH4  D
     M15  pfet_01v8      9    0.15 1   VDD  PH4  EN_LATE_B
     C2   cap            7    0    0   D    Y    -
     M14  nfet_01v8      1.5  0.15 1   VSS  NF3  EN
@@ -91,7 +91,7 @@ set y_vss 2.6
 set channel 0.5
 set box_gap 0.4
 set track_pitch 0.4
-set unit_pitch 3.44
+set unit_pitch 3.59
 
 # Pair midline heights
 set y_link 0.9
@@ -303,7 +303,7 @@ proc draw_stage {name injected upper} {
     # cell. Unit caps keep a quarter of their top-plate vias, which takes a little off the node.
     set sense [device_cell nfet_01v8 0.42 0.15 1]
     set switch [device_cell nfet_01v8 1 0.15 1]
-    set cap [cap_cell 1.9 25]
+    set cap [cap_cell 2.05 25]
     set n_table {}
     foreach {np tp wp lp fp sp gp nn tn wn ln fn sn gn} $cluster {
         lappend n_table $nn $tn $wn $ln $fn $sn $gn
@@ -1079,14 +1079,14 @@ foreach quarter {0 2} phases {{Q180 Q0} {Q270 Q90}} {
     foreach side {1 -1} phase $phases {
         qput $quarter amalock_drv [dict get {0,1 180 0,-1 h 2,1 0 2,-1 v} $quarter,$side] \
             [expr {$x_riser + 0.3}] [expr {$side * $y_driver}]
-        foreach key {inj q} end [list [dict get $stage inj] 96.5] {
+        foreach key {inj q} end [list [dict get $stage inj] 101.5] {
             set y [expr {$side * ($y_driver - [dict get $driver $key])}]
             qvia $quarter 2 $x_riser $y
             qvia $quarter 3 $x_riser $y
             qwire $quarter metal3 0.6 $x_riser [expr {$y - 0.2}] $x_riser [expr {$y + 0.2}]
             qwire $quarter metal4 0.3 $x_riser $y $x_riser [expr {$side * $end}]
         }
-        qlabel $quarter $phase metal4 $x_riser [expr {$side * 96.35}]
+        qlabel $quarter $phase metal4 $x_riser [expr {$side * 101.35}]
     }
 }
 
@@ -1115,10 +1115,10 @@ foreach {node length} {R0 3.4 R1 4.5 R2 4.5 R3 16.2 R4 9.0 R5 9.3 R6 9.1} {
 # Draw rings and ports
 set ring_nets {B0 B1 B2 NBIAS_RING NBIAS_INJ PBIAS_RING PBIAS_INJ EN EN_B EN_LATE EN_LATE_B}
 foreach net $ring_nets k [lsearch -all $ring_nets *] {
-    dict set radius $net [expr {98.5 + 0.75 * $k}]
+    dict set radius $net [expr {103.5 + 0.75 * $k}]
 }
-dict set radius VSS 107.8
-dict set radius VDD 110.3
+dict set radius VSS 112.8
+dict set radius VDD 115.3
 dict for {net r} $radius {
     set layer [expr {$net in {VDD VSS} ? "metal4" : "metal3"}]
     set half [expr {$net in {VDD VSS} ? 1.0 : 0.15}]

@@ -120,12 +120,12 @@ C {lab_pin.sym} 2720 230 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 2720 200 0 1 {name=l60 lab=VSS}
 C {lab_pin.sym} 2680 200 0 0 {name=l61 lab=EN}
 T {Half of M4.} 2830 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 -200 0 0 {name=M15 L=0.15 W=12 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -200 0 0 {name=M15 L=0.15 W=9 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 -230 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 3520 -170 0 1 {name=l63 lab=PH4}
 C {lab_pin.sym} 3520 -200 0 1 {name=l64 lab=VDD}
 C {lab_pin.sym} 3480 -200 0 0 {name=l65 lab=EN_LATE_B}
-T {4/3 of M3. The late enables keep INJ released only after the bias.} 3630 -220 0 0 0.2 0.2 {}
+T {As M3. The late enables keep INJ released only after the bias.} 3630 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -60 0 0 {name=M16 L=0.35 W=6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3520 -90 0 1 {name=l66 lab=PH4}
 C {lab_pin.sym} 3520 -30 0 1 {name=l67 lab=INJ}
@@ -139,12 +139,12 @@ C {lab_pin.sym} 3520 90 0 1 {name=l71 lab=NF4}
 C {lab_pin.sym} 3520 60 0 1 {name=l72 lab=VSS}
 C {lab_pin.sym} 3480 60 0 0 {name=l73 lab=D}
 T {4/3 of M1.} 3630 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=M18 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=M18 L=0.15 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 170 0 1 {name=l74 lab=NF4}
 C {lab_pin.sym} 3520 230 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 3520 200 0 1 {name=l76 lab=VSS}
 C {lab_pin.sym} 3480 200 0 0 {name=l77 lab=EN_LATE}
-T {4/3 of M4.} 3630 180 0 0 0.2 0.2 {}
+T {As M4.} 3630 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 360 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 330 0 1 {name=l78 lab=INJ}
 C {lab_pin.sym} 3520 390 0 1 {name=l79 lab=VSS}
