@@ -363,3 +363,75 @@ with the stated changes). No full-chain run was made in this review.
      - As findings 30 and 31.
      - As findings 30 and 31.
      - Open.
+
+Review of the ring bias and the scaled ring
+-------------------------------------------
+
+The switched ring bias, the ring scaled by 1.35 for the drawn node load, and the probe ports
+were read against the specification by a reviewer who had no part in them. The reviewer ran
+the phase, start-up, pulse, lock, power-down and stability benches with ``signoff sim`` on the
+schematic (as committed, and in a scratch copy with 20 fF of wiring per ring node), and
+ring-alone copies of the band-sweep deck. Present results are from the extracted core in the
+runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Present result
+   * - 35
+     - As committed, the chain ran with no wiring on the core's ring nodes, so the scaled ring
+       ran 22% fast at every corner's code: phase error 11.7, 12.2 and 9.4 degrees at tt,
+       ss_cold and ff_hot, duty cycle down to 45.5%.
+     - high
+     - The chain takes the core from its extraction (signoff/amalock.toml), so the drawn wiring
+       is in every chain run; the ring-alone benches include the extracted value (21 fF per
+       node) from spice/wires_core.spice.
+     - Rows phase_error, duty_cycle and phase_error_conditions on the extracted core.
+     - See the README's results table.
+   * - 36
+     - The band units were not scaled with the ring: f(0)/f(7) at ff_hot was 1.371, 1.00 times
+       the code-0 spread, against 1.1 times. ss_cold at code 0 was 3.3% slow at 20 fF and has
+       no faster code.
+     - high
+     - Units as large as the drawn bank holds (2.05 um, the next size up breaks the MIM
+       spacing rules in the drawn bank), and the band rule checked on the extracted core.
+     - doc/band_sweep.rst; rows phase_error and phase_error_conditions.
+     - The range rule is short at ff_hot (signoff/pending); ss_cold runs at code 0 about 5%
+       slow (ring alone with the extracted wiring).
+   * - 37
+     - The core layout still drew the old widths, so LVS against the scaled ring would fail.
+     - high
+     - The drawn sizes follow the schematic; starving devices keep their old widths because
+       wider ones do not fit the drawn stage.
+     - signoff/core.toml (LVS and DRC).
+     - SIGNOFF PASS core.
+   * - 38
+     - Duty cycle at ss_cold with 20 fF: odd outputs 46.60 to 46.79% against 47%, and INJ duty
+       46.2 to 47.0%.
+     - medium
+     - A 4/3 INJ output stage (M16, M17) for the larger injection gates.
+     - Rows duty_cycle and inj_duty at ss_cold on the extracted core.
+     - See the README's results table.
+   * - 39
+     - The jitter bench no longer found amalock_wires_core.
+     - low
+     - benches/jitter.sp includes spice/wires_core.spice.
+     - Row jitter_stretch.
+     - See the README's results table.
+   * - 40
+     - The plate probe shows bit 0's unit, which is on at odd codes (ff_hot code 5, two tt
+       conditions), while an off plate reaches 1.84 to 1.86 V at 1.98 V. The new probe nets had
+       no labels in the layout.
+     - low
+     - Only the bit-0 plate is named alike in the schematic and the extraction, so the probe
+       stays on it and this review's off-plate figure at 1.98 V stands as the record. The
+       extraction names FIRE, A0 to A6 and PLATE0 to PLATE7 from LVS, without labels.
+     - Phase bench at tt and ss_cold (even codes).
+     - See the README's results table.
+
