@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 only the specification and the plan. Each finding below was worked as a concrete failing
 case. The table carries every finding forward with the fix taken and the test or run that
 covers it. Present results are from the CI run on commit 2cdc30e (schematic: ngspice on the leaf-cell
-netlists with estimated wire loads) unless a row names another run. The core is drawn, but
-no chain figure comes from its extraction yet.
+netlists with estimated wire loads) unless a row names another run. Later tables name the
+runs behind their results.
 
 Review of the plan
 ------------------
@@ -324,8 +324,9 @@ with the stated changes). No full-chain run was made in this review.
      - One sense node and pull-up per pair, combined by logic at the breaker, or pull-ups
        sized for the drawn nets; sense and RST estimates in spice/wires_core.spice.
      - Row ring_startup once the chain runs on the extracted core.
-     - Open. The chain still runs on the schematic core, where the breaker fires in 2.0 to
-       3.7 ns (signoff/pending, amalock_core_extracted).
+     - The redrawn core puts 18.1, 17.3 and 21.2 fF on SENSE_EVEN, SENSE_ODD and RST. On the
+       extracted core the ring starts from a latch state within 8.0 ns at ss_cold (start-up
+       bench), and the breaker stays quiet in the phase runs (README).
    * - 31
      - 48 fF of wiring per drawn ring node: with 42 fF added to every node, code 0 runs at
        0.760 GHz (tt) and 0.618 GHz (ss_cold), far outside the lock range. Buying the speed
@@ -335,7 +336,7 @@ with the stated changes). No full-chain run was made in this review.
        metal away from rails and bias lines), then set the wiring estimate to the extracted
        value.
      - signoff/core.toml match rows; the chain on the extracted core.
-     - Wiring cut to about 19 fF per node (doc/failures.rst, Ring nodes carry 48 fF of wiring in the drawn core). The wiring estimate and the chain on the extracted core are still open (signoff/pending, amalock_core_extracted).
+     - Wiring cut to 20.8 fF per node with the scaled ring (doc/failures.rst, Ring nodes carry 48 fF of wiring in the drawn core), and the ring scaled by 1.35 for it. The chain runs on the extracted core (README).
    * - 32
      - The ring is faster cold than hot, so the process corners at the other temperature end
        fall outside the band: ss, 1.62 V, 85 C runs 17.1% slow at code 0, and ff, 1.98 V,
@@ -362,7 +363,8 @@ with the stated changes). No full-chain run was made in this review.
      - high
      - As findings 30 and 31.
      - As findings 30 and 31.
-     - Open.
+     - spice/wires_core.spice now holds the extracted wiring for the ring-alone benches, and
+       the chain takes the core from its extraction.
 
 Review of the ring bias and the scaled ring
 -------------------------------------------

@@ -291,8 +291,8 @@ layout had no latch breaker yet); at code 0 it locked with a drift of 0.17 degre
 of 10.6 degrees and a split of -21.0 degrees. Each node carried about 45 fF of wiring: the
 hop to the next pair with its shield about 14 fF, the route to the partner's cross gate
 about 7 fF, the band bank about 5 fF, and about 19 fF inside the stage.
-Status: open. The hop length is set by the pair's size, so the stages must become much
-smaller. The chain is simulated with the schematic core and the estimated wiring until then.
+Fix: the core was redrawn compactly and the ring scaled for the drawn load (the next two
+entries and Scaled ring does not fit the drawn stage).
 
 Ring nodes carry 48 fF of wiring in the drawn core
 --------------------------------------------------
@@ -313,7 +313,9 @@ as R7, which has the longest hop. In the same extraction every node now carries 
 19.06 fF, the INJ nets 11.68 to 11.69 fF, SENSE_EVEN 17.4 fF, SENSE_ODD 16.5 fF and RST
 20.1 fF, and the core covers 49,551 um2 instead of 69,761 um2. The extraction holds
 capacitance only, so the longer local-interconnect path to the drain contacts (a few ohms
-per device) does not show in it. The chain has not been rerun on the new extracted core.
+per device) does not show in it. With the scaled ring (next entries) every node carries
+20.8 fF, the INJ nets 12.4 fF, SENSE_EVEN 18.1 fF, SENSE_ODD 17.3 fF and RST 21.2 fF, and the
+core covers 54,103 um2.
 
 Finger count sets the extracted run's CPU time
 ----------------------------------------------
@@ -428,3 +430,32 @@ Fix: the headers and footers are switched by EN directly (MN2 with EN on its gat
 and MP3 with EN_B, W = 8), with MC2 and MC3 still turning the ring off. Release now takes
 1.7 ns and the latch states start after 5.0 ns at ss_cold, and the chain draws 4.39 mA at tt
 (schematic, hand runs with 20 fF of estimated wiring per node and 25 fF on the breaker's nets).
+
+Scaled ring does not fit the drawn stage
+----------------------------------------
+Seen in signoff/core.toml after the drawn sizes were set to the scaled ring: starving devices
+1.33 times wider, band units of 2.25 um and a 4/3 INJ stage broke the compact layout (metal2
+and metal3 spacing at the stage's outer end and along the bias lines, MIM bottom plates within
+1.2 um of metal3 in the banks, and the driver's outer end under the signal rings).
+Fix: the starving devices keep their widths (ring alone with the drawn wiring, code 0 at
+ss_cold falls from 0.966 to 0.94 GHz), the band units are 2.05 um, the largest that passes in
+the drawn bank, only the INJ stage's M16 and M17 grow by 4/3, and the outer rings move 5 um
+out. Starving devices of 0.15, 0.18 and 0.2 um length, which would have bought the speed
+back at the same width, also broke metal3 spacing at the stage's outer end. The band range
+f(0)/f(7) is short of 1.1 times the code-0 spread at ff_hot (signoff/pending).
+
+Weaker cross pairs lose lock at ss_cold
+---------------------------------------
+Tried to win back speed at ss_cold, where code 0 runs about 5% slow: cross pairs at a ninth
+of the main inverters instead of a sixth (drawn and extracted, DRC and LVS clean). On the
+extracted core the ring runs about 3% faster, but at ss_cold the chain slipped a cycle
+(drift 360 degrees) with one breaker firing, and the error rose to 3.17 degrees at tt and
+3.34 degrees at ff_hot because their codes no longer centre the ring.
+Status: not taken; the cross pairs stay at a sixth.
+
+Smaller band switches do not speed up code 0
+--------------------------------------------
+Tried: band switches of 0.5 um instead of 1 um, to take the off units' junctions off the
+node. Ring alone with the drawn wiring, code 0 at ss_cold ran 0.947 GHz, no faster than with
+1 um switches (0.94 GHz), and the smaller switch put its via2 within 0.1 um of the MIM cap.
+Status: not taken.
