@@ -51,7 +51,8 @@ band: netlist
 	tclsh scripts/band_sweep.tcl
 
 # Each block's shortest bench at the crossed corners (not part of CI)
-crossed: netlist
+crossed: netlist layout
+	signoff extract signoff/core.toml amalock_core
 	tclsh scripts/crossed_corners.tcl
 
 unit:

@@ -161,8 +161,8 @@ proc crossed::model_header {library condition setting} {
 # Deck text
 
 # Inline every .include, so that ngspice never searches for one. Left to ngspice, the
-# relative includes of spice/amalock.spice find build/netlist/amalock_core.spice, the core
-# without its wiring estimate, once a cell from build/netlist has been read.
+# relative includes of spice/amalock.spice find build/netlist/amalock_core.spice once a cell
+# from build/netlist has been read. The core comes from its extraction, as under signoff.
 proc crossed::inline {lines base root {depth 0}} {
     if {$depth > 8} {
         fail "includes nested too deep under $base"
@@ -180,6 +180,12 @@ proc crossed::inline {lines base root {depth 0}} {
             continue
         }
         set path [file normalize [file join $base $path]]
+        if {$path eq [file join $root spice amalock_core.spice]} {
+            set path [file join $root build extracted amalock_core.spice]
+            if {![file readable $path]} {
+                fail "missing $path (run make crossed, which extracts the core)"
+            }
+        }
         set text [string trimright [read_file $path]]
         lappend result {*}[inline [split $text \n] [file dirname $path] $root [expr {$depth + 1}]]
     }

@@ -20,12 +20,12 @@ C {lab_pin.sym} -20 150 0 1 {name=l6 lab=IN}
 C {lab_pin.sym} 20 180 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 150 0 1 {name=l8 lab=VSS}
 T {4x min area for matching} 60 105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M2P L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M2P L=0.15 W=5.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 30 0 1 {name=l9 lab=OUT}
 C {lab_pin.sym} 480 0 0 1 {name=l10 lab=MID}
 C {lab_pin.sym} 520 -30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 520 0 0 1 {name=l12 lab=VDD}
-T {drives 20 fF with sharp edges} 560 -45 0 0 0.2 0.2 {}
+T {drives 20 fF; a strong pull-up lifts the duty cycle without moving the rising edges apart} 560 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=M2N L=0.15 W=1.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 120 0 1 {name=l13 lab=OUT}
 C {lab_pin.sym} 480 150 0 1 {name=l14 lab=MID}
