@@ -459,3 +459,15 @@ Tried: band switches of 0.5 um instead of 1 um, to take the off units' junctions
 node. Ring alone with the drawn wiring, code 0 at ss_cold ran 0.947 GHz, no faster than with
 1 um switches (0.94 GHz), and the smaller switch put its via2 within 0.1 um of the MIM cap.
 Status: not taken.
+
+Output duty cycle at ss_cold on the extracted core
+--------------------------------------------------
+Seen in the phase bench at ss_cold on the extracted core: the odd outputs reached only
+46.54% against 47%, with a phase error of 2.88 degrees. A lower trip point in the output
+buffer's first inverter (M1N of 1.0 and 1.1 um instead of 0.84 um) lifted the duty cycle to
+47.9 and 48.7% but moved the even and odd rising edges apart, and the error rose to 3.04 and
+3.11 degrees.
+Fix: the second inverter's pull-up is 5.5 um instead of 4 um. It moves every rising edge by
+the same amount, so the duty cycle rises to 48.9% at ss_cold while the error stays at
+2.90 degrees (49.0% and 1.90 degrees at tt, 49.2% and 2.36 degrees at ff_hot, extracted core,
+hand runs with signoff sim).

@@ -100,14 +100,14 @@ These are open in signoff/pending and in doc/failures.rst, with the runs behind 
 
 | Cell | File | Content |
 |---|---|---|
-| amalock_bias | xschem/amalock_bias.sch | EN_B, EN_LATE (EN delayed by an RC of about 2 ns), the buffer's tail bias from a resistor-fed diode, the ring bias, and the injection bias, which follows the ring bias only after a second delay of about 2 to 8 ns; both enables fall with EN |
+| amalock_bias | xschem/amalock_bias.sch | EN_B, EN_LATE (EN delayed by an RC of about 2 ns), the buffer's tail bias from a resistor-fed diode, the ring's header and footer gates switched by EN, and the injection bias, which follows them only after a second delay of about 2 to 8 ns; both enables fall with EN |
 | amalock_inbuf | xschem/amalock_inbuf.sch | nfet pair with res_high_po loads and a 1 mA tail |
 | amalock_ppf | xschem/amalock_ppf.sch | three RC stages of res_high_po and cap_mim_m3_1, poles at 0.70, 1.00 and 1.45 GHz |
-| amalock_injdrv | xschem/amalock_injdrv.sch | coupling cap, self-biased low-Vt inverter with a res_high_po feedback resistor and a shorting gate until EN_LATE, two half-size copies of that inverter, and a full-size copy that is coupled and self-biased in the same way and drives INJ after EN_LATE; with the input quiet INJ sits at its trip point |
-| amalock_ring | xschem/amalock_ring.sch | eight starved main inverters (node Rs from R(s+3)), eight cross-coupled inverters, push-pull injection on R0, R2, R4, R6 with matching dummies on the odd nodes, the reset devices, and a latch breaker that pulls R0 to R3 low (FIRE) when all even or all odd nodes sit low for about 2 ns |
-| amalock_bandcap | xschem/amalock_bandcap.sch | seven cap_mim_m3_1 units of 1.9 um on a ring node, in groups of 1, 2 and 4, each switched to VSS by an nfet |
-| amalock_outbuf | xschem/amalock_outbuf.sch | a first inverter of four times minimum area and a second one for the 20 fF load |
-| amalock_core | spice/amalock_core.spice, layout/amalock_core.tcl | drivers, ring and band banks with estimated core wiring (spice/wires_core.spice); drawn in Magic from the kit's device generators (doc/amalock_core_layout.png), and checked in signoff/core.toml against the core without the wiring estimate (DRC, LVS, and the match of its eight node and four INJ capacitances) |
+| amalock_injdrv | xschem/amalock_injdrv.sch | coupling cap, self-biased low-Vt inverter with a res_high_po feedback resistor and a shorting gate until EN_LATE, two half-size copies of that inverter, and a copy with a 4/3 inverter that is coupled and self-biased in the same way and drives INJ after EN_LATE; with the input quiet INJ sits at its trip point |
+| amalock_ring | xschem/amalock_ring.sch | eight main inverters with their own headers and footers (node Rs from R(s+3)), eight cross-coupled inverters of a sixth of their size, push-pull injection on R0, R2, R4, R6 with matching dummies on the odd nodes, the reset devices, and a latch breaker that pulls R0 to R3 low (FIRE) when all even or all odd nodes sit low for about 2 ns; sized for the drawn core's 21 fF of wiring per node |
+| amalock_bandcap | xschem/amalock_bandcap.sch | seven cap_mim_m3_1 units of 2.05 um on a ring node, in groups of 1, 2 and 4, each switched to VSS by an nfet; the bit-0 plate is a port for the benches' probe |
+| amalock_outbuf | xschem/amalock_outbuf.sch | a first inverter of four times minimum area and a second one for the 20 fF load, with a strong pull-up that centres the duty cycle |
+| amalock_core | spice/amalock_core.spice, layout/amalock_core.tcl | drivers, ring and band banks, drawn in Magic from the kit's device generators (doc/amalock_core_layout.png) and checked in signoff/core.toml (DRC, LVS, and the match of its eight node and four INJ capacitances); every chain bench simulates its extraction |
 | amalock | spice/amalock.spice | the top, with estimated wiring between blocks (spice/wires_top.spice) |
 
 The schematics in xschem/ are the sources and are edited in xschem, each device with the reason for its size beside it. The ring-alone band sweep and the choice of codes are recorded in doc/band_sweep.rst, the design failures met so far in doc/failures.rst, and the review findings with the runs that cover them in doc/design_review.rst.
@@ -122,7 +122,7 @@ You need the machine's ngspice, xschem, Magic, Netgen, KLayout, Tcl and the SKY1
 | `make test` | netlists, runs the measurement-script tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make layout` | draws the core with Magic into build/layout (.mag and GDS) |
 | `make layout-plot` | renders doc/amalock_core_layout.png from the core's GDS |
-| `make band` | the ring-alone band sweep at eleven conditions (about 15 min on 8 cores, not part of CI), recorded in doc/band_sweep.rst |
-| `make crossed` | each block's shortest bench at the crossed corners of process, supply, temperature and passives (about 14 min, three runs at once, not part of CI), recorded in doc/crossed_corners.rst |
+| `make band` | the ring-alone band sweep at eleven conditions with the drawn core's wiring (not part of CI), recorded in doc/band_sweep.rst |
+| `make crossed` | extracts the core, then runs each block's shortest bench at the crossed corners of process, supply, temperature and passives (not part of CI), recorded in doc/crossed_corners.rst |
 
 The benches in benches/ are plain ngspice decks. Figures of phase, drift, duty cycle, wake-up, start-up and current come from scripts/amalock_measure.tcl, which reads the waveforms each deck writes; its tests are in tests/ (`tclsh tests/all.tcl`).
