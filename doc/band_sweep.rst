@@ -66,22 +66,24 @@ three corners with 1.7 um units).
 Results
 -------
 
-The results below come from ``make band`` (88 runs, six at once, 11.9 min) on the ring with
-the latch breaker and band units of 1.9 um. Free-running frequency of PH0 and ring supply
-current, schematic, for the seven conditions:
+The results below come from ``make band`` (88 runs, two at once while other simulations
+shared the machine, 38.0 min) on the ring scaled for the drawn core, with band units of
+2.05 um and 21 fF of wiring per node from spice/wires_core.spice, the value of the drawn
+core's extraction. Free-running frequency of PH0 and ring supply current, schematic ring
+with the extracted wiring, for the seven conditions:
 
 ==== ============ ============ ============ ============ ============ ============ ============
 Code tt           ss_cold      ff_hot       tt_1v62      tt_1v98      tt_m40c      tt_85c
 ==== ============ ============ ============ ============ ============ ============ ============
-0    1.1827 GHz   0.9923 GHz   1.3391 GHz   1.0189 GHz   1.3214 GHz   1.3306 GHz   1.0795 GHz
-1    1.0760       0.8758       1.2452       0.9253       1.2039       1.2052       0.9855
-2    0.9870       0.7838       1.1637       0.8476       1.1056       1.1016       0.9066
-3    0.9117       0.7094       1.0923       0.7821       1.0222       1.0145       0.8395
-4    0.8472       0.6479       1.0293       0.7261       0.9506       0.9403       0.7818
-5    0.7913       0.5963       0.9733       0.6776       0.8884       0.8763       0.7315
-6    0.7423       0.5523       0.9231       0.6353       0.8340       0.8205       0.6873
-7    0.6991       0.5144       0.8779       0.5980       0.7858       0.7714       0.6483
-mA   1.49-1.51    0.99-1.02    2.07-2.09    1.12-1.14    1.88-1.90    1.58-1.60    1.43-1.45
+0    1.1101 GHz   0.9219 GHz   1.2699 GHz   0.9593 GHz   1.2371 GHz   1.2366 GHz   1.0217 GHz
+1    1.0287       0.8345       1.1969       0.8878       1.1477       1.1422       0.9493
+2    0.9583       0.7619       1.1317       0.8261       1.0701       1.0611       0.8863
+3    0.8968       0.7008       1.0733       0.7723       1.0023       0.9906       0.8311
+4    0.8427       0.6488       1.0205       0.7251       0.9425       0.9288       0.7823
+5    0.7947       0.6038       0.9727       0.6834       0.8893       0.8743       0.7389
+6    0.7519       0.5647       0.9292       0.6462       0.8418       0.8258       0.7000
+7    0.7134       0.5303       0.8894       0.6128       0.7991       0.7824       0.6650
+mA   1.98-1.99    1.33-1.34    2.77-2.78    1.50-1.51    2.49-2.50    2.09-2.11    1.91-1.92
 ==== ============ ============ ============ ============ ============ ============ ============
 
 Every run oscillated.
@@ -89,24 +91,26 @@ Every run oscillated.
 Spread and range
 ----------------
 
-The spread of the code-0 frequency over the seven conditions is 1.350:1 (ff_hot over
+The spread of the code-0 frequency over the seven conditions is 1.378:1 (ff_hot over
 ss_cold), within the 1.6:1 that the band allows. The band range C(7)/C(0), taken as
-f(0)/f(7), must be at least 1.1 times that spread, which is 1.485:
+f(0)/f(7), must be at least 1.1 times that spread, which is 1.515:
 
 ========== ========= ====================
 Condition  C(7)/C(0) Ratio to the spread
 ========== ========= ====================
-tt         1.692     1.254
-ss_cold    1.929     1.429
-ff_hot     1.525     1.130
-tt_1v62    1.704     1.263
-tt_1v98    1.682     1.246
-tt_m40c    1.725     1.278
-tt_85c     1.665     1.234
+tt         1.556     1.130
+ss_cold    1.738     1.262
+ff_hot     1.428     1.037
+tt_1v62    1.565     1.136
+tt_1v98    1.548     1.124
+tt_m40c    1.581     1.147
+tt_85c     1.536     1.115
 ========== ========= ====================
 
-ff_hot, the cap-low corner, has the least range. With units of 1.7 um it fell short
-(1.417 against the 1.1 times the spread that it needs), which is why the units are 1.9 um.
+ff_hot, the cap-low corner, has the least range and falls short (1.037 times the spread).
+Units of 2.25 um would reach it, but they break the MIM spacing rules in the drawn bank, and
+2.05 um is the largest unit that it holds (doc/failures.rst, Scaled ring does not fit the
+drawn stage). The shortfall is open in signoff/pending.
 
 Choosing the code
 -----------------
@@ -120,33 +124,35 @@ kelvin, and P is 1.9 at typical process, 0.5 at the slow corner and 4.4 at the f
 spice/band_table.spice applies the same rule to the benches' corner parameter (skew),
 supply and temperature. The supply term comes from tt_1v62 and tt_1v98, the temperature
 term from tt_m40c and tt_85c, the product term from the four corners of supply and
-temperature at typical process, and P from each corner's own run. The rule gives these
-codes:
+temperature at typical process, and P from each corner's own run of the sweep before the
+ring was scaled. Fitted again to the sweep above (codes for 0.98 GHz, where the split is
+smallest in the chain), the terms come out within 0.1 code of these, so the rule was kept.
+On the present ring it gives these codes:
 
 ============= ==== ========== =========
 Condition     Code Frequency  Detuning
 ============= ==== ========== =========
-tt            2    0.9870 GHz -1.3%
-ss_cold       0    0.9923 GHz -0.8%
-ff_hot        5    0.9733 GHz -2.7%
-tt_1v62       0    1.0189 GHz +1.9%
-tt_1v98       3    1.0222 GHz +2.2%
-tt_m40c       3    1.0145 GHz +1.5%
-tt_85c        1    0.9855 GHz -1.4%
-tt_1v62_m40c  1    1.0272 GHz +2.7%
-tt_1v62_85c   0    0.9364 GHz -6.4%
-tt_1v98_m40c  5    0.9869 GHz -1.3%
-tt_1v98_85c   2    1.0124 GHz +1.2%
+tt            2    0.9583 GHz -4.2%
+ss_cold       0    0.9219 GHz -7.8%
+ff_hot        5    0.9727 GHz -2.7%
+tt_1v62       0    0.9593 GHz -4.1%
+tt_1v98       3    1.0023 GHz +0.2%
+tt_m40c       3    0.9906 GHz -0.9%
+tt_85c        1    0.9493 GHz -5.1%
+tt_1v62_m40c  1    0.9775 GHz -2.2%
+tt_1v62_85c   0    0.8888 GHz -11.1%
+tt_1v98_m40c  5    0.9814 GHz -1.9%
+tt_1v98_85c   2    0.9869 GHz -1.3%
 ============= ==== ========== =========
 
-Each condition takes the code whose frequency is closest to 1.0 GHz. At ff_hot codes 4
-(+2.9%) and 5 (-2.7%) are nearly equally close, and the rule takes 5. Every condition lies within
-4% of 1.0 GHz except tt_1v62_85c, where even code 0 runs 6.4% slow: at 1.62 V and 85 C the
-band does not reach f_set. That condition is one of the four that the row
-phase_error_conditions checks in signoff/amalock.toml.
+The ring alone now runs slow at four conditions with the rule's code: ss_cold, tt_1v62 and
+tt_1v62_85c are at code 0 already, and tt and tt_85c are one code short of the nearer
+frequency (code 1 gives +2.9% and +2.2%). The chain on the extracted core runs faster than
+this ring-alone model of it (at tt, code 2, its even/odd split of +3.4 degrees belongs to a
+ring a few percent fast), so the rule is kept for the chain and its phase rows, and the
+slow conditions are open in signoff/pending. ss_cold at 7.8% below f_set is the cause of the
+slow wake-up there.
 
 The table of the four corners of supply and temperature is in build/band/table.csv after
-``make band``. Over all eleven conditions the code-0 spread is 1.590:1 (tt_1v98_m40c over
-tt_1v62_85c), for which C(7)/C(0) would have to reach 1.75; the band was sized for the seven
-conditions above. An earlier sweep without the kit's compatibility mode (doc/failures.rst, Split sweep outside signoff disagrees with the phase bench)
-gave the same codes, with frequencies within 0.2%.
+``make band``. Over all eleven conditions the code-0 spread is 1.553:1 (tt_1v98_m40c over
+tt_1v62_85c); the band was sized for the seven conditions above.
