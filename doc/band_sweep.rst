@@ -125,9 +125,11 @@ spice/band_table.spice applies the same rule to the benches' corner parameter (s
 supply and temperature. The supply term comes from tt_1v62 and tt_1v98, the temperature
 term from tt_m40c and tt_85c, the product term from the four corners of supply and
 temperature at typical process, and P from each corner's own run of the sweep before the
-ring was scaled. Fitted again to the sweep above (codes for 0.98 GHz, where the split is
-smallest in the chain), the terms come out within 0.1 code of these, so the rule was kept.
-On the present ring it gives these codes:
+ring was scaled. Fitted again to the sweep above, for a free-running frequency of 0.98 GHz
+(where the chain's split is smallest), the terms become P = 1.7, 0.0 and 4.4 with
+10.1 dV - 0.021 dT - 0.014 dV dT. That fit gives the same codes at the three corners, so the
+rule and spice/band_table.spice were kept; refitting them is open with the slow conditions
+below. On the present ring the rule gives these codes:
 
 ============= ==== ========== =========
 Condition     Code Frequency  Detuning
