@@ -10,6 +10,12 @@ spread. These runs put each block's shortest bench once at each of those crossin
 are outside CI and gate nothing. Every figure comes from the schematic: the leaf-cell
 netlists with the estimated wiring of the core and the top level.
 
+The figures below belong to the design before the ring was scaled for the drawn core, its
+headers switched by EN and the core redrawn (commit 0f0aed0). Since then ``make crossed``
+extracts the core and runs the chain benches on the extraction, as signoff does. A run on
+the present design was started and stopped unfinished for lack of time, so none of its
+figures are recorded here.
+
 Conditions
 ----------
 

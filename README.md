@@ -79,12 +79,12 @@ The core layout (doc/amalock_core_layout.png, 49,551 um2) turns the four stage p
 
 These are open in signoff/pending and in doc/failures.rst, with the runs behind them.
 
-- The core is drawn and passes DRC, LVS and the capacitance-match rows (signoff/core.toml), but every chain row still runs on the schematic core with the estimated wiring of spice/wires_core.spice. Each drawn ring node now carries about 19 fF of wiring against the 6 fF estimate. A hand run of the phase bench on the previous layout's extracted core, with about 48 fF per node, locked far off frequency at tt (error 10.3 degrees, split -20 degrees), and the present layout has not been run. The phase bench's plate and breaker probes also do not resolve in the flat extracted netlist.
-- The drivers' INJ duty cycle is 46.8 to 47.6% at ss_cold, against 50 +- 1%.
-- The even/odd split is +3.1 degrees at tt and +2.4 degrees at ff_hot, against 1 degree. The phase error still meets 3 degrees at the three corners, but at tt, 1.98 V and 85 C it reaches 3.18 degrees.
-- The band covers the three corners and typical process over the supply and temperature range, except 1.62 V and 85 C, where code 0 runs 6.4% slow (doc/band_sweep.rst). The ring is faster cold than hot, so the slow process at 85 C and the fast process at -40 C fall outside the band (17.1% slow and 6.1% fast in ring-alone review runs). These two conditions are not checked by any row.
-- On the drawn core the latch breaker's sense and reset nets carry 16.5 to 20.1 fF of wiring, against a few fF in the schematic figures. The firing delay of about 31 ns at tt came from review runs on the previous layout, whose nets carried 60 to 97 fF, and has not been measured again.
-- In a phase run at tt, 1.62 V, -40 C with code 2, made before the band rule had its supply-temperature term, the ring fell into a latch state during the lock transient and the breaker restarted it (breaker_fires = 1). The injection can therefore still push the ring toward a latch state while it locks.
+- At ss_cold the ring runs about 8% below f_set at code 0 (ring alone with the drawn wiring, doc/band_sweep.rst), because the starving devices that would win the speed back do not fit the drawn stage. The lock there pulls in slowly: wake-up takes 35 to 59 ns against 30 ns, and the phase error (2.90 degrees) and drift (0.68 degrees) sit near their limits.
+- The band range f(0)/f(7) at ff_hot is 1.04 times the code-0 spread, against 1.1 times, because 2.05 um units are the largest that the drawn bank holds. With the present rule, tt at 1.62 V runs 4.1% and tt at 1.62 V and 85 C 11.1% below f_set (ring alone).
+- The even/odd split is -5.2 degrees at ss_cold, +3.4 degrees at tt and +4.6 degrees at ff_hot, against 1 degree. It follows the detuning at about 1.4 degrees per percent, and the band steps are 6 to 9%.
+- The ring is faster cold than hot, so the slow process at 85 C and the fast process at -40 C fall outside the band. The crossed-corner runs of doc/crossed_corners.rst were made on the design before the ring was scaled, the bias switched and the core redrawn, and have not been repeated on the present design.
+- The latch breaker fired once in the lock run at tt and 1.08 GHz, during the lock transient; the chain locked (drift 0.02 degrees).
+- Wide node drains in the drawn core carry metal1 over only the middle 30% of their contacts, which the capacitance-only extraction does not charge for in resistance.
 
 ## Ports
 
