@@ -12,68 +12,23 @@ EN -------> bias ----(EN_B, EN_LATE, ring and injection bias)------------+  band
 
 ## Results
 
-The table is signoff's spec/table.md from the CI run (`bash .ci/run`, which calls `make test`) on a clean clone of commit 2cdc30e, with an empty HOME, on 8 cores in 21.4 min. The same procedure on commit 4ab1de2, which changed only documents and the sweep scripts, took 24.4 min and gave the identical table. Every chain figure comes from the schematic: the leaf-cell netlists with junction areas and the estimated wire loads of spice/wires_core.spice and spice/wires_top.spice. No chain figure comes from the extracted layout, although some rows name the extracted core as their final form (see Known limitations). A row marked not measured gave no figure, and the reason is in signoff/pending.
+The chain now simulates the drawn core's extraction. The figures below come from runs of the CI's decks on the extracted core with `signoff sim` and from an interrupted `signoff run` on commit 0f44007 (every phase, mismatch, lock, wake-up, power-down, stability and start-up run finished; the pulse, condition and fault runs did not). A CI run on a clean clone of that commit was started, and its verdict is not recorded here. The earlier schematic table (CI on commit 2cdc30e) no longer describes the design and was removed.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Locked: drift of every output against the input, last 32 cycles, typical corner | at most 1 | 0.038774 | deg | tt | 0.038774 | 0.038774 | met on the schematic |
-| Locked: drift of every output against the input, last 32 cycles | at most 1 | 0.09034 | deg | ss_cold | 0.011447 | 0.09034 | met on the schematic |
-| Phase error of every output against a fitted 45-degree grid at 1.0 GHz, corner's band code, extracted core | at most 3 | 2.1831 | deg | tt | 0.72281 | 2.1831 | met on the schematic |
-| Phase error of every output with mismatch, 10 fixed-seed samples, extracted core | at most 6 | 3.9646 | deg | tt sample 6 | 1.406 | 3.9646 | met on the schematic |
-| Duty cycle of each output | at least 47, at most 53 | 47.235 | % | ss_cold | 47.235 | 49.392 | met on the schematic |
-| Locked at 0.92 and 1.08 GHz with the corner's band code: drift against the input, last 32 cycles | at most 1 | 0.048671 | deg | ss_cold fin=920000000.0 | 0.0095598 | 0.048671 | met on the schematic |
-| Wake-up from EN to all phases within 5 degrees of final, EN at eight offsets within one input period, extracted core | at most 30 | 21.484 | ns | ss_cold en_offset=8.75e-10 | 9.1415 | 21.484 | met on the schematic |
-| Wake-up from EN to all phases within 5 degrees of final, EN at eight offsets within one input period, stretch | at most 15 | 21.484 | ns | ss_cold en_offset=8.75e-10 | 9.1415 | 21.484 | missed on the schematic (stretch) |
-| Supply current at 1.0 GHz, locked, typical, 1.8 V, 27 C | at most 5 | 4.1821 | mA | tt | 4.1821 | 4.1821 | met on the schematic |
-| Analog supply current with EN low, fast, 1.98 V, 85 C | at most 5 | 1.7307 | uA | ff_hot | 1.7307 | 1.7307 | met on the schematic |
-| Period jitter, an estimate from .noise of buffer and ring-node noise divided by the slew | at most 1 | 0.58319 | ps | tt | 0.38877 | 0.58319 | met on the schematic (stretch) |
-| Phase margin of the self-bias feedback loop of an injection driver | at least 45 | 67.625 | deg | tt | 67.625 | 108.94 | met on the schematic |
-| Start-up of the ring from its even-low latch state (R0, R2, R4, R6 low), input quiet: EN to the third full-swing rising edge of PH0 | at most 10 | 9.9338 | ns | ss_cold | 7.3974 | 9.9338 | met on the schematic |
-| Start-up of the self-biased injection drivers: EN to every driver input within 10 mV of its final bias, input clock quiet | at most 10 | 7.6798 | ns | ss_cold | 1.8659 | 7.6798 | met on the schematic |
-| Model against transistors: largest difference of any output's fitted phase error | at most 1 |  | deg |  |  |  | not measured |
-| EN to READY, whole chain with the sequencer, sysclk edge 0.5 ns and 9.5 ns after EN | at most 60 |  | ns |  |  |  | not measured |
-| READY time less wake-up time, whole chain with the sequencer, sysclk edge 0.5 ns and 9.5 ns after EN | at least 0 |  | ns |  |  |  | not measured |
-| Self-checking bench of the READY sequencer around the model, failures | at most 0 |  |  |  |  |  | not measured |
-| Reset test of the READY sequencer in Icarus Verilog, unknown output values after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations of the sequencer after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Phase error at typical process at both supply ends and both temperature ends, each condition's own band code | at most 3 | 3.1794 | deg | tt temp=85 vdd=1.98 | 1.1907 | 3.1794 | missed on the schematic |
-| Wake-up after EN is held low for 3 ns and for 10 ns while locked: all phases within 5 degrees of final | at most 30 | 16.2 | ns | ss_cold pulse_width=1e-08 | 7.2671 | 16.2 | met on the schematic |
-| Duty cycle of each injection driver's INJ into its injection stack, full chain | at least 49, at most 51 | 46.814 | % | ss_cold | 46.814 | 50.16 | missed on the schematic |
-| Even outputs' mean deviation from the fitted grid less the odd outputs', corner's band code | at least -1, at most 1 | 3.0623 | deg | tt | -0.77455 | 3.0623 | missed on the schematic |
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Phase error (deg) | at most 3 | 1.90 | 2.90 | 2.36 | extracted |
+| Even/odd split (deg) | -1 to +1 | +3.40 | -5.21 | +4.60 | extracted |
+| Drift, locked (deg) | at most 1 | 0.086 | 0.68 | 0.017 | extracted |
+| Duty cycle (%) | 47 to 53 | 49.0 to 49.7 | 48.9 to 51.4 | 49.2 to 49.4 | extracted |
+| INJ duty cycle (%) | 49 to 51 | 50.9 to 51.0 | 49.2 to 49.3 | 50.6 to 50.7 | extracted |
+| Supply current (mA) | at most 5 | 4.75 | | | extracted |
+| Wake-up over eight EN offsets (ns) | at most 30 | 22.9 to 23.1 | 35.0 to 58.7 | not recorded | extracted |
+| Lock drift at 0.92 and 1.08 GHz (deg) | at most 1 | 0.022 | 0.14 | 0.007 | extracted |
+| Power-down current (uA) | at most 5 | | | 2.20 | extracted |
+| Phase error with mismatch, worst of 10 (deg) | at most 6 | 4.77 | | | extracted |
+| Driver loop phase margin (deg) | at least 45 | 64.7, 94.7 | | | schematic driver |
 
-The drawn core's own configuration (signoff/core.toml) passed in the same run: DRC in KLayout and Magic, LVS against the core without its wiring estimate, extraction, the planted layout fault, and these rows on the extracted layout:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Spread of the eight ring nodes' extracted capacitance, largest deviation from their mean | at most 1 | 0.4959 | % | tt | 0.4959 | 0.4959 | met |
-| Spread of the four INJ nets' extracted capacitance, largest deviation from their mean | at most 1 | 0.3116 | % | tt | 0.3116 | 0.3116 | met |
-
-Further figures from the same run, all schematic:
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Band code | 2 | 0 | 5 |
-| Phase error (deg) | 2.18 | 0.72 | 1.41 |
-| Even/odd split (deg) | +3.06 | -0.77 | +2.42 |
-| INJ duty cycle (%) | 49.8 to 50.2 | 46.8 to 47.6 | 49.9 |
-| Latch breaker firings in the phase and lock runs | 0 | 0 | 0 |
-| Start-up from a latch state (ns) | 8.37 | 9.93 | 7.40 |
-| Wake-up over eight EN offsets (ns) | 11.1 to 13.7 | 20.4 to 21.5 | 9.1 to 10.9 |
-| Wake-up after 3 ns and 10 ns EN-low pulses (ns) | 8.6, 10.6 | 13.7, 16.2 | 7.3, 8.7 |
-| Driver loop phase margin, first and INJ stage (deg) | 94.7, 67.6 | 87.1, 108.9 | 99.1, 98.1 |
-
-At typical process the phase error is 2.76 degrees at 1.62 V and -40 C (code 1), 1.19 degrees at 1.62 V and 85 C (code 0), 2.67 degrees at 1.98 V and -40 C (code 5) and 3.18 degrees at 1.98 V and 85 C (code 2). The latch breaker fired in none of the run's 17 phase runs and 6 lock runs.
-
-The mismatch row's ten samples at tt give each output's deviation from the fitted grid as below, computed from the phases that the same run printed for each sample. The sigma per output is over its 0.8 degree budget at six of the eight outputs.
-
-| Output | PH0 | PH1 | PH2 | PH3 | PH4 | PH5 | PH6 | PH7 |
-|---|---|---|---|---|---|---|---|---|
-| Mean deviation (deg) | 1.11 | -1.80 | 1.87 | -1.23 | 1.06 | -1.74 | 2.11 | -1.38 |
-| Sigma (deg) | 1.09 | 0.86 | 1.31 | 1.20 | 0.67 | 0.87 | 1.03 | 0.98 |
-
-The core layout (doc/amalock_core_layout.png, 49,551 um2) turns the four stage pairs a quarter each about the centre and gathers the node devices of every stage at its pair's inner end, so the eight node clusters form a small ring round the latch breaker. Each band bank sits beside its cluster, the starving devices lie outboard, and a driver sits over each injected stage. In the flat extraction of signoff/core.toml each ring node carries 19.0 to 19.1 fF of wiring, and the breaker's sense and reset nets 16.5 to 20.1 fF. The one extracted phase run at tt (2 min 19 s of CPU, error 10.3 degrees) was made on the previous layout, whose nodes carried about 48 fF, and has not been repeated (Known limitations).
+The latch breaker fired once, in the lock run at tt and 1.08 GHz, and in none of the phase runs. At ss_cold the start-up bench gave a ring start of 8.0 ns before the output buffer change (hand run, extracted). The core's own configuration (signoff/core.toml) passes DRC, LVS, extraction and the match rows, and its planted layout fault is caught. In its extraction every ring node carries 20.8 fF of wiring (spread under 1%), every INJ net 12.4 fF, and the core covers 54,103 um2 (doc/amalock_core_layout.png). One extracted phase run at tt took 3 min 10 s of CPU on a shared machine.
 
 ## Known limitations
 
