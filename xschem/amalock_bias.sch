@@ -44,7 +44,7 @@ C {lab_pin.sym} 920 370 0 1 {name=l16 lab=PBIAS_RING}
 C {lab_pin.sym} 880 400 0 1 {name=l17 lab=EN}
 C {lab_pin.sym} 920 430 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 920 400 0 1 {name=l19 lab=VSS}
-T {ring headers on: 2.7 pF of gates down within about 1 ns at ss_cold} 960 355 0 0 0.2 0.2 {}
+T {ring headers on: about 2 pF of gates down within about 1 ns at ss_cold} 960 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MP3 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 1 {name=l24 lab=NBIAS_RING}
 C {lab_pin.sym} 1280 0 0 1 {name=l25 lab=EN_B}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1720 30 0 1 {name=l36 lab=PBIAS_RING}
 C {lab_pin.sym} 1680 0 0 1 {name=l37 lab=EN}
 C {lab_pin.sym} 1720 -30 0 1 {name=l38 lab=VDD}
 C {lab_pin.sym} 1720 0 0 1 {name=l39 lab=VDD}
-T {ring off fast: 2.7 pF of header gates up before RST pulls the nodes} 1760 -45 0 0 0.2 0.2 {}
+T {ring off fast: about 2 pF of header gates up before RST pulls the nodes} 1760 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=MG1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 370 0 1 {name=l40 lab=NBIAS_INJ}
 C {lab_pin.sym} 2180 400 0 1 {name=l41 lab=EN_INJ}
