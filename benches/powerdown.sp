@@ -30,8 +30,6 @@ xload5 ph5 0 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
 xload6 ph6 0 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
 xload7 ph7 0 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
 
-* KLU gives the same waveforms as the default solver, faster
-.options klu
 .tran 2p 20n 0 10p
 .control
 set wr_singlescale

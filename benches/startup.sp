@@ -47,8 +47,6 @@ xload7_high ph7_high 0 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
 .ic v(xlow.r0)=0 v(xlow.r1)={vdd} v(xlow.r2)=0 v(xlow.r3)={vdd} v(xlow.r4)=0 v(xlow.r5)={vdd} v(xlow.r6)=0 v(xlow.r7)={vdd}
 .ic v(xhigh.r0)={vdd} v(xhigh.r1)=0 v(xhigh.r2)={vdd} v(xhigh.r3)=0 v(xhigh.r4)={vdd} v(xhigh.r5)=0 v(xhigh.r6)={vdd} v(xhigh.r7)=0
 
-* KLU gives the same waveforms as the default solver, faster
-.options klu
 .tran 2p 25n 0 10p
 .control
 set wr_singlescale

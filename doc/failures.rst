@@ -471,3 +471,14 @@ Fix: the second inverter's pull-up is 5.5 um instead of 4 um. It moves every ris
 the same amount, so the duty cycle rises to 48.9% at ss_cold while the error stays at
 2.90 degrees (49.0% and 1.90 degrees at tt, 49.2% and 2.36 degrees at ff_hot, extracted core,
 hand runs with signoff sim).
+
+KLU solver aborts a wake-up run at its last step
+------------------------------------------------
+Tried, to cut the run time of the full-chain benches: ``.options klu`` with a 10 ps step
+limit. At tt the phase bench gave the same waveforms as the default solver in 84% of the time,
+but the wake-up bench at ss_cold (EN offset 0.875 ns, extracted core) stopped at 80 ns with
+"Timestep too small" on the injection enable of the bias cell after writing every sample,
+and ngspice marked the run aborted. The same deck with the default solver ran clean.
+Fix: the default solver stays. The benches keep only the 10 ps step limit (5 ps before),
+which moves the fitted phases at tt by 0.02 degrees (error 1.878 against 1.897 degrees,
+split 3.364 against 3.399 degrees, hand runs of the CI deck) at about 60% of the run time.
