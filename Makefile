@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout layout-plot sim test unit signoff band crossed clean
+.PHONY: all netlist layout layout-plot sim test unit signoff band crossed plots plots-model plots-ready clean
 
 all: netlist
 
@@ -54,6 +54,21 @@ band: netlist
 crossed: netlist layout
 	signoff extract signoff/core.toml amalock_core
 	tclsh scripts/crossed_corners.tcl
+
+# Datasheet plots from transistor runs on the extracted core, with gnuplot (not part of CI)
+plots: netlist layout
+	tclsh scripts/plots.tcl
+
+# Plots of the model's frequency sweep and of READY, whose parts are not built yet
+plots-model:
+	@test -f model/amalock_model.sv || { echo "plots-model: model/amalock_model.sv is missing, so there is no model to sweep"; exit 1; }
+	@grep -q '^model-sweep:' Makefile || { echo "plots-model: the Makefile has no target model-sweep for the model's frequency sweep"; exit 1; }
+	@echo "plots-model: scripts/plots.tcl does not read the model sweep yet"; exit 1
+
+plots-ready:
+	@test -f rtl/amalock_ready.sv || { echo "plots-ready: rtl/amalock_ready.sv is missing, so there is no READY to plot"; exit 1; }
+	@test -f benches/ready.sp || { echo "plots-ready: benches/ready.sp is missing, so there is no run of READY against wake-up"; exit 1; }
+	@echo "plots-ready: scripts/plots.tcl does not read the ready bench yet"; exit 1
 
 unit:
 	tclsh tests/all.tcl
