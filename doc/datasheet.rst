@@ -1,0 +1,251 @@
+Amalock datasheet
+=================
+
+Amalock is an eight-phase clock generator, an analog hard macro in SKY130 for the receive path
+of a burst-mode optical-link chip. You feed it a 1.0 GHz differential clock, and it gives you
+eight phases 45 degrees apart with no phase trim. A resistor-loaded differential pair squares
+up the input, and a three-stage RC polyphase filter splits it into rough quadrature. Four
+AC-coupled, self-biased inverter drivers inject those four phases into two opposite stages of a
+four-stage differential ring. The ring's symmetry places its four uninjected nodes halfway
+between the injected ones, so all eight outputs land on the 45-degree grid even where the
+filter's phases are a few degrees off. Inverter buffers carry the ring nodes to the outputs. A
+3-bit band code centres the ring near 1.0 GHz at each condition, and EN powers the macro down
+between bursts. A small logic block (amalock_ready) raises READY once the phases have had time
+to lock.
+
+::
+
+                NBIAS              Q0,Q90,Q180,Q270       INJ0,2,4,6           R0..R7
+    CKP,CKN -> inbuf -> BP,BN -> ppf ---------------> injdrv x4 ---------> ring ----------> outbuf x8 -> PH0..PH7
+                 ^                                      ^                  ^  ^
+    EN -------> bias ---(EN_B, EN_LATE, ring and injection bias)-----------+  bandcap x8 <- BAND[2:0]
+                        core = injdrv x4 + ring + bandcap x8 (drawn in Magic)
+    CLK_SYS, RST_N, EN -> amalock_ready (SystemVerilog, sky130_fd_sc_hd) -> READY
+
+Pins
+----
+
+The analog macro (amalock):
+
+========= ========= ================================================================
+Pin       Direction Function
+========= ========= ================================================================
+VDD, VSS  supply    1.62 to 1.98 V, ground
+CKP, CKN  input     1.0 GHz differential clock, DC-coupled
+EN        input     CMOS level, high runs the macro, low powers it down
+BAND[2:0] input     static band code, BAND[0] switches 1 capacitor unit onto every
+                    ring node, BAND[1] 2 units and BAND[2] 4 units
+PH0..PH7  output    PHk lags PH0 by 45k degrees
+========= ========= ================================================================
+
+The READY sequencer (amalock_ready):
+
+========= ========= ================================================================
+Pin       Direction Function
+========= ========= ================================================================
+CLK_SYS   input     100 MHz system clock
+RST_N     input     active-low reset
+EN        input     the macro's EN, synchronized inside the sequencer
+READY     output    high once all phases are locked, low as soon as EN falls
+========= ========= ================================================================
+
+Operating conditions
+--------------------
+
+=========================== ==================================================
+Condition                   Value
+=========================== ==================================================
+Supply (VDD)                1.62 to 1.98 V
+Temperature                 -40 to 85 C
+Input frequency             1.0 GHz, lock shown at 0.92 and 1.08 GHz
+Input common mode           VDD - 0.3 V
+Input swing                 0.4 V peak-to-peak per side
+Input source                100 ohm differential (50 ohm per side)
+Output load                 20 fF per output (sampler input)
+EN edge                     CMOS, 100 ps, through 1 kohm in the benches
+=========================== ==================================================
+
+The results below are given at three corners:
+
+======= ======= ======= =========== ======================== =========
+Corner  Process VDD     Temperature Resistors and capacitors Band code
+======= ======= ======= =========== ======================== =========
+tt      tt      1.8 V   27 C        nominal                  2
+ss_cold ss      1.62 V  -40 C       high                     0
+ff_hot  ff      1.98 V  85 C        low                      5
+======= ======= ======= =========== ======================== =========
+
+SKY130 inverters are slower cold than hot at these supplies, so ss_cold is the slowest ring and
+ff_hot the fastest.
+
+Band code
+---------
+
+The band code sets the ring's free-running frequency, and you must set it for the process,
+supply and temperature at which the chip runs. Compute
+
+    code = round(P + 8.6 dV - 0.019 dT - 0.025 dV dT)
+
+and limit it to 0 to 7. Here dV is VDD - 1.8 V in volts, dT is the temperature less 27 C in
+kelvin, and P is 1.9 at typical process, 0.5 at the slow corner and 4.4 at the fast corner.
+Round halves up. The testbenches apply the same rule (spice/band_table.spice). The rule comes
+from the ring-alone band sweep (Ring-alone band sweep, Choosing the code), and it gives these
+codes:
+
+============= ====== ============ ==== ============================
+Process       VDD    Temperature  Code Ring alone, free-running
+============= ====== ============ ==== ============================
+tt            1.8 V  27 C         2    0.958 GHz (-4.2%)
+ss            1.62 V -40 C        0    0.922 GHz (-7.8%)
+ff            1.98 V 85 C         5    0.973 GHz (-2.7%)
+tt            1.62 V 27 C         0    0.959 GHz (-4.1%)
+tt            1.98 V 27 C         3    1.002 GHz (+0.2%)
+tt            1.8 V  -40 C        3    0.991 GHz (-0.9%)
+tt            1.8 V  85 C         1    0.949 GHz (-5.1%)
+tt            1.62 V -40 C        1    0.978 GHz (-2.2%)
+tt            1.62 V 85 C         0    0.889 GHz (-11.1%)
+tt            1.98 V -40 C        5    0.981 GHz (-1.9%)
+tt            1.98 V 85 C         2    0.987 GHz (-1.3%)
+============= ====== ============ ==== ============================
+
+The frequencies are from the schematic ring with the drawn core's wiring and its injection off.
+The band should hold every condition within 4% of 1.0 GHz, and five conditions run slower than
+that in the ring alone (see What was not met or not run). The full chain on the extracted core
+runs a few percent faster than the ring alone, because its even/odd split at tt belongs to a
+ring that runs fast, so the rule is kept for the chain. BAND[2:0] is a static input. Every
+bench holds it constant, so a change of code while EN is high has not been simulated. Change it
+while EN is low.
+
+Results
+-------
+
+The figures come from the CI run (``bash .ci/run``) on a clean clone of commit 0f44007, which
+ended SIGNOFF OPEN for amalock with every failure on the list of open items. Every bench of the
+full chain simulates the extracted core (drivers, ring and band banks, capacitance only) with
+the bias, input buffer, polyphase filter and output buffers as schematics. Each bench is named
+in the table. The CI run of the final design will refresh these figures.
+
+================================ =========== ============ ============ ============ ========= =================
+Figure                           Limit       tt           ss_cold      ff_hot       Source    Bench
+================================ =========== ============ ============ ============ ========= =================
+Phase error (deg)                at most 3   1.90         2.90         2.36         extracted phase
+Even/odd split (deg)             -1 to +1    +3.40        -5.21        +4.60        extracted phase
+Drift when locked (deg)          at most 1   0.086        0.68         0.017        extracted phase
+Duty cycle (%)                   47 to 53    49.0 to 49.7 48.9 to 51.4 49.2 to 49.4 extracted phase
+INJ duty cycle (%)               49 to 51    50.9 to 51.0 49.2 to 49.3 50.6 to 50.7 extracted phase
+Supply current (mA)              at most 5   4.75                                   extracted phase
+Wake-up, eight EN offsets (ns)   at most 30  22.9 to 23.1 35.0 to 58.7 from 14.5    extracted wakeup
+Drift at 0.92 and 1.08 GHz (deg) at most 1   0.022        0.14         0.007        extracted lock
+Power-down current (uA)          at most 5                             2.20         extracted powerdown
+Phase error, mismatch (deg)      at most 6   4.77                                   extracted phase, 10 samples
+Driver loop phase margin (deg)   at least 45 64.7, 94.7                             schematic stability
+================================ =========== ============ ============ ============ ========= =================
+
+The same run gave a phase error of 1.53 to 3.11 degrees at typical process over the four
+combinations of 1.62 V, 1.98 V, -40 C and 85 C, each with its own code (phase bench), and a
+wake-up of 14.5 to 32.7 ns after EN was held low for 3 ns and for 10 ns while locked (pulse
+bench, 32.7 ns at ss_cold). The two driver margins belong to the driver's two self-bias loops
+(its first inverter and its INJ stage), simulated on the schematic injdrv. The start-up rows
+(ring and drivers, at most 10 ns each) passed in the run, and their figures are not recorded
+here. The latch breaker fired once, in the lock run at tt and 1.08 GHz, and in none of the
+phase runs.
+
+Power-down, wake-up and READY
+-----------------------------
+
+With EN low, the input buffer's tail, the drivers and the ring are off and no DC path is left
+open. The ring is held at R0 to R3 low and R4 to R7 high, so PH0 to PH3 sit low and PH4 to PH7
+sit high. ff_hot is the leakage corner, so the power-down current is given there.
+
+When EN rises, the bias and the ring are released at once. EN_LATE, EN delayed by an RC of
+about 2 ns, then opens the drivers' shorting gates, and the injection bias follows after a
+second delay of about 2 to 8 ns, so the ring never sees a railed injection. Wake-up is timed
+from EN's 50% point to the last instant that any output's phase differs from its final value by
+more than 5 degrees, with EN at eight offsets within one input period. EN may fall at any
+moment and stay low for any time. A low pulse of a few nanoseconds leaves the macro waking up
+again, never latched (pulse bench).
+
+The READY sequencer synchronizes EN to CLK_SYS in two flops and counts LOCK_CYCLES = 3 cycles
+before it sets READY. Its synchronizer and counter are cleared asynchronously while EN is low,
+so READY falls within one gate delay of EN. READY rises 40 to 51 ns after EN, depending on
+where EN falls in the CLK_SYS period.
+
+Note that READY is timed by its count, not by the phases. It rises after any wake-up that meets
+the 30 ns limit, with 10 ns to spare, but the wake-up at ss_cold (see Results) can end after
+READY has risen. The figures of READY from the full chain with the sequencer (ready bench) and
+the sequencer's own bench and flow are not yet in the results table.
+
+Layout
+------
+
+The core (four injection drivers, the ring and eight band banks) is drawn in Magic from the
+kit's device generators and covers 232.6 um by 232.6 um (54,103 um2). The four stage pairs sit
+round a square with equal pitch, and each driver sits by its injected stage pair. In the CI run
+the core passed DRC, LVS and the match of its extracted capacitances, which give every ring
+node 20.8 fF of wiring (spread under 1%) and every INJ net 12.4 fF. The bias, input buffer,
+polyphase filter and output buffers are not drawn.
+
+.. figure:: amalock_core_layout.png
+   :width: 400
+
+   Core layout, rendered from build/layout/amalock_core.gds by ``make layout-plot``.
+
+Plots
+-----
+
+The plots below are written by ``make plots`` (scripts/plots.tcl, with gnuplot from Debian's
+gnuplot-nox). It runs each bench at one corner through ``signoff sim`` with no mismatch
+samples, in build/plots/, on the extracted core, and draws the waveforms and figures that the
+benches write. Each plot names its bench, corner and commit. The plots here come from
+``make plots`` on commit bb53599 (four runs, two at a time, 3.7 min). These runs use a 10 ps
+step limit and the KLU solver, which came after the CI run above, so their figures differ
+slightly from the results table (phase error 1.88, 2.92 and 2.35 degrees at tt, ss_cold and
+ff_hot).
+
+.. figure:: amalock_phases_tt.png
+
+   The eight outputs and the input difference over the last 3 ns of the phase bench at tt.
+
+.. figure:: amalock_wakeup_tt.png
+
+   Wake-up from EN at tt (wakeup bench, EN offset 0). Each point is one output's phase in one
+   input cycle against its mean over the last 8 cycles. wake_ns is the last instant that any
+   output is more than 5 degrees off.
+
+.. figure:: amalock_phase_error.png
+
+   Deviation of each output from the fitted 45-degree grid (phase bench) at the three
+   corners, from the phases that scripts/amalock_measure.tcl prints. The phase error is the
+   largest deviation, and the split is the even outputs' mean deviation less the odd
+   outputs'.
+
+Two more plots are planned, phase error against input frequency from the real-number model
+(``make plots-model``) and READY against wake-up from the ready bench (``make plots-ready``).
+Both targets fail with a message until the model and the sequencer are built.
+
+What was not met or not run
+---------------------------
+
+These items are open in signoff/pending and in Design failures, with the runs behind them.
+
+- At ss_cold the ring runs about 8% below 1.0 GHz at code 0 (ring alone with the drawn wiring),
+  because the starving devices that would win the speed back do not fit the drawn stage. The
+  lock there pulls in slowly, and wake-up misses its limit of 30 ns.
+- The even/odd split misses its limit of 1 degree at all three corners. It follows the ring's
+  detuning at about 1.4 degrees per percent, and the band steps are 6 to 9%.
+- The phase error at tt, 1.98 V and -40 C is over 3 degrees (3.11 in the CI run).
+- The band range f(0)/f(7) at ff_hot is 1.04 times the code-0 spread of the seven conditions,
+  against 1.1 times, because 2.05 um units are the largest that the drawn bank holds. With the
+  present rule the ring alone runs more than 4% slow at ss_cold, at tt, at tt and 85 C, at tt
+  and 1.62 V, and at tt with 1.62 V and 85 C (11.1%).
+- The ring is faster cold than hot, so slow transistors at 85 C and fast transistors at -40 C
+  fall outside the band. The record in Crossed-corner runs was made on the design
+  before the ring was scaled and the core redrawn, and have not been repeated.
+- The real-number model, the READY sequencer, its Icarus bench and reset test, its OpenROAD
+  flow, the ready bench and the planted model and logic faults are not built, so their rows
+  (model agreement, READY latency, READY after lock, sequencer failures, unknown outputs, slack
+  and routing) have not been run.
+- Mismatch was run at tt only (10 fixed-seed samples), and the lock range at its two ends only.
+  The period jitter (stretch row, a .noise estimate) is not recorded here.
+- The extraction holds capacitance only. Wide node drains in the drawn core carry metal1 over
+  only the middle 30% of their contacts, and the resistance that this adds is not simulated.
