@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout layout-plot sim test unit signoff band crossed clean
+.PHONY: all netlist layout layout-plot cosim flow sim test unit signoff band crossed clean
 
 all: netlist
 
@@ -42,6 +42,18 @@ build/layout/amalock_core.gds: layout/amalock_core.tcl
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/amalock_core.gds doc/amalock_core_layout.png
 
+# Sequencer image for the ready bench's d_cosim
+cosim: build/cosim/ready_cosim.vvp
+
+build/cosim/ready_cosim.vvp: rtl/amalock_ready.sv rtl/tb/ready_cosim.sv
+	@mkdir -p $(@D)
+	@echo "cosim ready_cosim"
+	@iverilog -g2012 -s ready_cosim -o $@ $^
+
+# Sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	tclsh scripts/sequencer_flow.tcl
+
 # Phase bench at the typical corner
 sim: netlist
 	signoff sim signoff/amalock.toml phase --corner tt --samples 0
@@ -58,7 +70,7 @@ crossed: netlist layout
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlist layout
+signoff: netlist layout cosim
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

@@ -5,7 +5,7 @@ namespace eval amalock {
     variable outputs {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}
     variable drivers {drv0 drv1 drv2 drv3}
     variable injections {inj0 inj2 inj4 inj6}
-    variable modes {phase lock wakeup pulse powerdown startup settle}
+    variable modes {phase lock wakeup pulse ready powerdown startup settle}
 }
 
 proc amalock::fail {message} {
@@ -467,6 +467,21 @@ proc amalock::wakeup_figures {waves path vdd options} {
 
 proc amalock::pulse_figures {waves path vdd options} {
     return [wakeup_figures $waves $path $vdd $options]
+}
+
+proc amalock::ready_figures {waves path vdd options} {
+    require $waves $path {ready}
+    set wake [lindex [wakeup_figures $waves $path $vdd $options] 1]
+    set enable [enable_time $waves $vdd]
+
+    # Time READY's first rise after EN
+    set rises [crossings [dict get $waves time] [dict get $waves ready] [expr {$vdd / 2.0}] rise]
+    set ready [first_at_or_after $rises $enable]
+    if {$ready eq ""} {
+        fail "ready never rises through VDD/2 after EN"
+    }
+    set ready_ns [expr {1e9 * ($ready - $enable)}]
+    return [list ready_ns $ready_ns wake_ns $wake margin_ns [expr {$ready_ns - $wake}]]
 }
 
 proc amalock::powerdown_figures {waves path vdd options} {

@@ -142,7 +142,7 @@ proc clock_bench {name args} {
     set options [dict merge {
         period 1e-9 first 0.3e-9 stop 40e-9 vdd 1.8 edge 30e-12
         phases {} rises {} duty {0.5 0.5 0.5 0.5 0.5 0.5 0.5 0.5}
-        idd_base 3.2e-3 spike 10e-3 enable {} flat {} inj_duty {0.5 0.5 0.5 0.5} fires {}
+        idd_base 3.2e-3 spike 10e-3 enable {} flat {} inj_duty {0.5 0.5 0.5 0.5} fires {} ready {}
         names {time v(ckp) v(ckn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) idd v(plate)
             v(inj0) v(inj2) v(inj4) v(inj6) v(fire)}
     } $args]
@@ -217,6 +217,19 @@ proc clock_bench {name args} {
         foreach {low high} [lrange $enable 1 end] {
             lappend corners [expr {$low - 25e-12}] $vdd [expr {$low + 25e-12}] 0.0 \
                 [expr {$high - 25e-12}] 0.0 [expr {$high + 25e-12}] $vdd
+        }
+        lappend columns [pwl_values $times $corners]
+    }
+
+    # Toggle READY at each given time, starting low
+    if {$ready ne ""} {
+        lappend names v(ready)
+        set corners {0.0 0.0}
+        set level 0.0
+        foreach time $ready {
+            set next [expr {$vdd - $level}]
+            lappend corners [expr {$time - 25e-12}] $level [expr {$time + 25e-12}] $next
+            set level $next
         }
         lappend columns [pwl_values $times $corners]
     }
@@ -608,7 +621,7 @@ proc settling_phase {final amplitude tau enable first period n} {
     return [expr {$final + $amplitude * exp(-($start - $enable) / $tau)}]
 }
 
-proc wakeup_case {name amplitudes} {
+proc wakeup_case {name amplitudes args} {
     set enable 5.37e-9
     set first 0.3e-9
     set period 1e-9
@@ -635,7 +648,7 @@ proc wakeup_case {name amplitudes} {
         }
         set expected [expr {max($expected, $last)}]
     }
-    set path [clock_bench $name stop 60e-9 enable $enable rises $rises]
+    set path [clock_bench $name stop 60e-9 enable $enable rises $rises {*}$args]
     return [list $path [expr {1e9 * ($expected - $enable)}]]
 }
 
@@ -674,6 +687,50 @@ test wakeup-2.2 {an output that never oscillates fails} -body {
 
 test wakeup-2.3 {EN that never rises fails} -body {
     failure [run_measure [list wakeup --file $locked_phase --vdd 1.8]] "*no column en*"
+} -result {failed cleanly}
+
+# Ready bench
+
+# EN crosses VDD/2 at 5.37 ns in every wake-up case
+lassign [wakeup_case ready_late {20 20 120 20 20 60 20 20} ready {50.37e-9}] ready_late ready_late_wake
+lassign [wakeup_case ready_early {20 20 120 20 20 60 20 20} ready [list [expr {5.37e-9 + $ready_late_wake * 1e-9 - 2e-9}]]] ready_early ready_early_wake
+lassign [wakeup_case ready_glitch {20 20 120 20 20 60 20 20} ready {2e-9 3e-9 48.37e-9 55e-9 57e-9}] ready_glitch
+
+test ready-1.1 {READY 45 ns after EN, after the wake-up} -body {
+    set result [run_measure [list ready --file $ready_late --vdd 1.8]]
+    list [near [figure $result ready_ns] 45.0 0.001] [near [figure $result wake_ns] $ready_late_wake 0.001] \
+        [near [figure $result margin_ns] [expr {45.0 - $ready_late_wake}] 0.001]
+} -result [list 45.0 $ready_late_wake [expr {45.0 - $ready_late_wake}]]
+
+test ready-1.2 {READY 2 ns before the wake-up gives a margin of -2 ns} -body {
+    near [figure [run_measure [list ready --file $ready_early --vdd 1.8]] margin_ns] -2.0 0.001
+} -result -2.0
+
+test ready-1.3 {a READY pulse before EN and a second rise after the first are not counted} -body {
+    near [figure [run_measure [list ready --file $ready_glitch --vdd 1.8]] ready_ns] 43.0 0.001
+} -result 43.0
+
+test ready-1.4 {file and supply taken from the bench environment} -body {
+    file copy -force $ready_late [file join $scratch ready.txt]
+    near [figure [run_measure {ready} [list SIGNOFF_DIR $scratch SIGNOFF_VDD 1.8]] ready_ns] 45.0 0.001
+} -result 45.0
+
+test ready-2.1 {a wake-up record without READY fails} -body {
+    failure [run_measure [list ready --file $wake_second --vdd 1.8]] "*no column ready*"
+} -result {failed cleanly}
+
+test ready-2.2 {READY that never rises after EN fails} -body {
+    set path [lindex [wakeup_case ready_never {20 20 20 20 20 20 20 20} ready {2e-9}] 0]
+    failure [run_measure [list ready --file $path --vdd 1.8]] "*ready never rises*"
+} -result {failed cleanly}
+
+test ready-2.3 {outputs that never settle fail as in the wake-up bench} -body {
+    set path [clock_bench ready_flat stop 60e-9 enable 5.37e-9 flat 4 phases [grid_phases 20.0 {0 0 0 0 0 0 0 0}] ready {50e-9}]
+    failure [run_measure [list ready --file $path --vdd 1.8]] "*ph4*"
+} -result {failed cleanly}
+
+test ready-2.4 {a garbled record fails} -body {
+    failure [run_measure [list ready --file [file join $cases garbled.txt] --vdd 1.8]] "*line 4*not a number*"
 } -result {failed cleanly}
 
 # Pulse bench
