@@ -41,6 +41,10 @@ abridge_in [clk_sys rst_n en] [clk_sys_d rst_n_d en_d] ready_in
 asequencer [clk_sys_d rst_n_d en_d] [ready_d] ready_logic
 abridge_out [ready_d] [ready] ready_out
 
+* Load READY with about 10 fF of logic input. Left bare, the bridge's node stops the transient
+* with a timestep too small at the next clock edge after READY rises.
+xload_ready ready 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
+
 .tran 2p 70n 0 5p
 .control
 set wr_singlescale

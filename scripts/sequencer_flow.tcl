@@ -15,38 +15,61 @@ proc progress {text} {
     flush stdout
 }
 
-foreach name {FLOW_HOME PDK_ROOT} {
-    if {![info exists env($name)] || ![file isdirectory $env($name)]} {
-        fail "$name is not set to a folder"
+# Read options
+set run_flow 1
+foreach {flag value} $argv {
+    switch -- $flag {
+        --read {
+            set work [file normalize $value]
+            set run_flow 0
+        }
+        default { fail "unknown option $flag (--read FOLDER reads a finished run)" }
     }
 }
-if {[info exists env(SIGNOFF_DIR)]} {
-    set work [file join [file normalize $env(SIGNOFF_DIR)] flow]
+if {![info exists work]} {
+    if {[info exists env(SIGNOFF_DIR)]} {
+        set work [file join [file normalize $env(SIGNOFF_DIR)] flow]
+    } else {
+        set work [file join $root build flow]
+    }
+}
+
+proc run_flow {root work} {
+    global env
+    foreach name {FLOW_HOME PDK_ROOT} {
+        if {![info exists env($name)] || ![file isdirectory $env($name)]} {
+            fail "$name is not set to a folder"
+        }
+    }
+
+    # Start from an empty work folder so that no old report is read
+    file delete -force $work
+    file mkdir $work
+    cd $work
+
+    # Run the flow, echoing its stages. Yosys's abc hangs under a long TMPDIR.
+    set env(TMPDIR) /tmp
+    set log [file join $work flow.log]
+    progress "running the flow in $work"
+    set channel [open [list | make -f [file join $env(FLOW_HOME) Makefile] \
+        DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work 2>@1] r]
+    set output [open $log w]
+    while {[gets $channel line] >= 0} {
+        puts $output $line
+        if {[regexp {^Running \S+, stage (\S+)} $line -> stage]} {
+            progress "stage $stage"
+        }
+    }
+    close $output
+    if {[catch {close $channel}]} {
+        fail "the flow failed, see $log"
+    }
+}
+
+if {$run_flow} {
+    run_flow $root $work
 } else {
-    set work [file join $root build flow]
-}
-
-# Start from an empty work folder so that no old report is read
-file delete -force $work
-file mkdir $work
-cd $work
-
-# Run the flow, echoing its stages. Yosys's abc hangs under a long TMPDIR.
-set env(TMPDIR) /tmp
-set log [file join $work flow.log]
-progress "running the flow in $work"
-set channel [open [list | make -f [file join $env(FLOW_HOME) Makefile] \
-    DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work 2>@1] r]
-set output [open $log w]
-while {[gets $channel line] >= 0} {
-    puts $output $line
-    if {[regexp {^Running \S+, stage (\S+)} $line -> stage]} {
-        progress "stage $stage"
-    }
-}
-close $output
-if {[catch {close $channel} message]} {
-    fail "the flow failed, see $log"
+    progress "reading the run in $work"
 }
 
 # Read the flow's metrics
@@ -93,13 +116,16 @@ set report [read $channel]
 close $channel
 foreach corner {slow fast} {
     if {![regexp "Corner: $corner\n" $report]} {
-        fail "$path shows no path at the $corner corner"
+        fail "$path does not report the $corner corner"
     }
 }
 
 # Count the detailed router's violations
 set path [file join $logs 5_2_route.json]
 set violations [metric [metrics $path] $path detailedroute__route__drc_errors]
+if {![string is entier -strict $violations] || $violations < 0} {
+    fail "detailedroute__route__drc_errors in $path is '$violations', not a count"
+}
 set path [file join $reports 5_route_drc.rpt]
 if {![file exists $path]} {
     fail "cannot read $path"
@@ -113,4 +139,4 @@ if {$listed != $violations} {
 
 puts "setup_slack_ns = $setup"
 puts "hold_slack_ns = $hold"
-puts "route_violations = [expr {int($violations)}]"
+puts "route_violations = $violations"
