@@ -7,14 +7,9 @@ passives (ff_hot). The specification allows any supply from 1.62 to 1.98 V and a
 temperature from -40 to 85 C, so the chip can also meet slow transistors at the high supply
 or hot, fast transistors at the low supply or cold, and passives from the other end of their
 spread. These runs put each block's shortest bench once at each of those crossings. They
-are outside CI and gate nothing. Every figure comes from the schematic: the leaf-cell
-netlists with the estimated wiring of the core and the top level.
-
-The figures below belong to the design before the ring was scaled for the drawn core, its
-headers switched by EN and the core redrawn (commit 0f0aed0). Since then ``make crossed``
-extracts the core and runs the chain benches on the extraction, as signoff does. A run on
-the present design was started and stopped unfinished for lack of time, so none of its
-figures are recorded here.
+are outside CI and gate nothing. ``make crossed`` extracts the core and runs the chain
+benches on the extraction, as signoff does, with the other blocks as schematics and the
+estimated wiring of the top level.
 
 Conditions
 ----------
@@ -122,15 +117,17 @@ disagrees with the phase bench), whose cause this is.
 Results
 -------
 
-The figures below come from one run of ``make crossed`` on commit 0f0aed0: 47 runs, three
-at once, 13.8 min of wall time, every run with its figures. The tt column reproduces the CI
-run of the README to every printed digit (error 2.1831 degrees, split 3.0623 degrees,
-supply current 4.1821 mA, ring start 8.369 ns, phase margins 94.7 and 67.6 degrees), and the
-ring-alone 0.9870 GHz of the band sweep. A hand run of the runner's stability deck at
-ss_cold gave the CI's 87.08 and 108.94 degrees. Figures in bold miss their limit. The
-limits are the rows of the sign-off configuration named in the table, and the band's own
-rule for the detuning. The supply-current row holds at the typical corner only, and no row
-judges the front block.
+The figures below come from one run of ``make crossed`` on commit b09a3e9: 47 runs, three at
+once, 21.8 min of wall time, every run with its figures. The chain benches ran on the
+extracted core with the other blocks as schematics, and the ring-alone bench on the
+schematic ring with the 21 fF of extracted wiring per node. The circuits are those of the CI
+run on 0f44007, and the benches use the 10 ps step limit, so the tt column gives a phase
+error of 1.88 degrees and a split of +3.36 degrees against the CI's 1.90 and +3.40. Figures
+in bold miss their limit. The limits are the rows of the sign-off configuration named in the
+table, and the band's own rule for the detuning. The supply-current row holds at the typical
+corner only, and no row judges the front block. The enable buffers of the bias cell were
+resized after this run (Failures, Enable buffers too weak at ss_cold), which changes the
+start-up and wake-up timing but none of the locked figures below.
 
 .. list-table::
    :header-rows: 1
@@ -147,8 +144,9 @@ judges the front block.
      - ff_hot, RC high
      - sf
      - fs
+['front', 'phase', 'powerdown', 'ring', 'stability', 'startup']
    * - Band code
-     -
+     - 
      - 2
      - 4
      - 0
@@ -159,135 +157,135 @@ judges the front block.
      - 2
      - 2
    * - Ring alone at that code (GHz)
-     -
-     - 0.987
-     - 0.875
-     - 0.829
-     - 0.910
-     - 1.061
-     - 0.996
-     - 0.848
-     - 0.971
-     - 0.977
+     - 
+     - 0.958
+     - 0.869
+     - 0.786
+     - 0.891
+     - 1.108
+     - 0.923
+     - 0.869
+     - 0.938
+     - 0.954
    * - Detuning from 1.0 GHz (%)
      - within 4 (band rule)
-     - -1.3
-     - **-12.5**
-     - **-17.1**
-     - **-9.0**
-     - **+6.1**
-     - -0.4
-     - **-15.2**
-     - -2.9
-     - -2.3
+     - -4.2
+     - -13.1
+     - -21.4
+     - -10.9
+     - +10.8
+     - -7.7
+     - -13.1
+     - -6.2
+     - -4.6
    * - Driver loop phase margin, first and INJ stage (deg)
      - at least 45 (driver_stability)
-     - 94.7, 67.6
-     - 93.7, 107.8
-     - 90.2, 99.3
-     - 97.0, 98.0
-     - 98.4, 96.6
-     - 84.2, 102.5
-     - 99.5, 107.1
-     - 94.4, 105.2
-     - 96.0, 116.7
+     - 94.7, 64.7
+     - 93.7, 96.5
+     - 90.2, 92.7
+     - 97.0, 91.7
+     - 98.4, 90.6
+     - 84.2, 86.6
+     - 99.5, 101.6
+     - 94.4, 90.3
+     - 96.0, 101.4
    * - Ring start from a latch state (ns)
      - at most 10 (ring_startup)
-     - 8.37
-     - 8.33
-     - **10.63**
-     - 8.84
-     - 6.82
-     - 9.37
-     - 8.38
-     - 8.51
-     - 8.36
+     - 6.19
+     - 6.26
+     - 8.45
+     - 6.40
+     - 4.83
+     - 8.02
+     - 5.51
+     - 6.26
+     - 6.25
    * - Driver settling after EN (ns)
      - at most 10 (driver_startup)
-     - 2.23
-     - 8.48
-     - 4.88
      - 2.04
-     - 5.75
-     - 5.19
-     - 7.29
-     - 4.92
-     - 2.41
+     - 4.21
+     - 3.62
+     - 2.10
+     - 2.79
+     - 5.00
+     - 2.11
+     - 3.61
+     - 2.09
    * - Drift, last 32 cycles (deg)
      - at most 1 (function)
-     - 0.039
-     - 0.027
-     - 0.159
-     - 0.045
-     - 0.001
-     - 0.059
-     - 0.023
-     - 0.038
-     - 0.041
+     - 0.086
+     - 0.096
+     - 360.000
+     - 0.087
+     - 0.003
+     - 0.214
+     - 0.095
+     - 0.073
+     - 0.111
    * - Phase error (deg)
      - at most 3 (phase_error)
-     - 2.18
-     - **3.06**
-     - **5.02**
-     - 1.94
-     - **4.16**
-     - 1.06
-     - 2.98
-     - 1.21
-     - 1.92
+     - 1.88
+     - 1.79
+     - 8.44
+     - 0.74
+     - 8.96
+     - 2.19
+     - 0.77
+     - 1.47
+     - 3.45
    * - Even/odd split (deg)
      - -1 to 1 (even_odd_split)
-     - **+3.06**
-     - **-4.92**
-     - **-9.50**
-     - **-3.16**
-     - **+8.06**
-     - -0.87
-     - **-5.00**
-     - **+1.03**
-     - **+2.69**
+     - +3.36
+     - -3.36
+     - -16.19
+     - -1.15
+     - +17.41
+     - -3.82
+     - -1.40
+     - -2.66
+     - +6.49
    * - Output duty cycle (%)
      - 47 to 53 (duty_cycle)
-     - 48.3 to 48.6
-     - 47.2 to 48.2
-     - **45.9** to 48.5
-     - 48.2 to 49.8
-     - 48.7 to 50.1
-     - 47.7 to 49.9
-     - 48.2 to 49.2
-     - 47.1 to 47.5
-     - 49.2 to 49.4
+     - 49.0 to 49.7
+     - 48.5 to 49.1
+     - 46.6 to 51.0
+     - 49.7 to 50.0
+     - 47.9 to 51.7
+     - 49.2 to 51.2
+     - 49.4 to 49.7
+     - 47.5 to 49.3
+     - 49.0 to 51.2
    * - INJ duty cycle (%)
      - 49 to 51 (inj_duty)
-     - 49.8 to 50.2
-     - 49.4 to 49.8
-     - **48.9** to 49.6
-     - 49.4
-     - 50.0 to 50.2
-     - **46.7 to 47.2**
-     - 49.7 to 50.1
-     - **48.6 to 49.0**
-     - 50.7 to **51.1**
+     - 50.8 to 51.0
+     - 49.8
+     - 56.3 to 56.4
+     - 52.0 to 52.2
+     - 50.4 to 50.6
+     - 49.3 to 49.5
+     - 50.4 to 50.5
+     - 47.4 to 47.5
+     - 54.0 to 54.2
    * - Supply current, locked (mA)
      - at most 5, tt only (supply_current)
-     - 4.18
-     - 4.82
-     - 2.95
-     - 3.71
-     - 5.97
-     - 2.91
-     - 5.77
-     - 3.98
-     - 4.35
+     - 4.75
+     - 5.38
+     - 3.37
+     - 4.32
+     - 7.26
+     - 3.02
+     - 6.73
+     - 4.49
+     - 4.97
    * - Latch breaker firings
-     -
+     - 
+     - 0
+     - 0
+     - 1
      - 0
      - 0
      - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 1
      - 0
      - 0
    * - Power-down current (uA)
@@ -295,10 +293,10 @@ judges the front block.
      - not run
      - not run
      - not run
-     - 0.92
+     - 1.08
      - not run
      - not run
-     - 1.75
+     - 2.21
      - not run
      - not run
    * - Filter quadrature error (deg)
@@ -319,7 +317,7 @@ judges the front block.
      - 0.163
      - 0.175
      - 0.211
-     - 0.185
+     - 0.184
      - 0.201
      - 0.194
      - 0.193
@@ -335,50 +333,43 @@ judges the front block.
      - 0.91
      - 0.90
 
-Every crossing locked, with a drift of at most 0.16 degrees, and the latch breaker never
-fired. Every run of every bench gave its figures, so no block stopped working.
+Every block gave its figures at every crossing. The chain locked at seven of the nine
+conditions and slipped at slow transistors, 1.62 V and 85 C.
 
 What missed
 -----------
 
-The band code misses its 4% window at five of the eight crossings. At ss 1.62 V 85 C the
-code is already 0 and the ring runs 17.1% slow, and at ff 1.98 V -40 C it is already 7 and
-the ring runs 6.1% fast, so no code can centre these two. At ss 1.98 V -40 C (code 4,
-12.5% slow), ff 1.62 V 85 C (code 2, 9.0% slow) and ff_hot with high passives (code 5,
-15.2% slow) the band has faster codes left. The rule takes its supply and temperature terms
-from typical process and has no term for the passives, and other codes were not run.
+The band code misses its 4% window at seven of the nine conditions, tt itself included
+(-4.2%, ring alone). The ring is faster cold than hot, so slow transistors at 85 C and fast
+transistors at -40 C fall outside the band: at ss 1.62 V 85 C the code is already 0 and the
+ring runs 21.4% slow, and at ff 1.98 V -40 C it is already 7 and the ring runs 10.8% fast.
+The rule takes its supply and temperature terms from typical process and has no term for the
+passives, and other codes were not run.
 
-The whole chain still locks at every crossing, but the detuning shows in its phases:
+- At ss 1.62 V 85 C the chain does not hold lock (drift 360 degrees, one breaker firing),
+  and the phase error is 8.44 degrees. The odd outputs' duty cycle falls to 46.6% and the
+  INJ duty cycle rises to 56.3 to 56.4%.
+- At ff 1.98 V -40 C the chain locks, but the phase error is 8.96 degrees with a split of
+  +17.4 degrees.
+- At fs the phase error is 3.45 degrees (split +6.49 degrees) and the INJ duty cycle 54.1 to
+  54.2%. At sf the INJ duty cycle is 47.4 to 47.5%, so the drivers' duty follows the balance
+  of nfet and pfet.
+- At ff 1.62 V 85 C the INJ duty cycle is 52.0 to 52.2%.
+- The even/odd split is outside 1 degree everywhere. It follows the detuning, from -16.2
+  degrees at 21.4% slow to +17.4 degrees at 10.8% fast.
 
-- The phase error is 5.02 degrees at ss 1.62 V 85 C (2.02 over), 4.16 degrees at ff 1.98 V
-  -40 C (1.16 over) and 3.06 degrees at ss 1.98 V -40 C (0.06 over).
-- The even/odd split is outside 1 degree at seven of the eight crossings. It moves with the
-  detuning, from -9.50 degrees where the ring runs 17.1% slow (ss 1.62 V 85 C) to +8.06
-  degrees where it runs 6.1% fast (ff 1.98 V -40 C). Only ss_cold with low passives meets
-  it, at -0.87 degrees.
-- At ss 1.62 V 85 C the odd outputs' duty cycle is 45.9 to 46.0%, 1.1 points under 47%.
-- The INJ duty cycle is 46.7 to 47.2% at ss_cold with low passives, 2.3 points under 49%,
-  as at ss_cold itself. It is 48.6 to 49.0% at sf (0.4 under), 48.9% at ss 1.62 V 85 C
-  (0.1 under) and 51.1% at fs (0.1 over), so the drivers' duty follows the balance of
-  nfet and pfet.
-
-The ring starts from its latch state in 10.63 ns at ss 1.62 V 85 C, 0.63 ns over 10 ns. At
-the locked corners the slowest start in the CI run is 9.93 ns (ss_cold).
-
-The locked supply current reaches 5.97 mA at ff 1.98 V -40 C and 5.77 mA at ff_hot with high
+The locked supply current reaches 7.26 mA at ff 1.98 V -40 C and 6.73 mA at ff_hot with high
 passives. The 5 mA row holds at the typical corner only, so this misses no limit.
 
-The filter's quadrature error follows the passives rather than the transistors. It is 0.4
-to 0.5 degrees with nominal passives (tt, sf, fs) and 2.9 to 4.0 degrees at every high or
-low pairing. No row sets a limit, and the filter's figures at the locked corners, which
-also use high and low passives, are not recorded.
+The filter's quadrature error follows the passives rather than the transistors. It is 0.4 to
+0.5 degrees with nominal passives (tt, sf, fs) and 2.9 to 4.0 degrees at every high or low
+pairing. No row sets a limit.
 
 What was not run
 ----------------
 
 - The wake-up bench (eight EN offsets), the EN pulse bench, the lock range at 0.92 and
   1.08 GHz, the jitter estimate and the mismatch samples.
-- The extracted core. Every figure here is from the schematic core with estimated wiring.
 - Other band codes at the crossings, so the code that would centre each crossing is not
   known.
 - The power-down bench at conditions other than fast transistors at 85 C.

@@ -510,7 +510,7 @@ proc crossed::report {} {
         set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
     }
     puts ""
-    puts "Figures at each condition, schematic (- no figure)"
+    puts "Figures at each condition, extracted core and schematic blocks (- no figure)"
     foreach row [list $header {*}$rows] {
         puts [string trimright [join [lmap width $widths cell $row {format "%-*s" $width $cell}] "  "]]
     }
