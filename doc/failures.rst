@@ -482,3 +482,27 @@ and ngspice marked the run aborted. The same deck with the default solver ran cl
 Fix: the default solver stays. The benches keep only the 10 ps step limit (5 ps before),
 which moves the fitted phases at tt by 0.02 degrees (error 1.878 against 1.897 degrees,
 split 3.364 against 3.399 degrees, hand runs of the CI deck) at about 60% of the run time.
+
+Enable buffers too weak at ss_cold
+----------------------------------
+Seen in a hand-run copy of the wake-up bench at ss_cold (EN offset 0.875 ns, extracted core)
+that wrote the bias cell's enables: EN_LATE reached half supply 10.3 ns after EN and EN_INJ
+28.1 ns after EN, and the injection bias reached 90% of the supply 35.7 ns after EN, where the
+plan allows about 2 ns for the bias and 3 ns for the drivers. The chain locked only once the
+injection bias was up (wake-up 36.0 ns). The delay resistors were not the cause: with R2 at a
+third of its length EN_LATE came only 2.3 ns earlier. The enables were driven by minimum
+inverters and NORs. EN_B (1 um nfet) took 2.5 ns to fall into the driver headers and reset
+gates, EN_LATE rose over 6 ns through 2 um series pfets, EN_LATE_B (0.5 um nfet, about 50 um
+of INJ-stage header and footer gates) fell over 8 ns, and the injection bias passed through
+1 um transmission gates.
+Fix: the EN_B inverter is 8/4 um, the NOR pfets 6 um and nfets 1.5 um, the EN_LATE_B inverter
+8/4 um, the injection-enable NOR 4/1 um and its inverter 4/2 um, and the injection-bias gates
+4 um. The delay resistors and capacitors keep their values. At ss_cold EN_LATE now comes
+6.2 ns after EN and the injection bias is up 21.1 ns after EN, and the wake-up over the eight
+EN offsets fell from 35.0 to 58.7 ns to 29.6 to 29.7 ns, with one offset (0.75 ns) at 47.0 ns
+(signoff sim on the extracted core).
+Status: the wake-up row is still missed at ss_cold. What remains is the injection drivers'
+own settling: after EN_LATE the first stage's output (B) drifts by about 80 mV over 15 ns
+while its feedback resistor recharges the input, the restoring stages carry that drift into
+INJ's duty cycle, and the INJ stage's input, held at ground until EN_LATE, settles last. The
+INJ duty cycle, and with it the phase of the even outputs, settles about 35 ns after EN.
