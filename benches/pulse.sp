@@ -28,9 +28,7 @@ xload5 ph5 0 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
 xload6 ph6 0 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
 xload7 ph7 0 sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 MF=1 m=1
 
-* A 10 ps step limit moves the fitted phases by under 0.05 degrees against 5 ps,
-* at about 60% of the run time.
-.tran 2p {72n+pulse_width} 0 10p
+.tran 2p {72n+pulse_width} 0 5p
 .control
 set wr_singlescale
 set wr_vecnames

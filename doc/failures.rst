@@ -472,16 +472,20 @@ the same amount, so the duty cycle rises to 48.9% at ss_cold while the error sta
 2.90 degrees (49.0% and 1.90 degrees at tt, 49.2% and 2.36 degrees at ff_hot, extracted core,
 hand runs with signoff sim).
 
-KLU solver aborts a wake-up run at its last step
+Coarser time steps abort runs at their last step
 ------------------------------------------------
-Tried, to cut the run time of the full-chain benches: ``.options klu`` with a 10 ps step
-limit. At tt the phase bench gave the same waveforms as the default solver in 84% of the time,
-but the wake-up bench at ss_cold (EN offset 0.875 ns, extracted core) stopped at 80 ns with
-"Timestep too small" on the injection enable of the bias cell after writing every sample,
-and ngspice marked the run aborted. The same deck with the default solver ran clean.
-Fix: the default solver stays. The benches keep only the 10 ps step limit (5 ps before),
-which moves the fitted phases at tt by 0.02 degrees (error 1.878 against 1.897 degrees,
-split 3.364 against 3.399 degrees, hand runs of the CI deck) at about 60% of the run time.
+Tried, to cut the run time of the full-chain benches: ``.options klu`` and a 10 ps step limit
+instead of 5 ps. At tt the phase bench gave the same figures with KLU (93 s against 78 s of
+CPU, alone) and moved the fitted phases by only 0.02 degrees with the 10 ps limit (error
+1.878 against 1.897 degrees, split 3.364 against 3.399 degrees, hand runs of the CI deck),
+at about 60% of the run time. But two wake-up runs stopped at 80 ns with "Timestep too
+small" after writing every sample, and ngspice marked them aborted: ss_cold at EN offset
+0.875 ns with KLU, and ff_hot at EN offset 0.625 ns with the 10 ps limit alone (signoff sim
+on the extracted core). The second deck ran clean with a 5 ps limit, with 9.7 ps and with a
+stop time of 80.001 ns, so the abort depends on where the last steps fall, and about one run
+in thirty hit it. The 5 ps limit had run every CI deck without an abort.
+Fix: the benches keep the default solver and the 5 ps limit. CI takes longer than its
+30-minute aim as a result (README, Results).
 
 Enable buffers too weak at ss_cold
 ----------------------------------
