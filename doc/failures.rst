@@ -503,8 +503,12 @@ Fix: the EN_B inverter is 8/4 um, the NOR pfets 6 um and nfets 1.5 um, the EN_LA
 8/4 um, the injection-enable NOR 4/1 um and its inverter 4/2 um, and the injection-bias gates
 4 um. The delay resistors and capacitors keep their values. At ss_cold EN_LATE now comes
 6.2 ns after EN and the injection bias is up 21.1 ns after EN, and the wake-up over the eight
-EN offsets fell from 35.0 to 58.7 ns to 29.6 to 29.7 ns, with one offset (0.75 ns) at 47.0 ns
-(signoff sim on the extracted core).
+EN offsets fell from 35.0 to 58.7 ns to 29.6 to 29.7 ns, with one offset (0.75 ns) at 47.0 ns.
+At tt it fell from 22.9 to 23.1 ns to 16.2 ns at seven offsets and 28.2 ns at one, and the
+re-wake after an EN-low pulse at ss_cold from 32.7 ns to 28.7 ns. These are signoff sim runs
+on the extracted core with the 10 ps step limit of the entry above. The driver start-up at
+ss_cold grew from 5.7 to 8.6 ns (limit 10 ns), because the drivers' shorting gates now open
+before their bias has settled.
 Status: the wake-up row is still missed at ss_cold. What remains is the injection drivers'
 own settling: after EN_LATE the first stage's output (B) drifts by about 80 mV over 15 ns
 while its feedback resistor recharges the input, the restoring stages carry that drift into
