@@ -437,3 +437,57 @@ runs named in each row.
      - Phase bench at tt and ss_cold (even codes).
      - See the README's results table.
 
+
+Review of the resized bias enables
+----------------------------------
+
+The bias cell's enable buffers, resized because they held the injection back for up to 35 ns
+at ss_cold (Failures, Enable buffers too weak at ss_cold), were read against the
+specification by a reviewer who had no part in the change. The reviewer ran hand decks of the
+whole chain with the schematic core (EN-low pulses of 1 to 8 ns at ss_cold, 1 and 1.5 ns at
+ff_hot, a quiet-input start-up at tt and power-down at ff_hot, old and new sizes side by side)
+and one copy of the pulse bench on the extracted core (2 ns at ss_cold). Power-down current
+(2.34 uA against 2.34 uA before) and the load on the EN pin (about 20 ps more behind 1 kohm)
+showed no fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Present result
+   * - 41
+     - After an EN-low pulse of 1 to 2 ns, EN_INJ rose before EN_LATE (0.89 against 1.51 ns
+       after EN at ss_cold, extracted core), so the injection stacks came on while INJ was
+       still held low. The ring latched with its even nodes low and gave no edge for about
+       24 ns, and the breaker fired. The sizes before the change did the same.
+     - high
+     - The injection-enable NOR takes EN_LATE_B instead of EN_B, so EN_INJ can never rise
+       ahead of EN_LATE.
+     - Hand runs of the pulse bench with 2 ns at ss_cold and 1.5 ns at ff_hot (signoff sim
+       with ``--at pulse_width``), outside the row wakeup_pulse, which keeps 3 and 10 ns.
+     - Open. With the fix, 2 ns at ss_cold still leaves PH0 without an edge for 25.8 ns and
+       wakes in 29.7 ns; 1.5 ns at ff_hot wakes in 14.2 ns.
+   * - 42
+     - EN_LATE now opens the drivers' shorting gates before the filter's common mode has
+       settled (67 mV short at tt against 33 mV before), and driver_startup grew from 2.04 to
+       5.33 ns at tt and from 5.68 to 8.59 ns at ss_cold (limit 10, target 5).
+     - medium
+     - None yet: EN_LATE's RC (R2, C1) would have to follow the input buffer's settling.
+     - Row driver_startup.
+     - Met (8.59 ns at ss_cold, signoff sim, 10 ps step limit).
+   * - 43
+     - The injection enable still comes 15 to 21 ns after EN at ss_cold, because R3 and C2
+       were kept, and the wake-up there misses at one EN offset (47.0 ns) and holds the other
+       seven by 0.3 ns.
+     - high
+     - Open. Shorter R3 and C2 alone did not move the wake-up at ss_cold (29.7 ns at EN offset
+       0.875 ns in hand runs with a third of R3 and half of C2), because the INJ stage's input,
+       held at ground until EN_LATE, settles last. A shorting switch on that input, like the
+       first stage's, needs a change of the drawn drivers.
+     - Row wakeup.
+     - Missed at ss_cold (signoff/pending).

@@ -42,6 +42,7 @@ T {6 um: a sharp EN_LATE edge} 1160 575 0 0 0.2 0.2 {}
 T {8/4 um: about 50 um of driver gates} 1560 725 0 0 0.2 0.2 {}
 T {4 um: injection bias up within 2 ns at ss_cold} 2260 375 0 0 0.2 0.2 {}
 T {4 um, as MG1} 2260 -25 0 0 0.2 0.2 {}
+T {EN_LATE_B, not EN_B: after a short EN-low pulse EN_INJ can never rise ahead of EN_LATE} 2660 1025 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 -480 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 -460 0 0 {name=p3 lab=EN}
@@ -178,7 +179,7 @@ C {lab_pin.sym} 2200 720 0 1 {name=l104 lab=EJ}
 C {lab_pin.sym} 2200 780 0 1 {name=l105 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 550 0 0 {name=ME7 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 580 0 1 {name=l106 lab=EI}
-C {lab_pin.sym} 2580 550 0 1 {name=l107 lab=EN_B}
+C {lab_pin.sym} 2580 550 0 1 {name=l107 lab=EN_LATE_B}
 C {lab_pin.sym} 2620 520 0 1 {name=l108 lab=VDD}
 C {lab_pin.sym} 2620 550 0 1 {name=l109 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 700 0 0 {name=ME7B L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -193,7 +194,7 @@ C {lab_pin.sym} 2620 880 0 1 {name=l116 lab=VSS}
 C {lab_pin.sym} 2620 850 0 1 {name=l117 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1000 0 0 {name=ME8B L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 970 0 1 {name=l118 lab=EN_INJ}
-C {lab_pin.sym} 2580 1000 0 1 {name=l119 lab=EN_B}
+C {lab_pin.sym} 2580 1000 0 1 {name=l119 lab=EN_LATE_B}
 C {lab_pin.sym} 2620 1030 0 1 {name=l120 lab=VSS}
 C {lab_pin.sym} 2620 1000 0 1 {name=l121 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 700 0 0 {name=ME9 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
