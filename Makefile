@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout layout-plot sim test unit signoff band crossed clean
+.PHONY: all netlist layout layout-plot sim test unit signoff band crossed model-sweep clean
 
 all: netlist
 
@@ -54,6 +54,11 @@ band: netlist
 crossed: netlist layout
 	signoff extract signoff/core.toml amalock_core
 	tclsh scripts/crossed_corners.tcl
+
+# Model sweeps of phase error and lock time (not part of CI); give other corners'
+# parameter files from the model bench as CORNER=FILE in MODEL_PARAMS
+model-sweep:
+	tclsh scripts/model_sweep.tcl $(MODEL_PARAMS)
 
 unit:
 	tclsh tests/all.tcl
