@@ -55,8 +55,8 @@ crossed: netlist layout
 	signoff extract signoff/core.toml amalock_core
 	tclsh scripts/crossed_corners.tcl
 
-# Model sweeps of phase error and lock time (not part of CI); give other corners'
-# parameter files from the model bench as CORNER=FILE in MODEL_PARAMS
+# Model sweeps of phase error and lock time (not part of CI), on the model's tt
+# defaults or on the parameter files given as CORNER=FILE in MODEL_PARAMS
 model-sweep:
 	tclsh scripts/model_sweep.tcl $(MODEL_PARAMS)
 

@@ -17,11 +17,17 @@ binj_p pbias_inj 0 v = v(vdd) + (v(pbias_inj_bias) - v(vdd)) * {inject} * min(1,
 binj_n nbias_inj 0 v = v(nbias_inj_bias) * {inject} * min(1, max(0, (time - {step_time}) / 100p))
 
 * Filter outputs replayed from the front-end run, one period repeated from the
-* input's rising zero crossing at 0, or held at their mean when free-running
-vq0 q0_source 0 {q0_wave}
-vq90 q90_source 0 {q90_wave}
-vq180 q180_source 0 {q180_wave}
-vq270 q270_source 0 {q270_wave}
+* input's rising zero crossing at 0, or held at their mean when free-running. They
+* start at input_start, because the injection gates alone couple enough to lock a
+* ring that runs within 1% of the input.
+vq0 q0_wave 0 {q0_wave}
+vq90 q90_wave 0 {q90_wave}
+vq180 q180_wave 0 {q180_wave}
+vq270 q270_wave 0 {q270_wave}
+bq0 q0_source 0 v = {q0_mean} + (v(q0_wave) - {q0_mean}) * min(1, max(0, (time - {input_start}) / 100p))
+bq90 q90_source 0 v = {q90_mean} + (v(q90_wave) - {q90_mean}) * min(1, max(0, (time - {input_start}) / 100p))
+bq180 q180_source 0 v = {q180_mean} + (v(q180_wave) - {q180_mean}) * min(1, max(0, (time - {input_start}) / 100p))
+bq270 q270_source 0 v = {q270_mean} + (v(q270_wave) - {q270_mean}) * min(1, max(0, (time - {input_start}) / 100p))
 rq0 q0_source q0 100
 rq90 q90_source q90 100
 rq180 q180_source q180 100

@@ -437,3 +437,17 @@ runs named in each row.
      - Phase bench at tt and ss_cold (even codes).
      - See the README's results table.
 
+   * - 41
+     - Output labels Q90 and Q270 of the filter's last stage swapped in its schematic: the
+       injections on R2 and R6 turn by 180 degrees and oppose those on R0 and R4.
+     - high
+     - None needed in the design. The slip is planted as fault_circuit_phase
+       (tests/faults/ppf_swapped_outputs.patch), so that CI shows it is caught.
+     - fault_circuit_phase (row function_typical); the model bench's filter .ac run.
+     - Model: the relabel exchanges the filter's Q90 and Q270 lags (123.82 and 303.82
+       degrees in the model bench's .ac run at tt), and the model run on that run's
+       parameter file with the two lags exchanged gives an injection coherence of 0.000
+       against 1.000, so its lock range falls from 69.6 MHz to zero and the model stops.
+       Transistors: ``signoff sim`` of the phase bench at tt on a patched copy of the
+       project gave a drift of 607.5 degrees (limit 1) and a phase error of 113.0 degrees,
+       so function_typical fails. The fault was not run through ``signoff run``.

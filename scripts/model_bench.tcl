@@ -17,6 +17,12 @@ namespace eval modelbench {
     # corner (about 19 ns after EN at tt and 30 ns at ss_cold); the run lasts 30 ns more
     variable step_time {tt 25e-9 ss_cold 36e-9 ff_hot 25e-9}
     variable lock_run 30e-9
+
+    # Start of the filter waveforms in that run. At tt the ring runs within 1% of the
+    # input and the injection gates alone lock it, so the inputs start with the step.
+    # At ss_cold they start at once, so that the drivers have settled by the step and
+    # the ring, 8% slow, locks within the run.
+    variable input_start {tt 25e-9 ss_cold 0 ff_hot 25e-9}
     variable free_stop 15e-9
 }
 
@@ -777,6 +783,7 @@ proc modelbench::main {} {
     variable free_stop
     variable step_time
     variable lock_run
+    variable input_start
     variable band_step_ratio
     variable cross_ratio
 
@@ -836,12 +843,12 @@ proc modelbench::main {} {
         set replacements [list {{stop}} $stop]
         foreach name {q0 q90 q180 q270} {
             set source [expr {$inject ? [dict get $front ${name}_wave] : "dc [dict get $front ${name}_mean]"}]
-            lappend replacements "{${name}_wave}" $source
+            lappend replacements "{${name}_wave}" $source "{${name}_mean}" [dict get $front ${name}_mean]
         }
         file mkdir [file join $folder $run]
         set deck [file join $folder $run core.sp]
         write_deck $deck [file join $root benches model_core.sp] $header $netlist $cells \
-            [dict create fin $fin inject $inject step_time $step] $replacements
+            [dict create fin $fin inject $inject step_time $step input_start [dict get $input_start $corner]] $replacements
         run_spice $deck "core $run run"
     }
     set parameters [dict merge $parameters [free_figures [file join $folder free core.txt] $vdd]]

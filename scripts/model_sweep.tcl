@@ -67,8 +67,11 @@ proc sweep::main {arguments} {
     variable codes
     variable offsets
 
-    # Parameter files by corner; the model's own defaults stand for tt
-    set corners [dict create tt {}]
+    # Parameter files by corner; without any, the model's own defaults stand for tt
+    set corners [dict create]
+    if {[llength $arguments] == 0} {
+        dict set corners tt {}
+    }
     foreach argument $arguments {
         if {![regexp {^(\w+)=(.+)$} $argument -> corner path]} {
             modelbench::fail "usage: model_sweep.tcl ?CORNER=PARAMETER_FILE ...?"
@@ -86,7 +89,7 @@ proc sweep::main {arguments} {
         modelbench::fail "iverilog failed: $message"
     }
 
-    set csv [open [file join $build sweep.csv] w]
+    set csv [open [file join $build sweep_[join [dict keys $corners] _].csv] w]
     puts $csv "corner,sweep,code,fin_ghz,en_ns,error_deg,split_deg,wake_ns,locked,failure"
     dict for {corner path} $corners {
         set base [expr {$path eq "" ? {} : [list +amalock_params=$path]}]
@@ -132,7 +135,7 @@ proc sweep::main {arguments} {
         }
     }
     close $csv
-    say "table in [file join $build sweep.csv]"
+    say "table in [file join $build sweep_[join [dict keys $corners] _].csv]"
 }
 
 if {[catch {sweep::main $argv} message]} {
