@@ -172,14 +172,16 @@ Corner    Agreement Model     Chain     Model     Chain      Core run   Lock ran
           (deg)     error     error     split     split      split      f_L
 ========= ========= ========= ========= ========= ========== ========== ============
 tt        0.180     1.74      1.90      +3.08     +3.40      +3.08      69.6 MHz
-ss_cold   SS_AGREE
-ff_hot    FF_AGREE
+ss_cold   0.048     2.93      2.90      -5.29     -5.21      -5.29      137.0 MHz
+ff_hot    0.055     2.33      2.36      +4.52     +4.60      +4.52      90.2 MHz
 ========= ========= ========= ========= ========= ========== ========== ============
 
 Errors and splits are in degrees, the chain's from ``scripts/amalock_measure.tcl phase``
 on ``benches/phase.sp``. At tt the code is 2, the extracted core runs free at 0.992 GHz,
 the odd stage's locked delay is 116.5 ps, and the model puts PH0 at 307.30 degrees against
-306.43 on transistors. One tt bench run took 7 min 45 s (the core run 6 min, the phase
+306.43 on transistors. At ss_cold (code 0) the core runs free at 0.917 GHz, and at ff_hot
+(code 5) at 1.066 GHz. The model wakes 24.7 ns (tt), 39.2 ns (ss_cold) and 19.4 ns
+(ff_hot) after EN at 5 ns. One tt bench run took 7 min 45 s (the core run 6 min, the phase
 deck 7 min 35 s beside it).
 
 At the corner's own code and at 1.0 GHz the model gives back the core run's deviations, so
