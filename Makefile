@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 export TMPDIR := /tmp
 
-.PHONY: all netlist layout layout-plot cosim flow sim test unit signoff band crossed plots plots-model plots-ready clean
+.PHONY: all netlist layout layout-plot cosim flow sim test unit signoff band crossed model-sweep plots plots-model plots-ready clean
 
 all: netlist
 
@@ -66,6 +66,11 @@ band: netlist
 crossed: netlist layout
 	signoff extract signoff/core.toml amalock_core
 	tclsh scripts/crossed_corners.tcl
+
+# Model sweeps of phase error and lock time (not part of CI), on the model's tt
+# defaults or on the parameter files given as CORNER=FILE in MODEL_PARAMS
+model-sweep:
+	tclsh scripts/model_sweep.tcl $(MODEL_PARAMS)
 
 # Datasheet plots from transistor runs on the extracted core, with gnuplot (not part of CI)
 plots: netlist layout

@@ -437,6 +437,20 @@ runs named in each row.
      - Phase bench at tt and ss_cold (even codes).
      - See the README's results table.
 
+   * - 41
+     - Output labels Q90 and Q270 of the filter's last stage swapped in its schematic: the
+       injections on R2 and R6 turn by 180 degrees and oppose those on R0 and R4.
+     - high
+     - None needed in the design. The slip is planted as fault_circuit_phase
+       (tests/faults/ppf_swapped_outputs.patch), so that CI shows it is caught.
+     - fault_circuit_phase (row function_typical); the model bench's filter .ac run.
+     - Model: the relabel exchanges the filter's Q90 and Q270 lags (123.82 and 303.82
+       degrees in the model bench's .ac run at tt), and the model run on that run's
+       parameter file with the two lags exchanged gives an injection coherence of 0.000
+       against 1.000, so its lock range falls from 69.6 MHz to zero and the model stops.
+       Transistors: ``signoff sim`` of the phase bench at tt on a patched copy of the
+       project gave a drift of 607.5 degrees (limit 1) and a phase error of 113.0 degrees,
+       so function_typical fails. The fault was not run through ``signoff run``.
 
 Review of the resized bias enables
 ----------------------------------
@@ -460,7 +474,7 @@ showed no fault.
      - Fix
      - Covered by
      - Present result
-   * - 41
+   * - 42
      - After an EN-low pulse of 1 to 2 ns, EN_INJ rose before EN_LATE (0.89 against 1.51 ns
        after EN at ss_cold, extracted core), so the injection stacks came on while INJ was
        still held low. The ring latched with its even nodes low and gave no edge for about
@@ -472,7 +486,7 @@ showed no fault.
        with ``--at pulse_width``), outside the row wakeup_pulse, which keeps 3 and 10 ns.
      - Open. With the fix, 2 ns at ss_cold still leaves PH0 without an edge for 25.8 ns and
        wakes in 29.7 ns; 1.5 ns at ff_hot wakes in 14.2 ns.
-   * - 42
+   * - 43
      - EN_LATE now opens the drivers' shorting gates before the filter's common mode has
        settled (67 mV short at tt against 33 mV before), and driver_startup grew from 2.04 to
        5.33 ns at tt and from 5.68 to 8.59 ns at ss_cold (limit 10, target 5).
@@ -480,7 +494,7 @@ showed no fault.
      - None yet: EN_LATE's RC (R2, C1) would have to follow the input buffer's settling.
      - Row driver_startup.
      - Met (8.59 ns at ss_cold, signoff sim, 10 ps step limit).
-   * - 43
+   * - 44
      - The injection enable still comes 15 to 21 ns after EN at ss_cold, because R3 and C2
        were kept, and the wake-up there misses at one EN offset (47.0 ns) and holds the other
        seven by 0.3 ns.
