@@ -481,11 +481,13 @@ showed no fault.
        24 ns, and the breaker fired. The sizes before the change did the same.
      - high
      - The injection-enable NOR takes EN_LATE_B instead of EN_B, so EN_INJ can never rise
-       ahead of EN_LATE.
-     - Hand runs of the pulse bench with 2 ns at ss_cold and 1.5 ns at ff_hot (signoff sim
-       with ``--at pulse_width``), outside the row wakeup_pulse, which keeps 3 and 10 ns.
-     - Open. With the fix, 2 ns at ss_cold still leaves PH0 without an edge for 25.8 ns and
-       wakes in 29.7 ns; 1.5 ns at ff_hot wakes in 14.2 ns.
+       ahead of EN_LATE, and the injection-bias gates are back at 1 um, so that the injection
+       strength ramps up over a few nanoseconds (Failures, Injection turn-on kicks the ring
+       into its latch state).
+     - Hand runs of the pulse bench with 2 ns at ss_cold (signoff sim with
+       ``--at pulse_width``), outside the row wakeup_pulse, which keeps 3 and 10 ns.
+     - Open. After a 2 ns pulse at ss_cold PH0 has no edge for 25.0 ns, and the re-wake takes
+       26.7 ns. The row wakeup_pulse is met at every corner (27.9 ns worst, ss_cold).
    * - 43
      - EN_LATE now opens the drivers' shorting gates before the filter's common mode has
        settled (67 mV short at tt against 33 mV before), and driver_startup grew from 2.04 to
@@ -493,7 +495,7 @@ showed no fault.
      - medium
      - None yet: EN_LATE's RC (R2, C1) would have to follow the input buffer's settling.
      - Row driver_startup.
-     - Met (8.59 ns at ss_cold, signoff sim, 10 ps step limit).
+     - Met, see the README's results table.
    * - 44
      - The injection enable still comes 15 to 21 ns after EN at ss_cold, because R3 and C2
        were kept, and the wake-up there misses at one EN offset (47.0 ns) and holds the other

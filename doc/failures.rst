@@ -500,17 +500,43 @@ gates, EN_LATE rose over 6 ns through 2 um series pfets, EN_LATE_B (0.5 um nfet,
 of INJ-stage header and footer gates) fell over 8 ns, and the injection bias passed through
 1 um transmission gates.
 Fix: the EN_B inverter is 8/4 um, the NOR pfets 6 um and nfets 1.5 um, the EN_LATE_B inverter
-8/4 um, the injection-enable NOR 4/1 um and its inverter 4/2 um, and the injection-bias gates
-4 um. The delay resistors and capacitors keep their values. At ss_cold EN_LATE now comes
-6.2 ns after EN and the injection bias is up 21.1 ns after EN, and the wake-up over the eight
-EN offsets fell from 35.0 to 58.7 ns to 29.6 to 29.7 ns, with one offset (0.75 ns) at 47.0 ns.
-At tt it fell from 22.9 to 23.1 ns to 16.2 ns at seven offsets and 28.2 ns at one, and the
-re-wake after an EN-low pulse at ss_cold from 32.7 ns to 28.7 ns. These are signoff sim runs
-on the extracted core with the 10 ps step limit of the entry above. The driver start-up at
-ss_cold grew from 5.7 to 8.6 ns (limit 10 ns), because the drivers' shorting gates now open
-before their bias has settled.
+8/4 um, and the injection-enable NOR 4/1 um and its inverter 4/2 um. The delay resistors and
+capacitors keep their values. At ss_cold EN_LATE now comes 6.2 ns after EN. With 4 um
+injection-bias gates as well, the wake-up over the eight EN offsets fell from 35.0 to 58.7 ns
+to 29.6 to 29.7 ns, with one offset (0.75 ns) at 47.0 ns, and at tt from 22.9 to 23.1 ns to
+16.2 ns at seven offsets and 28.2 ns at one. These are signoff sim runs on the extracted core
+with the 10 ps step limit of the entry above. The 4 um gates were then taken back to 1 um
+(next entry). The driver start-up at ss_cold grew from 5.7 to 8.6 ns (limit 10 ns), because
+the drivers' shorting gates now open before their bias has settled.
 Status: the wake-up row is still missed at ss_cold. What remains is the injection drivers'
 own settling: after EN_LATE the first stage's output (B) drifts by about 80 mV over 15 ns
 while its feedback resistor recharges the input, the restoring stages carry that drift into
 INJ's duty cycle, and the INJ stage's input, held at ground until EN_LATE, settles last. The
 INJ duty cycle, and with it the phase of the even outputs, settles about 35 ns after EN.
+
+Injection turn-on kicks the ring into its latch state
+-----------------------------------------------------
+Seen in the pulse bench at tt after the enable buffers were resized, with 4 um injection-bias
+gates (signoff sim, extracted core): about 1 ns after the injection bias came up at 17.4 ns,
+the ring fell into its even-low latch state. INJ kept switching and wiggled the even nodes by
+about 0.3 V, so the latch breaker took until 30 ns to fire, and PH0 had no edge for 24 ns. A
+2 ns EN-low pulse at ss_cold did the same after EN returned: EN_LATE fell only to 0.69 V,
+EN_INJ never fell, and PH0 had no edge for 25.8 ns. The CI run on 0f44007 shows the same
+kind of gap, 14 ns after the 3 ns pulse at tt.
+Attempts, each in the pulse bench (3 and 10 ns, plus 2 ns at ss_cold) and the wake-up bench at
+the worst EN offsets:
+
+1. EN_INJ gated by EN_LATE_B instead of EN_B, so that injection can never come before the
+   drivers are released: the 2 ns pulse at ss_cold still left PH0 dead for 25.8 ns.
+2. Pull-ups on the delay nodes ED and EJ while EN is low, so that every EN-low pulse restarts
+   the whole sequence: the 2 ns case at ss_cold stayed alive (26.6 ns), but at tt the restart
+   after the 10 ns pulse fell into the latch again (PH0 dead for 14.2 ns, re-wake 29.4 ns), so
+   these were taken out.
+3. The injection-bias gates back at 1 um, so that the injection strength ramps up over a
+   few nanoseconds: at tt the ring no longer fell into the latch (wake-up 16.3 ns at the
+   offset that gave 28.2 ns, re-wake 19.1 ns after 3 and 10 ns pulses), and the re-wake is
+   27.9 and 27.6 ns at ss_cold and 13.4 and 13.9 ns at ff_hot.
+
+Fix: attempts 1 and 3. Status: open. After a 2 ns pulse at ss_cold PH0 still has no edge for
+25.0 ns (re-wake 26.7 ns), and at ss_cold the offset of 0.75 ns still slips (47.0 ns). The
+breaker is slow to see the latch while INJ switches, which needs a change of the drawn ring.

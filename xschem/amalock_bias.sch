@@ -40,9 +40,8 @@ T {injection enable, inverted} 3060 805 0 0 0.2 0.2 {}
 T {8/4 um: EN_B falls within 1 ns at ss_cold} 60 725 0 0 0.2 0.2 {}
 T {6 um: a sharp EN_LATE edge} 1160 575 0 0 0.2 0.2 {}
 T {8/4 um: about 50 um of driver gates} 1560 725 0 0 0.2 0.2 {}
-T {4 um: injection bias up within 2 ns at ss_cold} 2260 375 0 0 0.2 0.2 {}
-T {4 um, as MG1} 2260 -25 0 0 0.2 0.2 {}
 T {EN_LATE_B, not EN_B: after a short EN-low pulse EN_INJ can never rise ahead of EN_LATE} 2660 1025 0 0 0.2 0.2 {}
+T {1 um: the injection bias ramps over a few ns, which kicks the ring into its latch state less often than a 4 um gate} 2260 375 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 -480 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 -460 0 0 {name=p3 lab=EN}
@@ -93,12 +92,12 @@ C {lab_pin.sym} 1720 30 0 1 {name=l36 lab=PBIAS_RING}
 C {lab_pin.sym} 1680 0 0 1 {name=l37 lab=EN}
 C {lab_pin.sym} 1720 -30 0 1 {name=l38 lab=VDD}
 C {lab_pin.sym} 1720 0 0 1 {name=l39 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=MG1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 400 0 0 {name=MG1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 370 0 1 {name=l40 lab=NBIAS_INJ}
 C {lab_pin.sym} 2180 400 0 1 {name=l41 lab=EN_INJ}
 C {lab_pin.sym} 2220 430 0 1 {name=l42 lab=NBIAS_RING}
 C {lab_pin.sym} 2220 400 0 1 {name=l43 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 400 0 0 {name=MG2 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 400 0 0 {name=MG2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 430 0 1 {name=l44 lab=NBIAS_INJ}
 C {lab_pin.sym} 2480 400 0 1 {name=l45 lab=EN_INJ_B}
 C {lab_pin.sym} 2520 370 0 1 {name=l46 lab=NBIAS_RING}
@@ -108,12 +107,12 @@ C {lab_pin.sym} 2820 370 0 1 {name=l48 lab=NBIAS_INJ}
 C {lab_pin.sym} 2780 400 0 1 {name=l49 lab=EN_INJ_B}
 C {lab_pin.sym} 2820 430 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 2820 400 0 1 {name=l51 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MG4 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MG4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l52 lab=PBIAS_INJ}
 C {lab_pin.sym} 2180 0 0 1 {name=l53 lab=EN_INJ}
 C {lab_pin.sym} 2220 30 0 1 {name=l54 lab=PBIAS_RING}
 C {lab_pin.sym} 2220 0 0 1 {name=l55 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MG5 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MG5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 30 0 1 {name=l56 lab=PBIAS_INJ}
 C {lab_pin.sym} 2480 0 0 1 {name=l57 lab=EN_INJ_B}
 C {lab_pin.sym} 2520 -30 0 1 {name=l58 lab=PBIAS_RING}
