@@ -76,16 +76,12 @@ model-sweep:
 plots: netlist layout
 	tclsh scripts/plots.tcl
 
-# Plots of the model's frequency sweep and of READY, whose parts are not built yet
+# Datasheet plots of the model's frequency sweep, and of READY from the ready bench (not part of CI)
 plots-model:
-	@test -f model/amalock_model.sv || { echo "plots-model: model/amalock_model.sv is missing, so there is no model to sweep"; exit 1; }
-	@grep -q '^model-sweep:' Makefile || { echo "plots-model: the Makefile has no target model-sweep for the model's frequency sweep"; exit 1; }
-	@echo "plots-model: scripts/plots.tcl does not read the model sweep yet"; exit 1
+	tclsh scripts/plots.tcl model
 
-plots-ready:
-	@test -f rtl/amalock_ready.sv || { echo "plots-ready: rtl/amalock_ready.sv is missing, so there is no READY to plot"; exit 1; }
-	@test -f benches/ready.sp || { echo "plots-ready: benches/ready.sp is missing, so there is no run of READY against wake-up"; exit 1; }
-	@echo "plots-ready: scripts/plots.tcl does not read the ready bench yet"; exit 1
+plots-ready: netlist layout cosim
+	tclsh scripts/plots.tcl ready
 
 unit:
 	tclsh tests/all.tcl
