@@ -219,9 +219,25 @@ ff_hot).
    largest deviation, and the split is the even outputs' mean deviation less the odd
    outputs'.
 
-Two more plots are planned, phase error against input frequency from the real-number model
-(``make plots-model``) and READY against wake-up from the ready bench (``make plots-ready``).
-Both targets fail with a message until the model and the sequencer are built.
+The next two plots are written by the same script. ``make plots-model`` runs the model's
+frequency sweep (Real-number model, Sweeps) on its built-in tt parameters in Icarus Verilog,
+and ``make plots-ready`` runs the ready bench at tt on the extracted core with the first
+CLK_SYS edge 0.5 ns and 9.5 ns after EN. The plots here come from commit 470ffcc (3.7 min
+for the sweep, and 3.9 min for the two ready runs at once).
+
+.. figure:: amalock_model_error.png
+
+   Phase error of the real-number model against input frequency at each band code. The
+   crosses at the top mark the codes that do not lock at that frequency. The model's lock
+   range is narrower than the circuit's (Real-number model, Limitations), so a cross does not
+   show that the transistors fail to lock there.
+
+.. figure:: amalock_ready_tt.png
+
+   EN, READY and the largest deviation of the eight outputs from their final phases (ready
+   bench at tt, first CLK_SYS edge 9.5 ns after EN). The dashed lines mark wake_ns and
+   ready_ns. This run gave a wake_ns of 16.3 ns and a ready_ns of 49.7 ns, and the run with
+   the edge 0.5 ns after EN gave a ready_ns of 40.7 ns with the same wake-up.
 
 What was not met or not run
 ---------------------------
