@@ -46,7 +46,7 @@ Pin       Direction Function
 CLK_SYS   input     100 MHz system clock
 RST_N     input     active-low reset
 EN        input     the macro's EN, synchronized inside the sequencer
-READY     output    high once all phases are locked, low as soon as EN falls
+READY     output    high from the fifth CLK_SYS edge after EN rises, low as soon as EN falls
 ========= ========= ================================================================
 
 Operating conditions
@@ -119,36 +119,46 @@ while EN is low.
 Results
 -------
 
-The figures come from the CI run (``bash .ci/run``) on a clean clone of commit 0f44007, which
-ended SIGNOFF OPEN for amalock with every failure on the list of open items. Every bench of the
-full chain simulates the extracted core (drivers, ring and band banks, capacitance only) with
-the bias, input buffer, polyphase filter and output buffers as schematics. Each bench is named
-in the table. The CI run of the final design will refresh these figures.
+The figures come from the CI run (``bash .ci/run``) on a clean clone of commit 7a06405, which
+ended SIGNOFF OPEN for amalock with every failure on the list of open items and SIGNOFF PASS
+for the core. Every bench of the full chain simulates the extracted core (drivers, ring and
+band banks, capacitance only) with the bias, input buffer, polyphase filter and output buffers
+as schematics. Each bench is named in the table.
 
-================================ =========== ============ ============ ============ ========= =================
-Figure                           Limit       tt           ss_cold      ff_hot       Source    Bench
-================================ =========== ============ ============ ============ ========= =================
-Phase error (deg)                at most 3   1.90         2.90         2.36         extracted phase
-Even/odd split (deg)             -1 to +1    +3.40        -5.21        +4.60        extracted phase
-Drift when locked (deg)          at most 1   0.086        0.68         0.017        extracted phase
-Duty cycle (%)                   47 to 53    49.0 to 49.7 48.9 to 51.4 49.2 to 49.4 extracted phase
-INJ duty cycle (%)               49 to 51    50.9 to 51.0 49.2 to 49.3 50.6 to 50.7 extracted phase
-Supply current (mA)              at most 5   4.75                                   extracted phase
-Wake-up, eight EN offsets (ns)   at most 30  22.9 to 23.1 35.0 to 58.7 from 14.5    extracted wakeup
-Drift at 0.92 and 1.08 GHz (deg) at most 1   0.022        0.14         0.007        extracted lock
-Power-down current (uA)          at most 5                             2.20         extracted powerdown
-Phase error, mismatch (deg)      at most 6   4.77                                   extracted phase, 10 samples
-Driver loop phase margin (deg)   at least 45 64.7, 94.7                             schematic stability
-================================ =========== ============ ============ ============ ========= =================
+================================= =========== ============ ============ ============ ========= ==================
+Figure                            Limit       tt           ss_cold      ff_hot       Source    Bench
+================================= =========== ============ ============ ============ ========= ==================
+Phase error (deg)                 at most 3   1.89         2.90         2.36         extracted phase
+Even/odd split (deg)              -1 to +1    +3.40        -5.22        +4.60        extracted phase
+Drift when locked (deg)           at most 1   0.024        0.100        0.007        extracted phase
+Duty cycle (%)                    47 to 53    49.0 to 49.7 48.9 to 51.4 49.2 to 49.4 extracted phase
+INJ duty cycle (%)                49 to 51    50.9 to 51.0 49.2 to 49.3 50.6 to 50.7 extracted phase
+Supply current (mA)               at most 5   4.75                                   extracted phase
+Wake-up, eight EN offsets (ns)    at most 30  16.2 to 17.1 29.6 to 47.0 9.8 to 11.2  extracted wakeup
+Re-wake after EN-low pulse (ns)   at most 30  19.1         27.6 to 27.9 13.4 to 13.9 extracted pulse
+Drift at 0.92 and 1.08 GHz (deg)  at most 1   0.017        0.058        0.007        extracted lock
+Power-down current (uA)           at most 5                             2.21         extracted powerdown
+Phase error, mismatch (deg)       at most 6   4.78                                   extracted phase, 10 samples
+Ring start from latch state (ns)  at most 10  4.77         6.01         4.12         extracted startup
+Driver start-up (ns)              at most 10  5.33         8.60         1.74         extracted startup
+Driver loop phase margin (deg)    at least 45 64.7, 94.7   87.1, 91.9   92.8, 99.1   schematic stability
+Model against transistors (deg)   at most 1   0.18         0.05         0.05         model     model
+EN to READY (ns)                  at most 60  40.7, 49.7   40.7, 49.7   40.6, 49.6   extracted ready
+READY less wake-up (ns)           at least 0  24.3, 33.3   11.1, 20.1   30.3, 39.3   extracted ready
+Period jitter, stretch (ps)       at most 1   0.63         0.37         0.55         schematic jitter (.noise)
+================================= =========== ============ ============ ============ ========= ==================
 
-The same run gave a phase error of 1.53 to 3.11 degrees at typical process over the four
-combinations of 1.62 V, 1.98 V, -40 C and 85 C, each with its own code (phase bench), and a
-wake-up of 14.5 to 32.7 ns after EN was held low for 3 ns and for 10 ns while locked (pulse
-bench, 32.7 ns at ss_cold). The two driver margins belong to the driver's two self-bias loops
-(its first inverter and its INJ stage), simulated on the schematic injdrv. The start-up rows
-(ring and drivers, at most 10 ns each) passed in the run, and their figures are not recorded
-here. The latch breaker fired once, in the lock run at tt and 1.08 GHz, and in none of the
-phase runs.
+The two READY figures in each cell are for the first CLK_SYS edge 0.5 ns and 9.5 ns after EN,
+with the sequencer in Icarus Verilog inside the transistor run. The same run gave a phase
+error of 1.53 to 3.11 degrees at typical process over the four combinations of 1.62 V, 1.98 V,
+-40 C and 85 C, each with its own code. In the ten mismatch samples the sigma of each output's
+deviation from the fitted grid is 0.67 to 2.02 degrees. The two driver margins belong to the
+driver's two self-bias loops (its first inverter and its INJ stage), simulated on the
+schematic injdrv. The latch breaker fired once in each lock run at 1.08 GHz at tt and ss_cold,
+and in none of the phase runs. The READY sequencer's Icarus bench around the model found no
+failure, its reset test no unknown output, and the routed sequencer has a worst setup slack of
+6.16 ns and hold slack of 0.21 ns over the slow and fast corners with a 5% derate, with no
+routing violation. The CI run took 57.6 min on 8 cores.
 
 Power-down, wake-up and READY
 -----------------------------
@@ -157,13 +167,15 @@ With EN low, the input buffer's tail, the drivers and the ring are off and no DC
 open. The ring is held at R0 to R3 low and R4 to R7 high, so PH0 to PH3 sit low and PH4 to PH7
 sit high. ff_hot is the leakage corner, so the power-down current is given there.
 
-When EN rises, the bias and the ring are released at once. EN_LATE, EN delayed by an RC of
-about 2 ns, then opens the drivers' shorting gates, and the injection bias follows after a
-second delay of about 2 to 8 ns, so the ring never sees a railed injection. Wake-up is timed
+When EN rises, the bias and the ring are released at once. EN_LATE, EN delayed by an RC, then
+opens the drivers' shorting gates (about 6 ns after EN at ss_cold), and the injection bias
+follows after a second RC, gated by EN_LATE so that it can never come first, and ramps up
+over a few nanoseconds, so the ring never sees a railed injection. Wake-up is timed
 from EN's 50% point to the last instant that any output's phase differs from its final value by
 more than 5 degrees, with EN at eight offsets within one input period. EN may fall at any
-moment and stay low for any time. A low pulse of a few nanoseconds leaves the macro waking up
-again, never latched (pulse bench).
+moment and stay low for any time. After a low pulse of 3 or 10 ns the macro wakes up again within
+30 ns at every corner (pulse bench). After a 2 ns pulse at ss_cold the outputs stop for about
+25 ns before the ring restarts, and the re-wake takes 26.7 ns (hand run).
 
 The READY sequencer synchronizes EN to CLK_SYS in two flops and counts LOCK_CYCLES = 3 cycles
 before it sets READY. Its synchronizer and counter are cleared asynchronously while EN is low,
@@ -171,9 +183,9 @@ so READY falls within one gate delay of EN. READY rises 40 to 51 ns after EN, de
 where EN falls in the CLK_SYS period.
 
 Note that READY is timed by its count, not by the phases. It rises after any wake-up that meets
-the 30 ns limit, with 10 ns to spare, but the wake-up at ss_cold (see Results) can end after
-READY has risen. The figures of READY from the full chain with the sequencer (ready bench) and
-the sequencer's own bench and flow are not yet in the results table.
+the 30 ns limit, with 10 ns to spare, but at ss_cold with EN at one of the eight offsets the
+wake-up (47.0 ns) ends after READY has risen. The ready bench drives EN at another offset and
+has 11.1 ns to spare there.
 
 Layout
 ------
@@ -196,11 +208,8 @@ Plots
 The plots below are written by ``make plots`` (scripts/plots.tcl, with gnuplot from Debian's
 gnuplot-nox). It runs each bench at one corner through ``signoff sim`` with no mismatch
 samples, in build/plots/, on the extracted core, and draws the waveforms and figures that the
-benches write. Each plot names its bench, corner and commit. The plots here come from
-``make plots`` on commit bb53599 (four runs, two at a time, 3.7 min). These runs use a 10 ps
-step limit and the KLU solver, which came after the CI run above, so their figures differ
-slightly from the results table (phase error 1.88, 2.92 and 2.35 degrees at tt, ss_cold and
-ff_hot).
+benches write. Each plot names its bench, corner and commit. The three plots below come
+from ``make plots`` on commit 88e1151, whose circuits and benches are those of the CI run.
 
 .. figure:: amalock_phases_tt.png
 
@@ -244,24 +253,24 @@ What was not met or not run
 
 These items are open in signoff/pending and in Design failures, with the runs behind them.
 
-- At ss_cold the ring runs about 8% below 1.0 GHz at code 0 (ring alone with the drawn wiring),
-  because the starving devices that would win the speed back do not fit the drawn stage. The
-  lock there pulls in slowly, and wake-up misses its limit of 30 ns.
+- Wake-up at ss_cold misses 30 ns at one of the eight EN offsets (47.0 ns), where the ring
+  slips a cycle. Switching the injection on can kick the ring into its latch state, which the
+  latch breaker sees slowly while INJ switches, and at ss_cold the drivers' INJ duty cycle
+  settles only about 30 ns after EN.
 - The even/odd split misses its limit of 1 degree at all three corners. It follows the ring's
   detuning at about 1.4 degrees per percent, and the band steps are 6 to 9%.
-- The phase error at tt, 1.98 V and -40 C is over 3 degrees (3.11 in the CI run).
+- The phase error at tt, 1.98 V and -40 C is over 3 degrees (3.11).
 - The band range f(0)/f(7) at ff_hot is 1.04 times the code-0 spread of the seven conditions,
   against 1.1 times, because 2.05 um units are the largest that the drawn bank holds. With the
   present rule the ring alone runs more than 4% slow at ss_cold, at tt, at tt and 85 C, at tt
   and 1.62 V, and at tt with 1.62 V and 85 C (11.1%).
 - The ring is faster cold than hot, so slow transistors at 85 C and fast transistors at -40 C
-  fall outside the band. The record in Crossed-corner runs was made on the design
-  before the ring was scaled and the core redrawn, and have not been repeated.
-- The real-number model, the READY sequencer, its Icarus bench and reset test, its OpenROAD
-  flow, the ready bench and the planted model and logic faults are not built, so their rows
-  (model agreement, READY latency, READY after lock, sequencer failures, unknown outputs, slack
-  and routing) have not been run.
+  fall outside the band (Crossed-corner runs, on the present design): the chain slips at slow
+  transistors, 1.62 V and 85 C, and reaches 8.96 degrees at fast transistors, 1.98 V and
+  -40 C.
+- The mismatch sigma per output (0.67 to 2.02 degrees) is over its budget of 0.8 degrees.
+- The model's lock range is narrower than the circuit's, and its split moves about 0.45
+  degrees per percent of detuning against 1.4 on transistors (Real-number model).
 - Mismatch was run at tt only (10 fixed-seed samples), and the lock range at its two ends only.
-  The period jitter (stretch row, a .noise estimate) is not recorded here.
 - The extraction holds capacitance only. Wide node drains in the drawn core carry metal1 over
   only the middle 30% of their contacts, and the resistance that this adds is not simulated.

@@ -162,18 +162,19 @@ To run it at one corner, enter::
 Agreement
 ---------
 
-The figures below come from hand runs of the model bench on the extracted core
-(``signoff sim signoff/amalock.toml model --corner CORNER --samples 0``), one for each
-corner, made on a shared machine. The limit is 1.0 degree at every corner (target
+The figures below come from the model bench in the CI run on a clean clone of commit
+7a06405, on the extracted core, one run for each corner. The paragraph after the table
+comes from earlier hand runs of the bench (``signoff sim signoff/amalock.toml model --corner
+CORNER --samples 0``) on the design before the bias cell's enables were resized. The limit is 1.0 degree at every corner (target
 0.5 degrees).
 
 ========= ========= ========= ========= ========= ========== ========== ============
 Corner    Agreement Model     Chain     Model     Chain      Core run   Lock range
           (deg)     error     error     split     split      split      f_L
 ========= ========= ========= ========= ========= ========== ========== ============
-tt        0.180     1.74      1.90      +3.08     +3.40      +3.08      69.6 MHz
-ss_cold   0.048     2.93      2.90      -5.29     -5.21      -5.29      137.0 MHz
-ff_hot    0.055     2.33      2.36      +4.52     +4.60      +4.52      90.2 MHz
+tt        0.178     1.73      1.89      +3.08     +3.40      +3.08      70.6 MHz
+ss_cold   0.051     2.94      2.90      -5.31     -5.22      -5.31      126.1 MHz
+ff_hot    0.052     2.33      2.36      +4.52     +4.60      +4.52      119.3 MHz
 ========= ========= ========= ========= ========= ========== ========== ============
 
 Errors and splits are in degrees, the chain's from ``scripts/amalock_measure.tcl phase``
@@ -197,7 +198,7 @@ Sweeps
 
 ``make model-sweep`` runs the model over the input frequency (0.85 to 1.15 GHz in 25 MHz
 steps) at every band code, and over 16 EN times within one input period, and writes
-``build/model_sweep/sweep.csv``. It runs on the built-in tt parameters. To add a corner,
+``build/model_sweep/sweep_tt.csv``. It runs on the built-in tt parameters. To add a corner,
 give its parameter file from a model bench run, for example::
 
     make model-sweep MODEL_PARAMS="ss_cold=build/signoff/model_ss_cold/spec/model/ss_cold/amalock_model.params"

@@ -447,7 +447,7 @@ module amalock_model (input logic en, output logic [7:0] ph, output logic locked
       join_none
     end
 
-    // Step the lead and place each edge where its phase crosses a half cycle
+    // Step the ring's phase lead and place each edge where its phase crosses a half cycle
     while (ticket == generation) begin
       t_next = t + step_s;
       lead_next = advance(lead, t >= enable_time + inj_delay_s, step_s);

@@ -42,6 +42,11 @@ T {6 um: a sharp EN_LATE edge} 1160 575 0 0 0.2 0.2 {}
 T {8/4 um: about 50 um of driver gates} 1560 725 0 0 0.2 0.2 {}
 T {EN_LATE_B, not EN_B: after a short EN-low pulse EN_INJ can never rise ahead of EN_LATE} 2660 1025 0 0 0.2 0.2 {}
 T {1 um: the injection bias ramps over a few ns, which kicks the ring into its latch state less often than a 4 um gate} 2260 375 0 0 0.2 0.2 {}
+T {1.5 um, a quarter of the series pfets} 1160 875 0 0 0.2 0.2 {}
+T {1.5 um, as ME4} 1160 1025 0 0 0.2 0.2 {}
+T {4 um: EN_INJ drives only the pass and pull-off gates} 2660 575 0 0 0.2 0.2 {}
+T {1 um, a quarter of the series pfets} 2660 875 0 0 0.2 0.2 {}
+T {4/2 um: pass-gate pfets and MG3} 3060 725 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -500 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -700 -480 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -700 -460 0 0 {name=p3 lab=EN}

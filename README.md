@@ -8,38 +8,51 @@ CKP,CKN -> inbuf -> BP,BN -> ppf ------------------> injdrv x4 ----------> ring 
              ^                                          ^                 ^  ^
 EN -------> bias ----(EN_B, EN_LATE, ring and injection bias)------------+  bandcap x8 <- BAND[2:0]
                     core = injdrv x4 + ring + bandcap x8
+CLK_SYS, RST_N, EN -> amalock_ready (SystemVerilog, sky130_fd_sc_hd) -> READY
 ```
 
 ## Results
 
-The chain now simulates the drawn core's extraction. The figures below come from the CI run (`bash .ci/run`) on a clean clone of commit 0f44007 with an empty HOME, on 8 cores in 38.2 min, which ended SIGNOFF OPEN for amalock (every failure on signoff/pending) and SIGNOFF PASS for the core. That run also gave wake-up after EN-low pulses of 14.5 to 32.7 ns (32.7 ns at ss_cold) and a phase error of 1.53 to 3.11 degrees over the four tt supply and temperature conditions. The earlier schematic table (CI on commit 2cdc30e) no longer describes the design and was removed.
+The figures below come from the CI run (`bash .ci/run`) on a clean clone of commit 7a06405 with an empty HOME, on 8 cores in 57.6 min. It ended SIGNOFF OPEN for amalock, with every failure on signoff/pending, its three planted faults caught, and SIGNOFF PASS for the core. Every bench of the full chain simulates the extracted core (drivers, ring and band banks, capacitance only), with the bias, input buffer, polyphase filter and output buffers as schematics. The CI took longer than its 30-minute aim, because every full-chain run keeps a 5 ps step limit (doc/failures.rst, Coarser time steps abort runs at their last step) and the model bench runs the phase deck and a core run of its own at each corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Phase error (deg) | at most 3 | 1.90 | 2.90 | 2.36 | extracted |
-| Even/odd split (deg) | -1 to +1 | +3.40 | -5.21 | +4.60 | extracted |
-| Drift, locked (deg) | at most 1 | 0.086 | 0.68 | 0.017 | extracted |
+| Phase error (deg) | at most 3 | 1.89 | 2.90 | 2.36 | extracted |
+| Even/odd split (deg) | -1 to +1 | +3.40 | -5.22 | +4.60 | extracted |
+| Drift, locked (deg) | at most 1 | 0.024 | 0.100 | 0.007 | extracted |
 | Duty cycle (%) | 47 to 53 | 49.0 to 49.7 | 48.9 to 51.4 | 49.2 to 49.4 | extracted |
 | INJ duty cycle (%) | 49 to 51 | 50.9 to 51.0 | 49.2 to 49.3 | 50.6 to 50.7 | extracted |
 | Supply current (mA) | at most 5 | 4.75 | | | extracted |
-| Wake-up over eight EN offsets (ns) | at most 30 | 22.9 to 23.1 | 35.0 to 58.7 | from 14.5 | extracted |
-| Lock drift at 0.92 and 1.08 GHz (deg) | at most 1 | 0.022 | 0.14 | 0.007 | extracted |
-| Power-down current (uA) | at most 5 | | | 2.20 | extracted |
-| Phase error with mismatch, worst of 10 (deg) | at most 6 | 4.77 | | | extracted |
-| Driver loop phase margin (deg) | at least 45 | 64.7, 94.7 | | | schematic driver |
+| Wake-up over eight EN offsets (ns) | at most 30 | 16.2 to 17.1 | 29.6 to 47.0 | 9.8 to 11.2 | extracted |
+| Wake-up after a 3 and a 10 ns EN-low pulse (ns) | at most 30 | 19.1 | 27.6 to 27.9 | 13.4 to 13.9 | extracted |
+| Lock drift at 0.92 and 1.08 GHz (deg) | at most 1 | 0.017 | 0.058 | 0.007 | extracted |
+| Power-down current (uA) | at most 5 | | | 2.21 | extracted |
+| Phase error with mismatch, worst of 10 (deg) | at most 6 | 4.78 | | | extracted |
+| Ring start from the latch state (ns) | at most 10 | 4.77 | 6.01 | 4.12 | extracted |
+| Driver start-up (ns) | at most 10 | 5.33 | 8.60 | 1.74 | extracted |
+| Driver loop phase margin (deg) | at least 45 | 64.7, 94.7 | 87.1, 91.9 | 92.8, 99.1 | schematic driver |
+| Model against transistors (deg) | at most 1 | 0.18 | 0.05 | 0.05 | model and extracted |
+| EN to READY, sysclk edge 0.5 and 9.5 ns after EN (ns) | at most 60 | 40.7, 49.7 | 40.7, 49.7 | 40.6, 49.6 | extracted, sequencer in Icarus |
+| READY less wake-up (ns) | at least 0 | 24.3, 33.3 | 11.1, 20.1 | 30.3, 39.3 | extracted, sequencer in Icarus |
+| Period jitter, stretch (ps) | at most 1 | 0.63 | 0.37 | 0.55 | .noise estimate, schematic ring |
 
-The latch breaker fired once, in the lock run at tt and 1.08 GHz, and in none of the phase runs. At ss_cold the start-up bench gave a ring start of 8.0 ns before the output buffer change (hand run, extracted). The core's own configuration (signoff/core.toml) passes DRC, LVS, extraction and the match rows, and its planted layout fault is caught. In its extraction every ring node carries 20.8 fF of wiring (spread under 1%), every INJ net 12.4 fF, and the core covers 54,103 um2 (doc/amalock_core_layout.png). One extracted phase run at tt took 3 min 10 s of CPU on a shared machine.
+The phase error at typical process over the four combinations of 1.62 V, 1.98 V, -40 C and 85 C, each with its own code, is 1.53 to 3.11 degrees (3.11 at 1.98 V and -40 C, missed). In the ten mismatch samples the sigma of each output's deviation from the fitted grid is 1.00, 1.99, 0.67, 1.23, 0.91, 2.02, 1.10 and 1.14 degrees for PH0 to PH7, against a budget of 0.8 degrees, and the worst sample reaches 4.78 degrees against 6. The wake-up at ss_cold is 29.6 to 29.8 ns at seven EN offsets and 47.0 ns at 0.75 ns, where the ring slips a cycle. The latch breaker fired once in each of the lock runs at 1.08 GHz at tt and ss_cold, and in none of the phase runs. The READY sequencer's Icarus bench around the model gave no failures and its reset test no unknown output, and the routed sequencer has a worst setup slack of 6.16 ns and hold slack of 0.21 ns over the slow and fast corners with a 5% derate, with no routing violation. In the model bench the model's own phase error is within 0.18 degrees of the chain's at each corner, but at the corner's own code and 1.0 GHz it replays the core's block run, so the agreement mainly shows that the block runs stand in for the chain (doc/model.rst). The core's own configuration (signoff/core.toml) passes DRC, LVS, extraction and the match rows, and its planted layout fault is caught. In its extraction every ring node carries 20.8 fF of wiring (spread under 1%), every INJ net 12.4 fF, and the core covers 54,103 um2 (doc/amalock_core_layout.png). The datasheet is doc/datasheet.rst.
 
 ## Known limitations
 
 These are open in signoff/pending and in doc/failures.rst, with the runs behind them.
 
-- At ss_cold the ring runs about 8% below f_set at code 0 (ring alone with the drawn wiring, doc/band_sweep.rst), because the starving devices that would win the speed back do not fit the drawn stage. The lock there pulls in slowly: wake-up takes 35 to 59 ns against 30 ns, and the phase error (2.90 degrees) and drift (0.68 degrees) sit near their limits.
+- Wake-up at ss_cold misses 30 ns at one of eight EN offsets (47.0 ns). Switching the injection on can kick the ring into its latch state, and the latch breaker sees that state slowly while INJ switches. The drivers' INJ duty cycle also settles only about 30 ns after EN at ss_cold. At that offset READY (from 40.7 ns) can rise before the phases lock.
+- After an EN-low pulse of 2 ns at ss_cold, PH0 gives no edge for 25 ns, although the re-wake (26.7 ns) meets 30 ns (hand run, doc/design_review.rst). The pulse row tests 3 and 10 ns.
+- At ss_cold the ring runs about 8% below f_set at code 0 (ring alone with the drawn wiring, doc/band_sweep.rst), because the starving devices that would win the speed back do not fit the drawn stage.
 - The band range f(0)/f(7) at ff_hot is 1.04 times the code-0 spread, against 1.1 times, because 2.05 um units are the largest that the drawn bank holds. With the present rule, tt at 1.62 V runs 4.1% and tt at 1.62 V and 85 C 11.1% below f_set (ring alone).
 - The even/odd split is -5.2 degrees at ss_cold, +3.4 degrees at tt and +4.6 degrees at ff_hot, against 1 degree. It follows the detuning at about 1.4 degrees per percent, and the band steps are 6 to 9%.
-- The ring is faster cold than hot, so the slow process at 85 C and the fast process at -40 C fall outside the band. The crossed-corner runs of doc/crossed_corners.rst were made on the design before the ring was scaled, the bias switched and the core redrawn, and have not been repeated on the present design.
-- The latch breaker fired once in the lock run at tt and 1.08 GHz, during the lock transient; the chain locked (drift 0.02 degrees).
+- The ring is faster cold than hot. In the crossed-corner runs on the present design (doc/crossed_corners.rst) seven of nine conditions lie outside 4% of f_set, the chain slips at slow transistors, 1.62 V and 85 C, the phase error reaches 8.96 degrees at fast transistors, 1.98 V and -40 C, and 3.45 degrees at fs, where the INJ duty cycle is 54.1%.
+- The mismatch sigma per output (0.67 to 2.02 degrees) is over its budget of 0.8 degrees, though the worst sample meets 6 degrees.
+- The model's lock range is narrower than the transistors' (0.925 to 1.05 GHz at tt, code 2), and its split moves about 0.45 degrees per percent of detuning against 1.4 on transistors (doc/model.rst).
+- Driver start-up at ss_cold takes 8.60 ns of its 10 ns, because EN_LATE now opens the drivers' shorting gates before the filter's common mode has settled.
 - Wide node drains in the drawn core carry metal1 over only the middle 30% of their contacts, which the capacitance-only extraction does not charge for in resistance.
+- CI takes 57.6 min against an aim of 30 min.
 
 ## Ports
 
@@ -50,12 +63,15 @@ These are open in signoff/pending and in doc/failures.rst, with the runs behind 
 | EN | input | high runs the macro; low powers it down and holds the ring in reset |
 | BAND[2:0] | input | static band code, chosen for each process, supply and temperature by the rule in doc/band_sweep.rst |
 | PH0..PH7 | output | PHk lags PH0 by 45k degrees, each loaded by 20 fF |
+| CLK_SYS | input | 100 MHz system clock of the READY sequencer |
+| RST_N | input | active-low reset of the READY sequencer |
+| READY | output | high from the fifth CLK_SYS edge after EN rises, 40 to 51 ns after EN; low within one gate delay of EN falling |
 
 ## Design
 
 | Cell | File | Content |
 |---|---|---|
-| amalock_bias | xschem/amalock_bias.sch | EN_B, EN_LATE (EN delayed by an RC of about 2 ns), the buffer's tail bias from a resistor-fed diode, the ring's header and footer gates switched by EN, and the injection bias, which follows them only after a second delay of about 2 to 8 ns; both enables fall with EN |
+| amalock_bias | xschem/amalock_bias.sch | EN_B, EN_LATE (EN delayed by an RC), the buffer's tail bias from a resistor-fed diode, the ring's header and footer gates switched by EN, and the injection bias, which follows EN_LATE after a second RC and ramps up through 1 um pass gates; the enable buffers are sized for their loads, and both enables fall with EN |
 | amalock_inbuf | xschem/amalock_inbuf.sch | nfet pair with res_high_po loads and a 1 mA tail |
 | amalock_ppf | xschem/amalock_ppf.sch | three RC stages of res_high_po and cap_mim_m3_1, poles at 0.70, 1.00 and 1.45 GHz |
 | amalock_injdrv | xschem/amalock_injdrv.sch | coupling cap, self-biased low-Vt inverter with a res_high_po feedback resistor and a shorting gate until EN_LATE, two half-size copies of that inverter, and a copy with a 4/3 inverter that is coupled and self-biased in the same way and drives INJ after EN_LATE; with the input quiet INJ sits at its trip point |
@@ -64,12 +80,14 @@ These are open in signoff/pending and in doc/failures.rst, with the runs behind 
 | amalock_outbuf | xschem/amalock_outbuf.sch | a first inverter of four times minimum area and a second one for the 20 fF load, with a strong pull-up that centres the duty cycle |
 | amalock_core | spice/amalock_core.spice, layout/amalock_core.tcl | drivers, ring and band banks, drawn in Magic from the kit's device generators (doc/amalock_core_layout.png) and checked in signoff/core.toml (DRC, LVS, and the match of its eight node and four INJ capacitances); every chain bench simulates its extraction |
 | amalock | spice/amalock.spice | the top, with estimated wiring between blocks (spice/wires_top.spice) |
+| amalock_ready | rtl/amalock_ready.sv | READY sequencer on CLK_SYS: a two-flop synchroniser of EN and a counter, both cleared while EN is low, that set READY on the fifth sysclk edge after EN (LOCK_CYCLES = 3); taken through the OpenROAD flow on sky130hd by flow/config.mk and scripts/sequencer_flow.tcl |
+| amalock_model | model/amalock_model.sv | real-number SystemVerilog model of the eight phases and the lock transient, with its parameters from block runs at each corner (doc/model.rst) |
 
 The schematics in xschem/ are the sources and are edited in xschem, each device with the reason for its size beside it. The ring-alone band sweep and the choice of codes are recorded in doc/band_sweep.rst, the design failures met so far in doc/failures.rst, and the review findings with the runs that cover them in doc/design_review.rst.
 
 ## Use
 
-You need the machine's ngspice, xschem, Magic, Netgen, KLayout, Tcl and the SKY130 kit under PDK_ROOT, and the `signoff` command, which judges every figure against the specification. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+You need the machine's ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, the OpenROAD flow scripts under FLOW_HOME, Tcl with tcllib and the SKY130 kit under PDK_ROOT, and the `signoff` command, which judges every figure against the specification. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -79,5 +97,9 @@ You need the machine's ngspice, xschem, Magic, Netgen, KLayout, Tcl and the SKY1
 | `make layout-plot` | renders doc/amalock_core_layout.png from the core's GDS |
 | `make band` | the ring-alone band sweep at eleven conditions with the drawn core's wiring (not part of CI), recorded in doc/band_sweep.rst |
 | `make crossed` | extracts the core, then runs each block's shortest bench at the crossed corners of process, supply, temperature and passives (not part of CI), recorded in doc/crossed_corners.rst |
+| `make cosim` | compiles the READY sequencer for ngspice's d_cosim (build/cosim), which the ready bench needs |
+| `make flow` | takes the READY sequencer through the OpenROAD flow on sky130hd (build/flow) |
+| `make model-sweep` | the model's phase error against input frequency at every band code and its lock time against the EN phase (not part of CI), recorded in doc/model.rst |
+| `make plots` | the datasheet's plots from transistor runs on the extracted core, with gnuplot from Debian's gnuplot-nox (not part of CI) |
 
-The benches in benches/ are plain ngspice decks. Figures of phase, drift, duty cycle, wake-up, start-up and current come from scripts/amalock_measure.tcl, which reads the waveforms each deck writes; its tests are in tests/ (`tclsh tests/all.tcl`).
+The benches in benches/ are plain ngspice decks. Figures of phase, drift, duty cycle, wake-up, start-up and current come from scripts/amalock_measure.tcl, which reads the waveforms each deck writes; its tests are in tests/ (`tclsh tests/all.tcl`). Three benches are commands. scripts/model_bench.tcl runs short block simulations of the filter, one driver set and the core at each corner, writes the model's parameters, runs the model in Icarus and the transistor phase deck, and prints the largest difference of any output's deviation from the fitted grid (agreement_deg). scripts/sequencer_bench.tcl runs the sequencer's self-checking Icarus testbench around the model (rtl/tb/sequencer_tb.sv) and its reset test (rtl/tb/reset_tb.sv). scripts/sequencer_flow.tcl runs the flow and reads its slack and routing reports. The ready bench (benches/ready.sp) runs the whole chain with the sequencer in d_cosim, with bridge delays of sky130_fd_sc_hd cells, and loads READY with 10 fF, without which ngspice stopped at the first clock edge after READY rose.
