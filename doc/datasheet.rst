@@ -209,7 +209,8 @@ The plots below are written by ``make plots`` (scripts/plots.tcl, with gnuplot f
 gnuplot-nox). It runs each bench at one corner through ``signoff sim`` with no mismatch
 samples, in build/plots/, on the extracted core, and draws the waveforms and figures that the
 benches write. Each plot names its bench, corner and commit. The three plots below come
-from ``make plots`` on commit 88e1151, whose circuits and benches are those of the CI run.
+from ``make plots`` on commit 88e1151 (with uncommitted document edits), whose circuits and
+benches are those of the CI run.
 
 .. figure:: amalock_phases_tt.png
 
