@@ -13,7 +13,7 @@ CLK_SYS, RST_N, EN -> amalock_ready (SystemVerilog, sky130_fd_sc_hd) -> READY
 
 ## Results
 
-The figures below come from the CI run (`bash .ci/run`) on a clean clone of commit 7a06405 with an empty HOME, on 8 cores in 57.6 min. It ended SIGNOFF OPEN for amalock, with every failure on signoff/pending, its three planted faults caught, and SIGNOFF PASS for the core. Every bench of the full chain simulates the extracted core (drivers, ring and band banks, capacitance only), with the bias, input buffer, polyphase filter and output buffers as schematics. The CI took longer than its 30-minute aim, because every full-chain run keeps a 5 ps step limit (doc/failures.rst, Coarser time steps abort runs at their last step) and the model bench runs the phase deck and a core run of its own at each corner.
+The figures below come from the CI run (`bash .ci/run`) on a clean clone of commit 7a06405 with an empty HOME, on 8 cores in 57.6 min. It ended SIGNOFF OPEN for amalock, with every failure on signoff/pending, its three planted faults caught, and SIGNOFF PASS for the core. A second CI run on the documented commit 6efe199 printed the same figures and verdicts in 65.1 min. Every bench of the full chain simulates the extracted core (drivers, ring and band banks, capacitance only), with the bias, input buffer, polyphase filter and output buffers as schematics. The CI took longer than its 30-minute aim, because every full-chain run keeps a 5 ps step limit (doc/failures.rst, Coarser time steps abort runs at their last step) and the model bench runs the phase deck and a core run of its own at each corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
