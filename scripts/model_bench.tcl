@@ -1,5 +1,7 @@
 # Amalock model bench
 
+source [file join [file dirname [file normalize [info script]]] amalock_measure.tcl]
+
 namespace eval modelbench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -194,25 +196,7 @@ proc modelbench::column {waves name path} {
     return [dict get $waves $name]
 }
 
-proc modelbench::crossings {times values level direction} {
-    set result {}
-    set previous_time [lindex $times 0]
-    set previous_value [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        if {$direction eq "rise"} {
-            set crossed [expr {$previous_value < $level && $value >= $level}]
-        } else {
-            set crossed [expr {$previous_value >= $level && $value < $level}]
-        }
-        if {$crossed} {
-            lappend result [expr {$previous_time + ($level - $previous_value)
-                / ($value - $previous_value) * ($time - $previous_time)}]
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    return $result
-}
+interp alias {} modelbench::crossings {} amalock::crossings
 
 proc modelbench::first_after {edges time} {
     foreach edge $edges {
