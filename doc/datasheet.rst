@@ -123,7 +123,8 @@ The figures come from the CI run (``bash .ci/run``) on a clean clone of commit 7
 ended SIGNOFF OPEN for amalock with every failure on the list of open items and SIGNOFF PASS
 for the core. Every bench of the full chain simulates the extracted core (drivers, ring and
 band banks, capacitance only) with the bias, input buffer, polyphase filter and output buffers
-as schematics. Each bench is named in the table.
+as schematics. With the core's resistance extracted as well, the phase error fails 3 degrees at
+tt and ss_cold. Each bench is named in the table.
 
 ================================= =========== ============ ============ ============ ========= ==================
 Figure                            Limit       tt           ss_cold      ff_hot       Source    Bench
@@ -252,7 +253,8 @@ for the sweep, and 3.9 min for the two ready runs at once).
 What was not met or not run
 ---------------------------
 
-These items are open in signoff/pending and in Design failures, with the runs behind them.
+These items are open. Where the project has run them, the list of open items and Design
+failures name the runs.
 
 - Wake-up at ss_cold misses 30 ns at one of the eight EN offsets (47.0 ns), where the ring
   slips a cycle. Switching the injection on can kick the ring into its latch state, which the
@@ -272,6 +274,9 @@ These items are open in signoff/pending and in Design failures, with the runs be
 - The mismatch sigma per output (0.67 to 2.02 degrees) is over its budget of 0.8 degrees.
 - The model's lock range is narrower than the circuit's, and its split moves about 0.45
   degrees per percent of detuning against 1.4 on transistors (Real-number model).
-- Mismatch was run at tt only (10 fixed-seed samples), and the lock range at its two ends only.
+- With mismatch, the phase error at ss_cold fails the 6-degree limit. CI runs the mismatch
+  samples at tt only, and the lock range at its two ends only.
 - The extraction holds capacitance only. Wide node drains in the drawn core carry metal1 over
-  only the middle 30% of their contacts, and the resistance that this adds is not simulated.
+  only the middle 30% of their contacts, and with the resistance that this and the gate poly
+  add, the phase error fails 3 degrees at tt and ss_cold, because the ring runs slow and the
+  band code leaves it detuned.

@@ -507,3 +507,10 @@ showed no fault.
        first stage's, needs a change of the drawn drivers.
      - Row wakeup.
      - Missed at ss_cold (signoff/pending).
+   * - 45
+     - Outside this review: the documents implied that the phase rows hold with mismatch at
+       ss_cold and with the core's wiring resistance. Neither does.
+     - medium
+     - Both stated as failing.
+     - Not run in the project.
+     - Open (signoff/pending, mismatch:ss_cold).

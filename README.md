@@ -13,7 +13,7 @@ CLK_SYS, RST_N, EN -> amalock_ready (SystemVerilog, sky130_fd_sc_hd) -> READY
 
 ## Results
 
-The figures below come from the CI run (`bash .ci/run`) on a clean clone of commit 7a06405 with an empty HOME, on 8 cores in 57.6 min. It ended SIGNOFF OPEN for amalock, with every failure on signoff/pending, its three planted faults caught, and SIGNOFF PASS for the core. A second CI run on the documented commit 6efe199 printed the same figures and verdicts in 65.1 min. Every bench of the full chain simulates the extracted core (drivers, ring and band banks, capacitance only), with the bias, input buffer, polyphase filter and output buffers as schematics. The CI took longer than its 30-minute aim, because every full-chain run keeps a 5 ps step limit (doc/failures.rst, Coarser time steps abort runs at their last step) and the model bench runs the phase deck and a core run of its own at each corner.
+The figures below come from the CI run (`bash .ci/run`) on a clean clone of commit 7a06405 with an empty HOME, on 8 cores in 57.6 min. It ended SIGNOFF OPEN for amalock, with every failure on signoff/pending, its three planted faults caught, and SIGNOFF PASS for the core. A second CI run on the documented commit 6efe199 printed the same figures and verdicts in 65.1 min. Every bench of the full chain simulates the extracted core (drivers, ring and band banks, capacitance only), with the bias, input buffer, polyphase filter and output buffers as schematics. With the core's resistance extracted as well, the phase error fails 3 degrees at tt and ss_cold. The CI took longer than its 30-minute aim, because every full-chain run keeps a 5 ps step limit (doc/failures.rst, Coarser time steps abort runs at their last step) and the model bench runs the phase deck and a core run of its own at each corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The phase error at typical process over the four combinations of 1.62 V, 1.98 V,
 
 ## Known limitations
 
-These are open in signoff/pending and in doc/failures.rst, with the runs behind them.
+These are open. Where the project has run them, signoff/pending and doc/failures.rst name the runs.
 
 - Wake-up at ss_cold misses 30 ns at one of eight EN offsets (47.0 ns). Switching the injection on can kick the ring into its latch state, and the latch breaker sees that state slowly while INJ switches. The drivers' INJ duty cycle also settles only about 30 ns after EN at ss_cold. At that offset READY (from 40.7 ns) can rise before the phases lock.
 - After an EN-low pulse of 2 ns at ss_cold, PH0 gives no edge for 25 ns, although the re-wake (26.7 ns) meets 30 ns (hand run, doc/design_review.rst). The pulse row tests 3 and 10 ns.
@@ -48,10 +48,11 @@ These are open in signoff/pending and in doc/failures.rst, with the runs behind 
 - The band range f(0)/f(7) at ff_hot is 1.04 times the code-0 spread, against 1.1 times, because 2.05 um units are the largest that the drawn bank holds. With the present rule, tt at 1.62 V runs 4.1% and tt at 1.62 V and 85 C 11.1% below f_set (ring alone).
 - The even/odd split is -5.2 degrees at ss_cold, +3.4 degrees at tt and +4.6 degrees at ff_hot, against 1 degree. It follows the detuning at about 1.4 degrees per percent, and the band steps are 6 to 9%.
 - The ring is faster cold than hot. In the crossed-corner runs on the present design (doc/crossed_corners.rst) seven of nine conditions lie outside 4% of f_set, the chain slips at slow transistors, 1.62 V and 85 C, the phase error reaches 8.96 degrees at fast transistors, 1.98 V and -40 C, and 3.45 degrees at fs, where the INJ duty cycle is 54.1%.
-- The mismatch sigma per output (0.67 to 2.02 degrees) is over its budget of 0.8 degrees, though the worst sample meets 6 degrees.
+- The mismatch sigma per output (0.67 to 2.02 degrees) is over its budget of 0.8 degrees, though the worst sample at tt meets 6 degrees.
+- With mismatch, the phase error at ss_cold fails the 6-degree limit. CI runs the mismatch samples at tt only.
 - The model's lock range is narrower than the transistors' (0.925 to 1.05 GHz at tt, code 2), and its split moves about 0.45 degrees per percent of detuning against 1.4 on transistors (doc/model.rst).
 - Driver start-up at ss_cold takes 8.60 ns of its 10 ns, because EN_LATE now opens the drivers' shorting gates before the filter's common mode has settled.
-- Wide node drains in the drawn core carry metal1 over only the middle 30% of their contacts, which the capacitance-only extraction does not charge for in resistance.
+- Wide node drains in the drawn core carry metal1 over only the middle 30% of their contacts. The extraction holds capacitance only, and with the resistance that this and the gate poly add, the phase error fails 3 degrees at tt and ss_cold, because the ring runs slow and the band code leaves it detuned.
 - CI takes 57.6 min against an aim of 30 min.
 
 ## Ports
