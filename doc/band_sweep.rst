@@ -86,7 +86,10 @@ Code tt           ss_cold      ff_hot       tt_1v62      tt_1v98      tt_m40c   
 mA   1.98-1.99    1.33-1.34    2.77-2.78    1.50-1.51    2.49-2.50    2.09-2.11    1.91-1.92
 ==== ============ ============ ============ ============ ============ ============ ============
 
-Every run oscillated.
+Every run oscillated. A rerun of ``make band`` on the present ring (88 runs, four at once,
+12.1 min) gave the same figures to within one in the fourth digit (ss_cold code 0, 0.9220
+against 0.9219 GHz), and in build/band/table.csv the four corners of supply and temperature
+at every code, to which the rule below is fitted.
 
 Spread and range
 ----------------
@@ -109,7 +112,7 @@ tt_85c     1.536     1.115
 
 ff_hot, the cap-low corner, has the least range and falls short (1.037 times the spread).
 Units of 2.25 um would reach it, but they break the MIM spacing rules in the drawn bank, and
-2.05 um is the largest unit that it holds (doc/failures.rst, Scaled ring does not fit the
+2.05 um is the largest unit that it holds (Design failures, Scaled ring does not fit the
 drawn stage). The shortfall is open in signoff/pending.
 
 Choosing the code
@@ -117,44 +120,50 @@ Choosing the code
 
 The chip picks the code once for each condition. Take the code from
 
-    code = round(P + 8.6 dV - 0.019 dT - 0.025 dV dT)
+    code = round(P + 10.6 dV - 0.021 dT - 0.017 dV dT)
 
 limited to 0 to 7, where dV is VDD - 1.8 V in volts, dT is the temperature less 27 C in
-kelvin, and P is 1.9 at typical process, 0.5 at the slow corner and 4.4 at the fast corner.
+kelvin, and P is 2.3 at typical process, 0.5 at the slow corner and 5.2 at the fast corner.
 spice/band_table.spice applies the same rule to the benches' corner parameter (skew),
-supply and temperature. The supply term comes from tt_1v62 and tt_1v98, the temperature
-term from tt_m40c and tt_85c, the product term from the four corners of supply and
-temperature at typical process, and P from each corner's own run of the sweep before the
-ring was scaled. Fitted again to the sweep above, for a free-running frequency of 0.98 GHz
-(where the chain's split is smallest), the terms become P = 1.7, 0.0 and 4.4 with
-10.1 dV - 0.021 dT - 0.014 dV dT. That fit gives the same codes at the three corners, so the
-rule and spice/band_table.spice were kept; refitting them is open with the slow conditions
-below. On the present ring the rule gives these codes:
+supply and temperature.
 
-============= ==== ========== =========
-Condition     Code Frequency  Detuning
-============= ==== ========== =========
-tt            2    0.9583 GHz -4.2%
-ss_cold       0    0.9219 GHz -7.8%
-ff_hot        5    0.9727 GHz -2.7%
-tt_1v62       0    0.9593 GHz -4.1%
-tt_1v98       3    1.0023 GHz +0.2%
-tt_m40c       3    0.9906 GHz -0.9%
-tt_85c        1    0.9493 GHz -5.1%
-tt_1v62_m40c  1    0.9775 GHz -2.2%
-tt_1v62_85c   0    0.8888 GHz -11.1%
-tt_1v98_m40c  5    0.9814 GHz -1.9%
-tt_1v98_85c   2    0.9869 GHz -1.3%
-============= ==== ========== =========
+The rule aims the ring alone at 0.94 GHz, 6% below f_set, and not at f_set itself. With the
+extracted core running free within 1% of the input (tt, code 2), the full chain's even
+outputs lead the odd ones by about 3 degrees, and the lead shrinks only as the ring runs
+slower. A rule aimed at f_set therefore left the chain with a large positive split wherever
+it landed close to f_set, and at typical process, 1.98 V and -40 C the phase error was
+3.11 degrees (Design failures, Phase error at 1.98 V and -40 C). The terms are a
+least-squares fit of the fractional code at which the ring alone runs at 0.94 GHz,
+interpolated in log frequency between the codes of the table above, over typical process at
+the nine combinations of supply and temperature. P at the slow and fast corners comes from
+ss_cold and ff_hot. The rule gives these codes:
 
-The ring alone now runs slow at four conditions with the rule's code: ss_cold, tt_1v62 and
-tt_1v62_85c are at code 0 already, and tt and tt_85c are one code short of the nearer
-frequency (code 1 gives +2.9% and +2.2%). The chain on the extracted core runs faster than
-this ring-alone model of it (at tt, code 2, its even/odd split of +3.4 degrees belongs to a
-ring a few percent fast), so the rule is kept for the chain and its phase rows, and the
-slow conditions are open in signoff/pending. ss_cold at 7.8% below f_set is the cause of the
-slow wake-up there.
+============= ==== ========== ========== ============
+Condition     Code Frequency  From f_set From 0.94 GHz
+============= ==== ========== ========== ============
+tt            2    0.9583 GHz -4.2%      +1.9%
+ss_cold       0    0.9220 GHz -7.8%      -1.9%
+ff_hot        6    0.9292 GHz -7.1%      -1.1%
+tt_1v62       0    0.9593 GHz -4.1%      +2.1%
+tt_1v98       4    0.9425 GHz -5.8%      +0.3%
+tt_m40c       4    0.9288 GHz -7.1%      -1.2%
+tt_85c        1    0.9493 GHz -5.1%      +1.0%
+tt_1v62_m40c  2    0.9066 GHz -9.3%      -3.6%
+tt_1v62_85c   0    0.8888 GHz -11.1%     -5.4%
+tt_1v98_m40c  6    0.9276 GHz -7.2%      -1.3%
+tt_1v98_85c   3    0.9259 GHz -7.4%      -1.5%
+============= ==== ========== ========== ============
+
+The rule changes the code from the earlier rule, which aimed at f_set, at ff_hot (5 to 6),
+tt_1v98 and tt_m40c (3 to 4), tt_1v62_m40c (1 to 2), tt_1v98_m40c (5 to 6) and tt_1v98_85c
+(2 to 3). The chain locks at 0.92 and 1.08 GHz at ff_hot with code 6 (drift 0.004 degrees,
+signoff sim on the extracted core). Every condition now runs the ring alone more than 4%
+below f_set, outside the window that the band was planned for. That window is open in
+signoff/pending, and tt_1v62_85c is also 5.4% below the rule's own aim, because code 0 is the
+fastest code. The rule has no term for the passives or for the skewed processes, whose
+crossings are in Crossed-corner runs.
 
 The table of the four corners of supply and temperature is in build/band/table.csv after
 ``make band``. Over all eleven conditions the code-0 spread is 1.553:1 (tt_1v98_m40c over
-tt_1v62_85c); the band was sized for the seven conditions above.
+tt_1v62_85c); the band was sized for the seven conditions above. The script prints, for
+each condition, the code nearest f_set, which is not the rule's code.

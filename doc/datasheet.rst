@@ -9,7 +9,7 @@ AC-coupled, self-biased inverter drivers inject those four phases into two oppos
 four-stage differential ring. The ring's symmetry places its four uninjected nodes halfway
 between the injected ones, so all eight outputs land on the 45-degree grid even where the
 filter's phases are a few degrees off. Inverter buffers carry the ring nodes to the outputs. A
-3-bit band code centres the ring near 1.0 GHz at each condition, and EN powers the macro down
+3-bit band code sets the ring a few percent below 1.0 GHz at each condition, and EN powers the macro down
 between bursts. A small logic block (amalock_ready) raises READY once the phases have had time
 to lock.
 
@@ -72,7 +72,7 @@ Corner  Process VDD     Temperature Resistors and capacitors Band code
 ======= ======= ======= =========== ======================== =========
 tt      tt      1.8 V   27 C        nominal                  2
 ss_cold ss      1.62 V  -40 C       high                     0
-ff_hot  ff      1.98 V  85 C        low                      5
+ff_hot  ff      1.98 V  85 C        low                      6
 ======= ======= ======= =========== ======================== =========
 
 SKY130 inverters are slower cold than hot at these supplies, so ss_cold is the slowest ring and
@@ -84,10 +84,10 @@ Band code
 The band code sets the ring's free-running frequency, and you must set it for the process,
 supply and temperature at which the chip runs. Compute
 
-    code = round(P + 8.6 dV - 0.019 dT - 0.025 dV dT)
+    code = round(P + 10.6 dV - 0.021 dT - 0.017 dV dT)
 
 and limit it to 0 to 7. Here dV is VDD - 1.8 V in volts, dT is the temperature less 27 C in
-kelvin, and P is 1.9 at typical process, 0.5 at the slow corner and 4.4 at the fast corner.
+kelvin, and P is 2.3 at typical process, 0.5 at the slow corner and 5.2 at the fast corner.
 Round halves up. The testbenches apply the same rule (spice/band_table.spice). The rule comes
 from the ring-alone band sweep (Ring-alone band sweep, Choosing the code), and it gives these
 codes:
@@ -97,24 +97,26 @@ Process       VDD    Temperature  Code Ring alone, free-running
 ============= ====== ============ ==== ============================
 tt            1.8 V  27 C         2    0.958 GHz (-4.2%)
 ss            1.62 V -40 C        0    0.922 GHz (-7.8%)
-ff            1.98 V 85 C         5    0.973 GHz (-2.7%)
+ff            1.98 V 85 C         6    0.929 GHz (-7.1%)
 tt            1.62 V 27 C         0    0.959 GHz (-4.1%)
-tt            1.98 V 27 C         3    1.002 GHz (+0.2%)
-tt            1.8 V  -40 C        3    0.991 GHz (-0.9%)
+tt            1.98 V 27 C         4    0.943 GHz (-5.8%)
+tt            1.8 V  -40 C        4    0.929 GHz (-7.1%)
 tt            1.8 V  85 C         1    0.949 GHz (-5.1%)
-tt            1.62 V -40 C        1    0.978 GHz (-2.2%)
+tt            1.62 V -40 C        2    0.907 GHz (-9.3%)
 tt            1.62 V 85 C         0    0.889 GHz (-11.1%)
-tt            1.98 V -40 C        5    0.981 GHz (-1.9%)
-tt            1.98 V 85 C         2    0.987 GHz (-1.3%)
+tt            1.98 V -40 C        6    0.928 GHz (-7.2%)
+tt            1.98 V 85 C         3    0.926 GHz (-7.4%)
 ============= ====== ============ ==== ============================
 
-The frequencies are from the schematic ring with the drawn core's wiring and its injection off.
-The band should hold every condition within 4% of 1.0 GHz, and five conditions run slower than
-that in the ring alone (see What was not met or not run). The full chain on the extracted core
-runs a few percent faster than the ring alone, because its even/odd split at tt belongs to a
-ring that runs fast, so the rule is kept for the chain. BAND[2:0] is a static input. Every
-bench holds it constant, so a change of code while EN is high has not been simulated. Change it
-while EN is low.
+The frequencies are from the schematic ring with the drawn core's wiring and its injection off,
+and the percentages are from 1.0 GHz. The rule aims the ring alone at 0.94 GHz, below the
+input, because the full chain's even outputs lead the odd ones by about 3 degrees when the
+core runs free at the input frequency, and that lead shrinks only as the ring runs slower.
+The band was planned to hold every condition within 4% of 1.0 GHz, and with this aim none is
+(see What was not met or not run).
+
+BAND[2:0] is a static input. Every bench holds it constant, so a change of code while EN is
+high has not been simulated. Change it while EN is low.
 
 Results
 -------

@@ -514,3 +514,67 @@ showed no fault.
      - Both stated as failing.
      - Not run in the project.
      - Open (signoff/pending, mismatch:ss_cold).
+
+Review of the band rule aimed below f_set
+-----------------------------------------
+
+The band rule aimed at a ring-alone frequency of 0.94 GHz (Failures, Phase error at 1.98 V
+and -40 C) and a breaker with 3 um sense pull-ups were read against the specification by a
+reviewer who had no part in either change. The reviewer read the decks and waveforms of the
+runs behind both changes and ran copies of the lock bench at 1.08 GHz (ff_hot, code 6, and
+tt at 1.62 V and -40 C, code 2) and of the wake-up bench at ss_cold, EN offset 0.875 ns, with
+both pull-up lengths. The lock held in both runs (drift 0.0046 and 0.016 degrees) with no
+breaker firing, and the sense nets stayed at the rail while the ring ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 25 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 46
+     - With 3 um sense pull-ups the wake-up at ss_cold grows to 51.7 ns at EN offset 0.75 ns
+       and 38.1 ns at 0.875 ns, where the breaker takes 10.4 ns to fire. The pull-up current
+       is the breaker's only timer and varies by about 2.3 times over the corners.
+     - high
+     - The 3 um pull-ups were not taken (Failures, Injection turn-on kicks the ring into its
+       latch state, attempt 4).
+     - Row wakeup.
+     - Withdrawn. The pull-ups stay at 6 um.
+   * - 47
+     - After a firing the ring can fall straight into a latch again, of either kind (ff_hot,
+       code 6, 3 ns EN pulse, two firings; ss_cold, EN offset 0.75 ns), so each kick costs a
+       breaker period.
+     - medium
+     - Open. The kick comes from the INJ duty cycle, which is still off 50% when the
+       injection comes on (same entry, attempt 5).
+     - Rows wakeup and wakeup_pulse.
+     - Missed at ss_cold (signoff/pending). wakeup_pulse is met.
+   * - 48
+     - At typical process, 1.98 V and -40 C the new code 6 puts the ring into its latch when
+       the injection comes on. The phase run records one firing, and the wake-up estimated
+       from its waveform is 24.3 ns against 16.2 ns at code 4.
+     - medium
+     - None yet. The firing is the breaker's rescue, not a false firing, and its cause is
+       that of row 47. The phase error is met there (1.26 degrees). No row judges firings.
+     - Bench phase (breaker_fires) in phase_error_conditions.
+     - Open. Printed by the phase bench.
+   * - 49
+     - The rule leaves the plan's 4% window of f_set at every condition (tt, 1.62 V and -40 C
+       at -9.3%), and the datasheet, the band sweep and the README still described a rule
+       aimed at f_set with ff_hot at code 5.
+     - medium
+     - The documents state the 0.94 GHz aim and its reason, and the window is an open item.
+     - ``make band``, row phase_error_conditions and ``make crossed``.
+     - Open (signoff/pending, band:window).
+   * - 50
+     - The pull-up change was argued from about 60 fF of sense wiring, but the drawn core
+       carries 18.0 fF on SENSE_EVEN and 17.2 fF on SENSE_ODD.
+     - low
+     - Corrected in Failures (attempt 4).
+     - Extracted netlist of the core.
+     - Done.

@@ -536,7 +536,62 @@ the worst EN offsets:
    few nanoseconds: at tt the ring no longer fell into the latch (wake-up 16.3 ns at the
    offset that gave 28.2 ns, re-wake 19.1 ns after 3 and 10 ns pulses), and the re-wake is
    27.9 and 27.6 ns at ss_cold and 13.4 and 13.9 ns at ff_hot.
+4. Sense pull-ups of the breaker at 3 um instead of 6 um, drawn and extracted (signoff sim,
+   with the band rule of Phase error at 1.98 V and -40 C). With 6 um SENSE_ODD rose at only
+   0.13 V/ns into its 17 fF of wiring while INJ wiggled the sensed nodes, so at ff_hot
+   (code 6) after the 10 ns pulse the ring sat in its latch for 8 ns, fired, and fell back
+   into it for another 8 ns (re-wake 28.3 ns). With 3 um the breaker fired 4.5 ns after the
+   latch formed and that re-wake fell to 13.9 ns, but after the 3 ns pulse it rose from 13.7
+   to 17.6 ns (two latches, the second of the opposite kind), and at ss_cold the wake-up grew
+   to 51.7 ns at the 0.75 ns offset and 38.1 ns at 0.875 ns (47.0 and 29.7 ns with 6 um),
+   where the breaker took 10.4 ns to fire. Each firing restarts the ring while the injection
+   still kicks it back into a latch, so a faster breaker does not remove the kick.
 
-Fix: attempts 1 and 3. Status: open. After a 2 ns pulse at ss_cold PH0 still has no edge for
-25.0 ns (re-wake 26.7 ns), and at ss_cold the offset of 0.75 ns still slips (47.0 ns). The
-breaker is slow to see the latch while INJ switches, which needs a change of the drawn ring.
+Hand-run copies of the wake-up bench at ss_cold (extracted core, with the enables, the
+injection bias, INJ0, INJ2 and the breaker's nets written) then showed where the kick comes
+from. After EN_LATE the INJ nets sit above half supply for 60 to 82% of each period, and they
+come back to 50% only about 31 ns after EN. The injection bias comes up 18 to 23 ns after EN,
+while INJ0 and INJ2 are high about 72% of the time, so the injection nfets pull every even
+node low for most of each period. At the 0.75 ns offset the ring fell into its even-low latch
+about 3 ns after the injection bias began to rise, and the breaker fired 22 ns after that. At
+the other offsets the wake-up of 29.6 ns is set by the settling of the INJ duty cycle.
+
+5. A faster first stage and a later injection enable. The first stage's feedback resistor R1
+   at 32 um instead of 128 um (about 30 kohm, as the INJ stage's R2) brings the INJ duty
+   cycle back to 50% about 8 ns sooner, and the second delay resistor of the bias cell (R3)
+   at 60 um instead of 45 um holds the injection off until then. Drawn and extracted (core
+   sign-off clean), signoff sim gave a wake-up of 25.8 to 28.8 ns at all eight EN offsets at
+   ss_cold, re-wakes of 22.3 and 22.8 ns after the 3 and 10 ns pulses there, and phase errors
+   of 1.79 (tt), 2.93 (ss_cold) and 1.29 degrees (ff_hot, code 6), with no breaker firing at
+   tt, 1.98 V and -40 C. But the INJ duty cycle at ss_cold fell from 49.15 to 49.29% to 48.80
+   to 48.96%, below the 49% of the inj_duty row, while tt (50.78 to 50.96%) and ff_hot
+   (50.50 to 50.64%) did not move. A hand run with R1 at 64 um gave the same 48.80 to 48.92%
+   (wake-up 27.6 and 28.7 ns at the 0 and 0.75 ns offsets). The INJ duty cycle then spans
+   48.8 to 51.0% over the corners, more than the row's 2% window, so no re-centring of the
+   INJ stage can recover it.
+
+Fix: attempts 1 and 3. Attempts 4 and 5 were not taken. Status: open. After a 2 ns pulse at
+ss_cold PH0 still has no edge for 25.0 ns (re-wake 26.7 ns), and at ss_cold the offset of
+0.75 ns still slips (47.0 ns). The kick comes from the INJ duty cycle, which is still off 50%
+when the injection comes on. Attempt 5 shows that settling the drivers sooner and enabling the
+injection after them meets the wake-up row, and that the first stage must settle sooner
+without losing INJ duty cycle at ss_cold.
+
+Phase error at 1.98 V and -40 C
+-------------------------------
+Seen in the CI runs on 7a06405 and 89cd422 (extracted core): at typical process, 1.98 V and
+-40 C the phase error was 3.11 degrees against 3, with an even/odd split over +6 degrees. The
+rule gave code 5, at which the ring alone runs 1.9% below f_set. The chain's split is not
+zero at the centre frequency. It is about +3 degrees with the core running free within 1% of
+the input (tt, code 2, Real-number model), and it falls only as the ring runs slower, so a
+code chosen to put the ring alone at f_set leaves the even outputs leading.
+Attempt, the phase bench at that condition with the code forced (signoff sim, extracted
+core): code 4 gave 5.35 degrees (split +10.5) and code 6 1.26 degrees (split +2.4), and the
+chain held lock at both.
+Fix: the rule now aims the ring alone at 0.94 GHz (Ring-alone band sweep, Choosing the code).
+With the new codes, signoff sim on the extracted core gave 1.12 degrees at 1.98 V and 85 C
+(code 3), 1.48 degrees at 1.62 V and -40 C (code 2) and 1.21 degrees at ff_hot (code 6,
+against 2.36 at code 5), with splits of +1.96, -2.68 and +2.33 degrees. Every condition now
+runs the ring alone more than 4% below f_set, which the band's window does not allow
+(signoff/pending). At code 6 the phase run at 1.98 V and -40 C recorded one firing of the
+latch breaker: the ring fell into its latch when the injection came on (Injection turn-on kicks the ring into its latch state).

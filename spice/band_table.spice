@@ -1,10 +1,11 @@
 * Amalock band code for each condition
 * The code comes from the process corner (skew), the supply and the temperature, by the rule in
-* doc/band_sweep.rst. temper is read in B sources, because .param cannot see it.
-.param band_base = {skew < -0.5 ? 0.5 : skew > 0.5 ? 4.4 : 1.9}
-.param band_per_volt = 8.6
-.param band_per_kelvin = -0.019
-.param band_per_volt_kelvin = -0.025
+* Ring-alone band sweep (Choosing the code). temper is read in B sources, because .param
+* cannot see it.
+.param band_base = {skew < -0.5 ? 0.5 : skew > 0.5 ? 5.2 : 2.3}
+.param band_per_volt = 10.6
+.param band_per_kelvin = -0.021
+.param band_per_volt_kelvin = -0.017
 
 .subckt amalock_band_code VDD B0 B1 B2
 bcode code 0 v = max(0, min(7, floor({band_base} + {band_per_volt}*({vdd} - 1.8) + {band_per_kelvin}*(temper - 27) + {band_per_volt_kelvin}*({vdd} - 1.8)*(temper - 27) + 0.5)))

@@ -71,7 +71,7 @@ test band-1.1 {codes of the locked corners and the typical supply and temperatur
         0 1.8 27   -1 1.62 -40   1 1.98 85   0 1.62 27   0 1.98 27   0 1.8 -40   0 1.8 85
         0 1.62 -40   0 1.62 85   0 1.98 -40   0 1.98 85
     } {crossed::band_code $rule $skew $vdd $temp}
-} -result {2 0 5 0 3 3 1 1 0 5 2}
+} -result {2 0 6 0 4 4 1 2 0 6 3}
 
 progress "band codes clamp at both ends"
 test band-1.2 {slow and hot clamps to 0, fast and cold to 7} -body {

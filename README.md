@@ -1,6 +1,6 @@
 # Amalock
 
-Amalock is an eight-phase clock generator for the receive path of a burst-mode optical-link chip, an analog hard macro in SKY130. It takes a 1.0 GHz differential clock and gives eight phases 45 degrees apart, with no phase trim. A resistor-loaded differential pair squares up the input, a three-stage RC polyphase filter splits it into rough quadrature, and four AC-coupled, self-biased inverter drivers inject those phases into two opposite stages of a four-stage differential ring. The ring's symmetry places its four uninjected nodes halfway between the injected ones, so all eight nodes land on the 45-degree grid even where the filter's phases are a few degrees off. Inverter buffers carry the ring nodes to the outputs, a 3-bit band code centres the ring near 1.0 GHz at each corner, and EN powers the macro down between bursts.
+Amalock is an eight-phase clock generator for the receive path of a burst-mode optical-link chip, an analog hard macro in SKY130. It takes a 1.0 GHz differential clock and gives eight phases 45 degrees apart, with no phase trim. A resistor-loaded differential pair squares up the input, a three-stage RC polyphase filter splits it into rough quadrature, and four AC-coupled, self-biased inverter drivers inject those phases into two opposite stages of a four-stage differential ring. The ring's symmetry places its four uninjected nodes halfway between the injected ones, so all eight nodes land on the 45-degree grid even where the filter's phases are a few degrees off. Inverter buffers carry the ring nodes to the outputs, a 3-bit band code sets the ring a few percent below 1.0 GHz at each corner, and EN powers the macro down between bursts.
 
 ```
             NBIAS                 Q0,Q90,Q180,Q270        INJ0,2,4,6             R0..R7
