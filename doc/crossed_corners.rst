@@ -30,7 +30,7 @@ ss_1v62_85c   ss      high                1.62 V 85 C        0    slow and hot
 ff_1v62_85c   ff      low                 1.62 V 85 C        2    fast and hot at the low supply
 ff_1v98_m40c  ff      low                 1.98 V -40 C       7    fast and cold
 ss_cold_rclow ss      low                 1.62 V -40 C       0    ss_cold with low passives
-ff_hot_rchigh ff      high                1.98 V 85 C        5    ff_hot with high passives
+ff_hot_rchigh ff      high                1.98 V 85 C        6    ff_hot with high passives
 sf            sf      nominal             1.8 V  27 C        2    slow nfets, fast pfets
 fs            fs      nominal             1.8 V  27 C        2    fast nfets, slow pfets
 ============= ======= =================== ====== =========== ==== ==================================
@@ -117,17 +117,22 @@ disagrees with the phase bench), whose cause this is.
 Results
 -------
 
-The figures below come from one run of ``make crossed`` on commit b09a3e9: 47 runs, three at
-once, 21.8 min of wall time, every run with its figures. The chain benches ran on the
+The figures below come from one run of ``make crossed`` on commit 89cd422: 47 runs, three at
+once, 34.9 min of wall time, every run with its figures. The chain benches ran on the
 extracted core with the other blocks as schematics, and the ring-alone bench on the
-schematic ring with the 21 fF of extracted wiring per node. The circuits are those of the CI
-run on 0f44007, and the benches use the 10 ps step limit, so the tt column gives a phase
-error of 1.88 degrees and a split of +3.36 degrees against the CI's 1.90 and +3.40. Figures
-in bold miss their limit. The limits are the rows of the sign-off configuration named in the
-table, and the band's own rule for the detuning. The supply-current row holds at the typical
-corner only, and no row judges the front block. The enable buffers of the bias cell were
-resized after this run (Failures, Enable buffers too weak at ss_cold), which changes the
-start-up and wake-up timing but none of the locked figures below.
+schematic ring with the 21 fF of extracted wiring per node. The band rule was then aimed at
+0.94 GHz (Ring-alone band sweep, Choosing the code), which moves only ff_hot with high
+passives from code 5 to code 6, so its ring, phase and start-up benches were run again on
+commit a5d6a18 (``-conditions ff_hot_rchigh,tt -benches ring,phase,startup``, 6 runs,
+8.1 min). Its column holds those figures, and tt, run again as a check, gave every figure
+of the first run to the last digit. At code 5 that condition had given an error of 0.77
+degrees, a split of -1.38 degrees and a ring alone at 0.869 GHz. The tt column agrees with
+the CI run on 89cd422 (error 1.89 degrees, split +3.40 degrees).
+
+Figures in bold miss their limit. The limits are the rows of the sign-off configuration
+named in the table, and the band's window for the detuning. The supply-current row holds at
+the typical corner only, and no row judges the front block or the quiet-input frequency, a
+figure of the start-up bench.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +149,6 @@ start-up and wake-up timing but none of the locked figures below.
      - ff_hot, RC high
      - sf
      - fs
-['front', 'phase', 'powerdown', 'ring', 'stability', 'startup']
    * - Band code
      - 
      - 2
@@ -153,7 +157,7 @@ start-up and wake-up timing but none of the locked figures below.
      - 2
      - 7
      - 0
-     - 5
+     - 6
      - 2
      - 2
    * - Ring alone at that code (GHz)
@@ -164,20 +168,20 @@ start-up and wake-up timing but none of the locked figures below.
      - 0.891
      - 1.108
      - 0.923
-     - 0.869
+     - 0.817
      - 0.938
      - 0.954
    * - Detuning from 1.0 GHz (%)
-     - within 4 (band rule)
-     - -4.2
-     - -13.1
-     - -21.4
-     - -10.9
-     - +10.8
-     - -7.7
-     - -13.1
-     - -6.2
-     - -4.6
+     - within 4 (band window)
+     - **-4.2**
+     - **-13.1**
+     - **-21.4**
+     - **-10.9**
+     - **+10.8**
+     - **-7.7**
+     - **-18.3**
+     - **-6.2**
+     - **-4.6**
    * - Driver loop phase margin, first and INJ stage (deg)
      - at least 45 (driver_stability)
      - 94.7, 64.7
@@ -191,81 +195,92 @@ start-up and wake-up timing but none of the locked figures below.
      - 96.0, 101.4
    * - Ring start from a latch state (ns)
      - at most 10 (ring_startup)
-     - 6.19
-     - 6.26
-     - 8.45
-     - 6.40
-     - 4.83
-     - 8.02
-     - 5.51
-     - 6.26
-     - 6.25
+     - 4.77
+     - 4.93
+     - 6.29
+     - 4.94
+     - 3.72
+     - 6.02
+     - 4.51
+     - 4.93
+     - 4.74
    * - Driver settling after EN (ns)
      - at most 10 (driver_startup)
-     - 2.04
-     - 4.21
-     - 3.62
-     - 2.10
-     - 2.79
-     - 5.00
-     - 2.11
-     - 3.61
-     - 2.09
+     - 5.33
+     - 8.75
+     - 2.89
+     - 2.03
+     - 6.62
+     - 6.47
+     - 7.99
+     - 6.78
+     - 1.94
+   * - Free-running with the input quiet (GHz)
+     - 
+     - 1.038
+     - 0.941
+     - 0.858
+     - 1.020
+     - 0.537
+     - 0.977
+     - 0.955
+     - 1.012
+     - 1.087
    * - Drift, last 32 cycles (deg)
      - at most 1 (function)
-     - 0.086
-     - 0.096
-     - 360.000
-     - 0.087
-     - 0.003
-     - 0.214
-     - 0.095
-     - 0.073
-     - 0.111
+     - 0.024
+     - 0.049
+     - 0.174
+     - 0.028
+     - 0.001
+     - **8.877**
+     - 0.085
+     - 0.022
+     - 0.025
    * - Phase error (deg)
      - at most 3 (phase_error)
-     - 1.88
-     - 1.79
-     - 8.44
-     - 0.74
-     - 8.96
-     - 2.19
-     - 0.77
-     - 1.47
-     - 3.45
+     - 1.89
+     - 1.77
+     - **8.46**
+     - 0.73
+     - **8.98**
+     - 2.17
+     - 2.28
+     - 1.45
+     - **3.46**
    * - Even/odd split (deg)
      - -1 to 1 (even_odd_split)
-     - +3.36
-     - -3.36
-     - -16.19
-     - -1.15
-     - +17.41
-     - -3.82
-     - -1.40
-     - -2.66
-     - +6.49
+     - **+3.40**
+     - **-3.32**
+     - **-16.22**
+     - **-1.13**
+     - **+17.46**
+     - **-3.78**
+     - **-4.42**
+     - **-2.63**
+     - **+6.52**
    * - Output duty cycle (%)
      - 47 to 53 (duty_cycle)
      - 49.0 to 49.7
      - 48.5 to 49.1
-     - 46.6 to 51.0
+     - **46.6** to 51.0
      - 49.7 to 50.0
      - 47.9 to 51.7
      - 49.2 to 51.2
-     - 49.4 to 49.7
-     - 47.5 to 49.3
+     - 49.3 to 49.8
+     - 47.6 to 49.3
      - 49.0 to 51.2
    * - INJ duty cycle (%)
      - 49 to 51 (inj_duty)
-     - 50.8 to 51.0
-     - 49.8
-     - 56.3 to 56.4
-     - 52.0 to 52.2
+     - 50.9 to 51.0
+     - 49.8 to 49.9
+     - **56.3 to 56.4**
+     - **52.0 to 52.2**
      - 50.4 to 50.6
      - 49.3 to 49.5
-     - 50.4 to 50.5
-     - 47.4 to 47.5
-     - 54.0 to 54.2
+     - 50.5 to 50.5
+     - **47.4 to 47.5**
+     - **54.1 to 54.2**
    * - Supply current, locked (mA)
      - at most 5, tt only (supply_current)
      - 4.75
@@ -274,18 +289,18 @@ start-up and wake-up timing but none of the locked figures below.
      - 4.32
      - 7.26
      - 3.02
-     - 6.73
+     - 6.81
      - 4.49
      - 4.97
    * - Latch breaker firings
      - 
      - 0
      - 0
-     - 1
      - 0
      - 0
      - 0
      - 1
+     - 0
      - 0
      - 0
    * - Power-down current (uA)
@@ -293,10 +308,10 @@ start-up and wake-up timing but none of the locked figures below.
      - not run
      - not run
      - not run
-     - 1.08
+     - 1.09
      - not run
      - not run
-     - 2.21
+     - 2.22
      - not run
      - not run
    * - Filter quadrature error (deg)
@@ -333,32 +348,40 @@ start-up and wake-up timing but none of the locked figures below.
      - 0.91
      - 0.90
 
-Every block gave its figures at every crossing. The chain locked at seven of the nine
-conditions and slipped at slow transistors, 1.62 V and 85 C.
+Every block gave its figures at every crossing. The chain held lock at eight of the nine
+conditions and drifted by 8.9 degrees over the last 32 cycles at ss_cold with low passives.
 
 What missed
 -----------
 
-The band code misses its 4% window at seven of the nine conditions, tt itself included
-(-4.2%, ring alone). The ring is faster cold than hot, so slow transistors at 85 C and fast
-transistors at -40 C fall outside the band: at ss 1.62 V 85 C the code is already 0 and the
-ring runs 21.4% slow, and at ff 1.98 V -40 C it is already 7 and the ring runs 10.8% fast.
-The rule takes its supply and temperature terms from typical process and has no term for the
-passives, and other codes were not run.
+The ring alone is outside the band's window at all nine conditions, because the rule now
+aims it at 0.94 GHz, and outside 4% of that aim at five: slow transistors at 1.98 V and -40 C
+(-7.6%), slow transistors at 1.62 V and 85 C (-16.4%), fast transistors at 1.62 V and 85 C
+(-5.2%), fast transistors at 1.98 V and -40 C (+17.9%) and ff_hot with high passives
+(-13.1%). The ring is faster cold than hot, so slow transistors at 85 C and fast transistors
+at -40 C lie beyond codes 0 and 7. The rule takes its supply and temperature terms from
+typical process and has no term for the passives.
 
-- At ss 1.62 V 85 C the chain does not hold lock (drift 360 degrees, one breaker firing),
-  and the phase error is 8.44 degrees. The odd outputs' duty cycle falls to 46.6% and the
-  INJ duty cycle rises to 56.3 to 56.4%.
-- At ff 1.98 V -40 C the chain locks, but the phase error is 8.96 degrees with a split of
-  +17.4 degrees.
-- At fs the phase error is 3.45 degrees (split +6.49 degrees) and the INJ duty cycle 54.1 to
+- At ss 1.62 V 85 C the chain now holds lock (drift 0.17 degrees, on b09a3e9 it slipped),
+  but the phase error is 8.46 degrees with a split of -16.2 degrees. The odd outputs' duty
+  cycle falls to 46.6% and the INJ duty cycle rises to 56.3 to 56.4%.
+- At ff 1.98 V -40 C the chain locks, but the phase error is 8.98 degrees with a split of
+  +17.5 degrees. With the input quiet the start-up bench gives a free-running figure of only
+  0.54 GHz there, which was not looked into.
+- At ss_cold with low passives the breaker fired once in the phase run and the outputs were
+  still drifting by 8.9 degrees over the last 32 cycles (0.21 degrees on b09a3e9). The
+  injection turn-on kicks the ring into its latch state as at ss_cold (Design failures,
+  Injection turn-on kicks the ring into its latch state).
+- At fs the phase error is 3.46 degrees (split +6.52 degrees) and the INJ duty cycle 54.1 to
   54.2%. At sf the INJ duty cycle is 47.4 to 47.5%, so the drivers' duty follows the balance
   of nfet and pfet.
 - At ff 1.62 V 85 C the INJ duty cycle is 52.0 to 52.2%.
 - The even/odd split is outside 1 degree everywhere. It follows the detuning, from -16.2
-  degrees at 21.4% slow to +17.4 degrees at 10.8% fast.
+  degrees at 21.4% slow to +17.5 degrees at 10.8% fast.
+- With the new rule ff_hot with high passives runs the ring alone 18.3% below f_set, and the
+  phase error there rose from 0.77 to 2.28 degrees (split -4.42 degrees), still within 3.
 
-The locked supply current reaches 7.26 mA at ff 1.98 V -40 C and 6.73 mA at ff_hot with high
+The locked supply current reaches 7.26 mA at ff 1.98 V -40 C and 6.81 mA at ff_hot with high
 passives. The 5 mA row holds at the typical corner only, so this misses no limit.
 
 The filter's quadrature error follows the passives rather than the transistors. It is 0.4 to
@@ -377,3 +400,5 @@ What was not run
   processes at the ends of the supply and temperature ranges.
 - The locked corners ss_cold and ff_hot themselves, which CI covers for every bench here
   except the front block.
+- The other eight conditions on commit a5d6a18. Their codes and circuits are those of
+  89cd422.

@@ -121,7 +121,7 @@ high has not been simulated. Change it while EN is low.
 Results
 -------
 
-The figures come from the CI run (``bash .ci/run``) on a clean clone of commit 7a06405, which
+The figures come from the CI run (``bash .ci/run``) on a clean clone of commit a5d6a18, which
 ended SIGNOFF OPEN for amalock with every failure on the list of open items and SIGNOFF PASS
 for the core. Every bench of the full chain simulates the extracted core (drivers, ring and
 band banks, capacitance only) with the bias, input buffer, polyphase filter and output buffers
@@ -131,37 +131,41 @@ tt and ss_cold. Each bench is named in the table.
 ================================= =========== ============ ============ ============ ========= ==================
 Figure                            Limit       tt           ss_cold      ff_hot       Source    Bench
 ================================= =========== ============ ============ ============ ========= ==================
-Phase error (deg)                 at most 3   1.89         2.90         2.36         extracted phase
-Even/odd split (deg)              -1 to +1    +3.40        -5.22        +4.60        extracted phase
+Phase error (deg)                 at most 3   1.89         2.90         1.21         extracted phase
+Even/odd split (deg)              -1 to +1    +3.40        -5.22        +2.33        extracted phase
 Drift when locked (deg)           at most 1   0.024        0.100        0.007        extracted phase
 Duty cycle (%)                    47 to 53    49.0 to 49.7 48.9 to 51.4 49.2 to 49.4 extracted phase
-INJ duty cycle (%)                49 to 51    50.9 to 51.0 49.2 to 49.3 50.6 to 50.7 extracted phase
+INJ duty cycle (%)                49 to 51    50.9 to 51.0 49.2 to 49.3 50.5 to 50.6 extracted phase
 Supply current (mA)               at most 5   4.75                                   extracted phase
 Wake-up, eight EN offsets (ns)    at most 30  16.2 to 17.1 29.6 to 47.0 9.8 to 11.2  extracted wakeup
-Re-wake after EN-low pulse (ns)   at most 30  19.1         27.6 to 27.9 13.4 to 13.9 extracted pulse
+Re-wake after EN-low pulse (ns)   at most 30  19.1         27.6 to 27.9 13.7 to 28.3 extracted pulse
 Drift at 0.92 and 1.08 GHz (deg)  at most 1   0.017        0.058        0.007        extracted lock
 Power-down current (uA)           at most 5                             2.21         extracted powerdown
 Phase error, mismatch (deg)       at most 6   4.78                                   extracted phase, 10 samples
-Ring start from latch state (ns)  at most 10  4.77         6.01         4.12         extracted startup
+Ring start from latch state (ns)  at most 10  4.77         6.01         4.21         extracted startup
 Driver start-up (ns)              at most 10  5.33         8.60         1.74         extracted startup
 Driver loop phase margin (deg)    at least 45 64.7, 94.7   87.1, 91.9   92.8, 99.1   schematic stability
 Model against transistors (deg)   at most 1   0.18         0.05         0.05         model     model
 EN to READY (ns)                  at most 60  40.7, 49.7   40.7, 49.7   40.6, 49.6   extracted ready
-READY less wake-up (ns)           at least 0  24.3, 33.3   11.1, 20.1   30.3, 39.3   extracted ready
-Period jitter, stretch (ps)       at most 1   0.63         0.37         0.55         schematic jitter (.noise)
+READY less wake-up (ns)           at least 0  24.3, 33.3   11.1, 20.1   29.4, 38.4   extracted ready
+Period jitter, stretch (ps)       at most 1   0.63         0.37         0.52         schematic jitter (.noise)
 ================================= =========== ============ ============ ============ ========= ==================
 
 The two READY figures in each cell are for the first CLK_SYS edge 0.5 ns and 9.5 ns after EN,
 with the sequencer in Icarus Verilog inside the transistor run. The same run gave a phase
-error of 1.53 to 3.11 degrees at typical process over the four combinations of 1.62 V, 1.98 V,
+error of 1.12 to 1.53 degrees at typical process over the four combinations of 1.62 V, 1.98 V,
 -40 C and 85 C, each with its own code. In the ten mismatch samples the sigma of each output's
 deviation from the fitted grid is 0.67 to 2.02 degrees. The two driver margins belong to the
 driver's two self-bias loops (its first inverter and its INJ stage), simulated on the
 schematic injdrv. The latch breaker fired once in each lock run at 1.08 GHz at tt and ss_cold,
-and in none of the phase runs. The READY sequencer's Icarus bench around the model found no
+once in the phase run at 1.98 V and -40 C and once in the first mismatch sample, and in none
+of the other phase runs. After the 10 ns EN-low pulse at ff_hot the ring fell into its latch
+state twice before it locked (hand run of the same deck). The READY sequencer's Icarus bench around the model found no
 failure, its reset test no unknown output, and the routed sequencer has a worst setup slack of
 6.16 ns and hold slack of 0.21 ns over the slow and fast corners with a 5% derate, with no
-routing violation. The CI run took 57.6 min on 8 cores.
+routing violation. The CI run took 58.8 min on 8 cores. The band rule of that commit moved
+ff_hot from code 5 to code 6, and the tt and ss_cold figures equal those of the CI run on
+7a06405.
 
 Power-down, wake-up and READY
 -----------------------------
@@ -212,8 +216,8 @@ The plots below are written by ``make plots`` (scripts/plots.tcl, with gnuplot f
 gnuplot-nox). It runs each bench at one corner through ``signoff sim`` with no mismatch
 samples, in build/plots/, on the extracted core, and draws the waveforms and figures that the
 benches write. Each plot names its bench, corner and commit. The three plots below come
-from ``make plots`` on commit 88e1151 (with uncommitted document edits), whose circuits and
-benches are those of the CI run.
+from ``make plots`` on commit a5d6a18 (with uncommitted document edits), whose circuits,
+band rule and benches are those of the CI run.
 
 .. figure:: amalock_phases_tt.png
 
@@ -259,20 +263,21 @@ These items are open. Where the project has run them, the list of open items and
 failures name the runs.
 
 - Wake-up at ss_cold misses 30 ns at one of the eight EN offsets (47.0 ns), where the ring
-  slips a cycle. Switching the injection on can kick the ring into its latch state, which the
-  latch breaker sees slowly while INJ switches, and at ss_cold the drivers' INJ duty cycle
-  settles only about 30 ns after EN.
+  slips a cycle. When the injection comes on, the drivers' INJ duty cycle is still 60 to 82%,
+  which kicks the ring into its latch state, and it settles only about 31 ns after EN. A
+  faster first stage with a later injection enable met the row but took the INJ duty cycle at
+  ss_cold below 49% (Design failures, Injection turn-on kicks the ring into its latch state).
 - The even/odd split misses its limit of 1 degree at all three corners. It follows the ring's
-  detuning at about 1.4 degrees per percent, and the band steps are 6 to 9%.
-- The phase error at tt, 1.98 V and -40 C is over 3 degrees (3.11).
+  detuning, the band steps are 6 to 9%, and it is about +3 degrees with the core running free
+  at the input frequency.
 - The band range f(0)/f(7) at ff_hot is 1.04 times the code-0 spread of the seven conditions,
-  against 1.1 times, because 2.05 um units are the largest that the drawn bank holds. With the
-  present rule the ring alone runs more than 4% slow at ss_cold, at tt, at tt and 85 C, at tt
-  and 1.62 V, and at tt with 1.62 V and 85 C (11.1%).
+  against 1.1 times, because 2.05 um units are the largest that the drawn bank holds.
+- The rule aims the ring alone at 0.94 GHz, so it runs 4.1 to 11.1% below 1.0 GHz at every
+  condition, outside the 4% window that the band was planned for.
 - The ring is faster cold than hot, so slow transistors at 85 C and fast transistors at -40 C
-  fall outside the band (Crossed-corner runs, on the present design): the chain slips at slow
-  transistors, 1.62 V and 85 C, and reaches 8.96 degrees at fast transistors, 1.98 V and
-  -40 C.
+  fall outside the band (Crossed-corner runs): the phase error reaches 8.46 degrees at slow
+  transistors, 1.62 V and 85 C, and 8.98 degrees at fast transistors, 1.98 V and -40 C, and at
+  ss_cold with low passives the outputs still drift by 8.9 degrees after one breaker firing.
 - The mismatch sigma per output (0.67 to 2.02 degrees) is over its budget of 0.8 degrees.
 - The model's lock range is narrower than the circuit's, and its split moves about 0.45
   degrees per percent of detuning against 1.4 on transistors (Real-number model).

@@ -163,7 +163,8 @@ Agreement
 ---------
 
 The figures below come from the model bench in the CI run on a clean clone of commit
-7a06405, on the extracted core, one run for each corner. The paragraph after the table
+a5d6a18, on the extracted core, one run for each corner (tt and ss_cold gave the figures of
+the run on 7a06405, and ff_hot now runs at code 6). The paragraph after the table
 comes from earlier hand runs of the bench (``signoff sim signoff/amalock.toml model --corner
 CORNER --samples 0``) on the design before the bias cell's enables were resized. The limit is 1.0 degree at every corner (target
 0.5 degrees).
@@ -174,7 +175,7 @@ Corner    Agreement Model     Chain     Model     Chain      Core run   Lock ran
 ========= ========= ========= ========= ========= ========== ========== ============
 tt        0.178     1.73      1.89      +3.08     +3.40      +3.08      70.6 MHz
 ss_cold   0.051     2.94      2.90      -5.31     -5.22      -5.31      126.1 MHz
-ff_hot    0.052     2.33      2.36      +4.52     +4.60      +4.52      119.3 MHz
+ff_hot    0.052     1.18      1.21      +2.24     +2.33      +2.24      91.5 MHz
 ========= ========= ========= ========= ========= ========== ========== ============
 
 Errors and splits are in degrees, the chain's from ``scripts/amalock_measure.tcl phase``

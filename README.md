@@ -13,47 +13,47 @@ CLK_SYS, RST_N, EN -> amalock_ready (SystemVerilog, sky130_fd_sc_hd) -> READY
 
 ## Results
 
-The figures below come from the CI run (`bash .ci/run`) on a clean clone of commit 7a06405 with an empty HOME, on 8 cores in 57.6 min. It ended SIGNOFF OPEN for amalock, with every failure on signoff/pending, its three planted faults caught, and SIGNOFF PASS for the core. A second CI run on the documented commit 6efe199 printed the same figures and verdicts in 65.1 min. Every bench of the full chain simulates the extracted core (drivers, ring and band banks, capacitance only), with the bias, input buffer, polyphase filter and output buffers as schematics. With the core's resistance extracted as well, the phase error fails 3 degrees at tt and ss_cold. The CI took longer than its 30-minute aim, because every full-chain run keeps a 5 ps step limit (doc/failures.rst, Coarser time steps abort runs at their last step) and the model bench runs the phase deck and a core run of its own at each corner.
+The figures below come from the CI run (`bash .ci/run`) on a clean clone of commit a5d6a18 with an empty HOME, on 8 cores in 58.8 min. It ended SIGNOFF OPEN for amalock, with every failure on signoff/pending, its three planted faults caught, and SIGNOFF PASS for the core. The band rule of that commit moved ff_hot from code 5 to code 6, and the tt and ss_cold figures are the same as in the earlier CI runs on 7a06405 and 89cd422. Every bench of the full chain simulates the extracted core (drivers, ring and band banks, capacitance only), with the bias, input buffer, polyphase filter and output buffers as schematics. With the core's resistance extracted as well, the phase error fails 3 degrees at tt and ss_cold. CI took longer than its 30-minute aim, because every full-chain run keeps a 5 ps step limit (doc/failures.rst, Coarser time steps abort runs at their last step) and the model bench runs the phase deck and a core run of its own at each corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Phase error (deg) | at most 3 | 1.89 | 2.90 | 2.36 | extracted |
-| Even/odd split (deg) | -1 to +1 | +3.40 | -5.22 | +4.60 | extracted |
+| Phase error (deg) | at most 3 | 1.89 | 2.90 | 1.21 | extracted |
+| Even/odd split (deg) | -1 to +1 | +3.40 | -5.22 | +2.33 | extracted |
 | Drift, locked (deg) | at most 1 | 0.024 | 0.100 | 0.007 | extracted |
 | Duty cycle (%) | 47 to 53 | 49.0 to 49.7 | 48.9 to 51.4 | 49.2 to 49.4 | extracted |
-| INJ duty cycle (%) | 49 to 51 | 50.9 to 51.0 | 49.2 to 49.3 | 50.6 to 50.7 | extracted |
+| INJ duty cycle (%) | 49 to 51 | 50.9 to 51.0 | 49.2 to 49.3 | 50.5 to 50.6 | extracted |
 | Supply current (mA) | at most 5 | 4.75 | | | extracted |
 | Wake-up over eight EN offsets (ns) | at most 30 | 16.2 to 17.1 | 29.6 to 47.0 | 9.8 to 11.2 | extracted |
-| Wake-up after a 3 and a 10 ns EN-low pulse (ns) | at most 30 | 19.1 | 27.6 to 27.9 | 13.4 to 13.9 | extracted |
+| Wake-up after a 3 and a 10 ns EN-low pulse (ns) | at most 30 | 19.1 | 27.6 to 27.9 | 13.7 to 28.3 | extracted |
 | Lock drift at 0.92 and 1.08 GHz (deg) | at most 1 | 0.017 | 0.058 | 0.007 | extracted |
 | Power-down current (uA) | at most 5 | | | 2.21 | extracted |
 | Phase error with mismatch, worst of 10 (deg) | at most 6 | 4.78 | | | extracted |
-| Ring start from the latch state (ns) | at most 10 | 4.77 | 6.01 | 4.12 | extracted |
+| Ring start from the latch state (ns) | at most 10 | 4.77 | 6.01 | 4.21 | extracted |
 | Driver start-up (ns) | at most 10 | 5.33 | 8.60 | 1.74 | extracted |
 | Driver loop phase margin (deg) | at least 45 | 64.7, 94.7 | 87.1, 91.9 | 92.8, 99.1 | schematic driver |
 | Model against transistors (deg) | at most 1 | 0.18 | 0.05 | 0.05 | model and extracted |
 | EN to READY, sysclk edge 0.5 and 9.5 ns after EN (ns) | at most 60 | 40.7, 49.7 | 40.7, 49.7 | 40.6, 49.6 | extracted, sequencer in Icarus |
-| READY less wake-up (ns) | at least 0 | 24.3, 33.3 | 11.1, 20.1 | 30.3, 39.3 | extracted, sequencer in Icarus |
-| Period jitter, stretch (ps) | at most 1 | 0.63 | 0.37 | 0.55 | .noise estimate, schematic ring |
+| READY less wake-up (ns) | at least 0 | 24.3, 33.3 | 11.1, 20.1 | 29.4, 38.4 | extracted, sequencer in Icarus |
+| Period jitter, stretch (ps) | at most 1 | 0.63 | 0.37 | 0.52 | .noise estimate, schematic ring |
 
-The phase error at typical process over the four combinations of 1.62 V, 1.98 V, -40 C and 85 C, each with its own code, is 1.53 to 3.11 degrees (3.11 at 1.98 V and -40 C, missed). In the ten mismatch samples the sigma of each output's deviation from the fitted grid is 1.00, 1.99, 0.67, 1.23, 0.91, 2.02, 1.10 and 1.14 degrees for PH0 to PH7, against a budget of 0.8 degrees, and the worst sample reaches 4.78 degrees against 6. The wake-up at ss_cold is 29.6 to 29.8 ns at seven EN offsets and 47.0 ns at 0.75 ns, where the ring slips a cycle. The latch breaker fired once in each of the lock runs at 1.08 GHz at tt and ss_cold, and in none of the phase runs. The READY sequencer's Icarus bench around the model gave no failures and its reset test no unknown output, and the routed sequencer has a worst setup slack of 6.16 ns and hold slack of 0.21 ns over the slow and fast corners with a 5% derate, with no routing violation. In the model bench the model's own phase error is within 0.18 degrees of the chain's at each corner, but at the corner's own code and 1.0 GHz it replays the core's block run, so the agreement mainly shows that the block runs stand in for the chain (doc/model.rst). The core's own configuration (signoff/core.toml) passes DRC, LVS, extraction and the match rows, and its planted layout fault is caught. In its extraction every ring node carries 20.8 fF of wiring (spread under 1%), every INJ net 12.4 fF, and the core covers 54,103 um2 (doc/amalock_core_layout.png). The datasheet is doc/datasheet.rst.
+The phase error at typical process over the four combinations of 1.62 V, 1.98 V, -40 C and 85 C, each with its own code, is 1.12 to 1.53 degrees (3.11 at 1.98 V and -40 C before the band rule was aimed at 0.94 GHz). In the ten mismatch samples the sigma of each output's deviation from the fitted grid is 1.00, 1.99, 0.67, 1.23, 0.91, 2.02, 1.10 and 1.14 degrees for PH0 to PH7, against a budget of 0.8 degrees, and the worst sample reaches 4.78 degrees against 6. The wake-up at ss_cold is 29.6 to 29.8 ns at seven EN offsets and 47.0 ns at 0.75 ns, where the ring slips a cycle. The latch breaker fired once in each of the lock runs at 1.08 GHz at tt and ss_cold, once in the phase run at typical process, 1.98 V and -40 C (code 6, where the ring fell into its latch state when the injection came on) and once in the first mismatch sample, and in none of the other phase runs. After the 10 ns EN-low pulse at ff_hot the ring fell into its latch state twice before it locked (28.3 ns, from a hand run of the same deck that wrote the breaker's nets). The READY sequencer's Icarus bench around the model gave no failures and its reset test no unknown output, and the routed sequencer has a worst setup slack of 6.16 ns and hold slack of 0.21 ns over the slow and fast corners with a 5% derate, with no routing violation. In the model bench the model's own phase error is within 0.18 degrees of the chain's at each corner, but at the corner's own code and 1.0 GHz it replays the core's block run, so the agreement mainly shows that the block runs stand in for the chain (doc/model.rst). The core's own configuration (signoff/core.toml) passes DRC, LVS, extraction and the match rows, and its planted layout fault is caught. In its extraction every ring node carries 20.8 fF of wiring (spread under 1%), every INJ net 12.4 fF, and the core covers 54,103 um2 (doc/amalock_core_layout.png). The datasheet is doc/datasheet.rst.
 
 ## Known limitations
 
 These are open. Where the project has run them, signoff/pending and doc/failures.rst name the runs.
 
-- Wake-up at ss_cold misses 30 ns at one of eight EN offsets (47.0 ns). Switching the injection on can kick the ring into its latch state, and the latch breaker sees that state slowly while INJ switches. The drivers' INJ duty cycle also settles only about 30 ns after EN at ss_cold. At that offset READY (from 40.7 ns) can rise before the phases lock.
+- Wake-up at ss_cold misses 30 ns at one of eight EN offsets (47.0 ns). When the injection comes on, the drivers' INJ duty cycle is still 60 to 82%, which kicks the ring into its latch state, and at the other offsets the wake-up (29.6 to 29.8 ns) is the time that duty cycle takes to settle. A shorter first-stage feedback resistor with a later injection enable met the row (25.8 to 28.8 ns, signoff sim) but took the INJ duty cycle at ss_cold below 49% (doc/failures.rst, Injection turn-on kicks the ring into its latch state). At that offset READY (from 40.7 ns) can rise before the phases lock.
 - After an EN-low pulse of 2 ns at ss_cold, PH0 gives no edge for 25 ns, although the re-wake (26.7 ns) meets 30 ns (hand run, doc/design_review.rst). The pulse row tests 3 and 10 ns.
-- At ss_cold the ring runs about 8% below f_set at code 0 (ring alone with the drawn wiring, doc/band_sweep.rst), because the starving devices that would win the speed back do not fit the drawn stage.
-- The band range f(0)/f(7) at ff_hot is 1.04 times the code-0 spread, against 1.1 times, because 2.05 um units are the largest that the drawn bank holds. With the present rule, tt at 1.62 V runs 4.1% and tt at 1.62 V and 85 C 11.1% below f_set (ring alone).
-- The even/odd split is -5.2 degrees at ss_cold, +3.4 degrees at tt and +4.6 degrees at ff_hot, against 1 degree. It follows the detuning at about 1.4 degrees per percent, and the band steps are 6 to 9%.
-- The ring is faster cold than hot. In the crossed-corner runs on the present design (doc/crossed_corners.rst) seven of nine conditions lie outside 4% of f_set, the chain slips at slow transistors, 1.62 V and 85 C, the phase error reaches 8.96 degrees at fast transistors, 1.98 V and -40 C, and 3.45 degrees at fs, where the INJ duty cycle is 54.1%.
+- The band rule aims the ring alone at 0.94 GHz, where the chain's phase error is least, so every condition runs it 4.1 to 11.1% below f_set, outside the 4% window that the band was planned for (doc/band_sweep.rst). At ss_cold code 0 leaves it 7.8% below f_set, because the starving devices that would win the speed back do not fit the drawn stage.
+- The band range f(0)/f(7) at ff_hot is 1.04 times the code-0 spread, against 1.1 times, because 2.05 um units are the largest that the drawn bank holds.
+- The even/odd split is -5.2 degrees at ss_cold, +3.4 degrees at tt and +2.3 degrees at ff_hot, against 1 degree. It follows the detuning, the band steps are 6 to 9%, and it is about +3 degrees with the core running free at the input frequency.
+- The ring is faster cold than hot. In the crossed-corner runs (doc/crossed_corners.rst, on 89cd422 and for ff_hot with high passives on a5d6a18) the phase error reaches 8.46 degrees at slow transistors, 1.62 V and 85 C, 8.98 degrees at fast transistors, 1.98 V and -40 C, and 3.46 degrees at fs, where the INJ duty cycle is 54.1%, and at ss_cold with low passives the outputs still drift by 8.9 degrees after one breaker firing.
 - The mismatch sigma per output (0.67 to 2.02 degrees) is over its budget of 0.8 degrees, though the worst sample at tt meets 6 degrees.
 - With mismatch, the phase error at ss_cold fails the 6-degree limit. CI runs the mismatch samples at tt only.
 - The model's lock range is narrower than the transistors' (0.925 to 1.05 GHz at tt, code 2), and its split moves about 0.45 degrees per percent of detuning against 1.4 on transistors (doc/model.rst).
 - Driver start-up at ss_cold takes 8.60 ns of its 10 ns, because EN_LATE now opens the drivers' shorting gates before the filter's common mode has settled.
 - Wide node drains in the drawn core carry metal1 over only the middle 30% of their contacts. The extraction holds capacitance only, and with the resistance that this and the gate poly add, the phase error fails 3 degrees at tt and ss_cold, because the ring runs slow and the band code leaves it detuned.
-- CI takes 57.6 min against an aim of 30 min.
+- CI takes 58.8 min against an aim of 30 min.
 
 ## Ports
 
