@@ -129,7 +129,7 @@ supply and temperature.
 
 The rule aims the ring alone at 0.94 GHz, 6% below f_set, and not at f_set itself. With the
 extracted core running free within 1% of the input (tt, code 2), the full chain's even
-outputs lead the odd ones by about 3 degrees, and the lead shrinks only as the ring runs
+outputs lead the odd ones by about 3 degrees, and that gap shrinks only as the ring runs
 slower. A rule aimed at f_set therefore left the chain with a large positive split wherever
 it landed close to f_set, and at typical process, 1.98 V and -40 C the phase error was
 3.11 degrees (Design failures, Phase error at 1.98 V and -40 C). The terms are a

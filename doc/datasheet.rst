@@ -111,7 +111,7 @@ tt            1.98 V 85 C         3    0.926 GHz (-7.4%)
 The frequencies are from the schematic ring with the drawn core's wiring and its injection off,
 and the percentages are from 1.0 GHz. The rule aims the ring alone at 0.94 GHz, below the
 input, because the full chain's even outputs lead the odd ones by about 3 degrees when the
-core runs free at the input frequency, and that lead shrinks only as the ring runs slower.
+core runs free at the input frequency, and that gap shrinks only as the ring runs slower.
 The band was planned to hold every condition within 4% of 1.0 GHz, and with this aim none is
 (see What was not met or not run).
 
