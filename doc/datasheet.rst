@@ -133,13 +133,13 @@ Figure                            Limit       tt           ss_cold      ff_hot  
 ================================= =========== ============ ============ ============ ========= ==================
 Phase error (deg)                 at most 3   1.89         2.90         1.21         extracted phase
 Even/odd split (deg)              -1 to +1    +3.40        -5.22        +2.33        extracted phase
-Drift when locked (deg)           at most 1   0.024        0.100        0.007        extracted phase
+Drift when locked (deg)           at most 1   0.024        0.100        0.003        extracted phase
 Duty cycle (%)                    47 to 53    49.0 to 49.7 48.9 to 51.4 49.2 to 49.4 extracted phase
 INJ duty cycle (%)                49 to 51    50.9 to 51.0 49.2 to 49.3 50.5 to 50.6 extracted phase
 Supply current (mA)               at most 5   4.75                                   extracted phase
-Wake-up, eight EN offsets (ns)    at most 30  16.2 to 17.1 29.6 to 47.0 9.8 to 11.2  extracted wakeup
+Wake-up, eight EN offsets (ns)    at most 30  16.2 to 17.1 29.6 to 47.0 5.5 to 11.9  extracted wakeup
 Re-wake after EN-low pulse (ns)   at most 30  19.1         27.6 to 27.9 13.7 to 28.3 extracted pulse
-Drift at 0.92 and 1.08 GHz (deg)  at most 1   0.017        0.058        0.007        extracted lock
+Drift at 0.92 and 1.08 GHz (deg)  at most 1   0.017        0.058        0.005        extracted lock
 Power-down current (uA)           at most 5                             2.21         extracted powerdown
 Phase error, mismatch (deg)       at most 6   4.78                                   extracted phase, 10 samples
 Ring start from latch state (ns)  at most 10  4.77         6.01         4.21         extracted startup

@@ -19,13 +19,13 @@ The figures below come from the CI run (`bash .ci/run`) on a clean clone of comm
 |---|---|---|---|---|---|
 | Phase error (deg) | at most 3 | 1.89 | 2.90 | 1.21 | extracted |
 | Even/odd split (deg) | -1 to +1 | +3.40 | -5.22 | +2.33 | extracted |
-| Drift, locked (deg) | at most 1 | 0.024 | 0.100 | 0.007 | extracted |
+| Drift, locked (deg) | at most 1 | 0.024 | 0.100 | 0.003 | extracted |
 | Duty cycle (%) | 47 to 53 | 49.0 to 49.7 | 48.9 to 51.4 | 49.2 to 49.4 | extracted |
 | INJ duty cycle (%) | 49 to 51 | 50.9 to 51.0 | 49.2 to 49.3 | 50.5 to 50.6 | extracted |
 | Supply current (mA) | at most 5 | 4.75 | | | extracted |
-| Wake-up over eight EN offsets (ns) | at most 30 | 16.2 to 17.1 | 29.6 to 47.0 | 9.8 to 11.2 | extracted |
+| Wake-up over eight EN offsets (ns) | at most 30 | 16.2 to 17.1 | 29.6 to 47.0 | 5.5 to 11.9 | extracted |
 | Wake-up after a 3 and a 10 ns EN-low pulse (ns) | at most 30 | 19.1 | 27.6 to 27.9 | 13.7 to 28.3 | extracted |
-| Lock drift at 0.92 and 1.08 GHz (deg) | at most 1 | 0.017 | 0.058 | 0.007 | extracted |
+| Lock drift at 0.92 and 1.08 GHz (deg) | at most 1 | 0.017 | 0.058 | 0.005 | extracted |
 | Power-down current (uA) | at most 5 | | | 2.21 | extracted |
 | Phase error with mismatch, worst of 10 (deg) | at most 6 | 4.78 | | | extracted |
 | Ring start from the latch state (ns) | at most 10 | 4.77 | 6.01 | 4.21 | extracted |
